@@ -1,9 +1,11 @@
 PYTHON ?= python3
 CONFIG := signoff/embias.toml
 
-.PHONY: all deps views update-views test pytest pins arrays-drc signoff sizing clean
+KIT_REFERENCE_CELLS := sg13g2_o21ai_1 sg13g2_inv_1 sg13g2_a21o_1
 
-all: deps views
+.PHONY: all deps views extract lib update-views test pytest pins arrays-drc kit-reference specify-check signoff step-check sizing clean
+
+all: deps views lib
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -11,11 +13,23 @@ deps:
 views:
 	$(PYTHON) -m embias.build
 
-# Refresh the committed LEF and doc/slice.rst after a change to the generators.
+# The characteriser reads only the netlists that signoff extract writes.
+extract:
+	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(KIT_REFERENCE_CELLS)
+
+lib: extract
+	$(PYTHON) -m embias.characterise --kit-reference
+	$(PYTHON) -m embias.liberty
+
+# Refresh the committed LEF, Liberty, specify blocks and doc/slice.rst after a change to the generators.
 update-views:
 	$(PYTHON) -m embias.build --update
+	mkdir -p lib
+	cp build/lib/embias_*.lib lib/
+	$(PYTHON) -m embias.specify lib/embias_tt.lib cells/*.v
 
-test: views pytest pins arrays-drc signoff
+test: views pytest pins arrays-drc kit-reference specify-check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -25,6 +39,12 @@ pins:
 
 arrays-drc:
 	$(PYTHON) -m embias.arraycheck --out build/arrays --cores 2
+
+kit-reference:
+	$(PYTHON) -m embias.kitreference build/characterise/embias_kitref_c2/tt.json build/characterise/embias_kitref_c2/ss.json
+
+specify-check:
+	$(PYTHON) -m embias.specify --check lib/embias_tt.lib cells/*.v
 
 signoff:
 	signoff run $(CONFIG)
@@ -39,3 +59,10 @@ sizing:
 
 clean:
 	rm -rf build
+
+# Our step settings against a 1 ps step ceiling, on the keeper slice at tt (about 4 minutes).
+step-check: extract
+	$(PYTHON) -m embias.characterise --cells embias_c2keeper_1 --corners tt --no-refine --out build/step/ours
+	$(PYTHON) -m embias.characterise --cells embias_c2keeper_1 --corners tt --no-refine --out build/step/fine \
+	  --max-step-ns 0.001 --solver-options "trtol=7"
+	$(PYTHON) -m embias.stepcheck build/step/fine/embias_c2keeper_1/tt.json build/step/ours/embias_c2keeper_1/tt.json

@@ -17,4 +17,10 @@ module embias_c2keeper_1 (A, B, Q);
       state = 1'bx;
 
   assign Q = state;
+
+  // Path delays from the tt Liberty at 50 ps and 15 fF, written by embias/specify.py.
+  specify
+    (A => Q) = (0.160, 0.205);
+    (B => Q) = (0.155, 0.203);
+  endspecify
 endmodule

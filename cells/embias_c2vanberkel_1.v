@@ -17,4 +17,10 @@ module embias_c2vanberkel_1 (A, B, Q);
       state = 1'bx;
 
   assign Q = state;
+
+  // Path delays from the tt Liberty at 50 ps and 15 fF, written by embias/specify.py.
+  specify
+    (A => Q) = (0.113, 0.116);
+    (B => Q) = (0.113, 0.115);
+  endspecify
 endmodule

@@ -1,0 +1,164 @@
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from embias import characterise
+from embias.characterise import CELLS, CharacteriseError, Corner
+
+CASES = Path(__file__).resolve().parent / "cases"
+SUTHERLAND = CELLS["embias_c2sutherland_1"]
+TT = Corner("tt", "tt", 1.2, 25, {"vbn": 0.0, "vbp": 1.2})
+
+
+# CORNERS
+
+def test_lock_corners_carry_their_bias():
+    found = characterise.corners()
+    assert set(found) == {"tt", "ss", "tt_standby", "ss_standby"}
+    assert found["tt_standby"].supply("VBN") == -0.4
+    assert found["ss_standby"].supply("VBP") == pytest.approx(found["ss_standby"].vdd + 0.2)
+    assert found["ss"].supply("VBP") == found["ss"].vdd
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing.toml", "no limits file"),
+    ("corners_garbled.toml", "corners_garbled.toml"),
+    ("corners_no_vbp.toml", "sets no vbp"),
+    ("corners_no_vdd.toml", "incomplete"),
+    ("corners_none.toml", "defines no corner"),
+])
+def test_bad_corner_files_fail(case, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.corners(CASES / case)
+
+
+# WALK
+
+def test_c_element_walk_switches_each_edge_once():
+    steps, _, _ = characterise.plan(SUTHERLAND, 0.05)
+    arcs = sorted((s.pin, s.after_state) for s in steps if s.switches)
+    assert arcs == [("A", 0), ("A", 1), ("B", 0), ("B", 1)]
+    holds = sorted((s.pin, s.rising) for s in steps if not s.switches)
+    assert holds == [("A", False), ("A", True), ("B", False), ("B", True)]
+
+
+def test_walk_side_states_are_the_enabling_ones():
+    steps, _, _ = characterise.plan(SUTHERLAND, 0.05)
+    for step in steps:
+        if step.switches:
+            other = step.before[1 - SUTHERLAND.inputs.index(step.pin)]
+            assert other == step.after_state
+
+
+def test_walk_step_with_two_edges_fails():
+    cell = replace(SUTHERLAND, walk=((0, 0), (1, 1)))
+    with pytest.raises(CharacteriseError, match="changes 2 inputs"):
+        characterise.plan(cell, 0.05)
+
+
+def test_walk_from_a_hold_state_fails():
+    cell = replace(SUTHERLAND, walk=((0, 1), (1, 1)))
+    with pytest.raises(CharacteriseError, match="holds either output"):
+        characterise.plan(cell, 0.05)
+
+
+def test_ramp_is_the_slew_over_the_threshold_span():
+    _, ramp, _ = characterise.plan(SUTHERLAND, 0.06)
+    assert ramp == pytest.approx(0.1e-9)
+
+
+def test_c_element_legal_states():
+    assert SUTHERLAND.legal_states() == [((0, 0), 0), ((0, 1), 0), ((0, 1), 1),
+                                         ((1, 0), 0), ((1, 0), 1), ((1, 1), 1)]
+
+
+# SLOWEST SIDE STATE
+
+def test_slowest_side_state_in_both_orders():
+    first = (np.array([[1.0, 5.0]]), np.array([[10.0, 50.0]]))
+    second = (np.array([[2.0, 4.0]]), np.array([[20.0, 40.0]]))
+    for order in ([first, second], [second, first]):
+        delay, transition = characterise.pick_slowest(order)
+        assert delay.tolist() == [[2.0, 5.0]]
+        assert transition.tolist() == [[20.0, 50.0]]
+
+
+def test_slowest_of_none_fails():
+    with pytest.raises(CharacteriseError):
+        characterise.pick_slowest([])
+
+
+def test_side_state_with_a_gap_fails():
+    with pytest.raises(CharacteriseError, match="gaps"):
+        characterise.pick_slowest([(np.array([np.nan, 1.0]), np.array([1.0, 1.0]))])
+
+
+# BENDS
+
+def test_straight_table_has_no_bend():
+    index = [1.0, 2.0, 4.0, 8.0]
+    assert characterise.bends(index, np.array([[1.0, 2.0], [2.0, 3.0], [4.0, 5.0], [8.0, 9.0]])) == []
+
+
+@pytest.mark.parametrize("miss, found", [(0.095, False), (0.105, True)])
+def test_bend_just_inside_and_just_past_the_share(miss, found):
+    # The middle point sits miss above the line through its neighbours, as a share of itself.
+    middle = 1.0 / (1.0 - miss)
+    table = np.array([[0.0], [middle], [2.0]])
+    assert (characterise.bends([0.0, 1.0, 2.0], table) == [1]) is found
+
+
+def test_bend_under_the_floor_is_ignored():
+    table = np.array([[0.0], [0.0015], [0.0]])
+    assert characterise.bends([0.0, 1.0, 2.0], table) == []
+
+
+def test_added_points_sit_beside_the_sharpest_bend():
+    index = [0.0, 1.0, 2.0, 3.0, 4.0]
+    table = np.array([[0.0], [0.0], [0.0], [1.0], [2.0]])
+    assert characterise.added_points(index, [table]) == [1.5, 2.5]
+
+
+# MEASUREMENT ERRORS
+
+def test_unsettled_output_fails():
+    steps, ramp, stop = characterise.plan(SUTHERLAND, 0.05)
+    time = np.linspace(0.0, stop + 0.5e-9, 2001)
+    vectors = {"time": time, "v(a_0)": np.zeros_like(time), "v(b_0)": np.zeros_like(time),
+               "v(q_0)": np.full_like(time, 0.6)}
+    with pytest.raises(CharacteriseError, match="not settled"):
+        characterise.measure_transient(SUTHERLAND, TT, 0.05, (0.001,), steps, ramp, vectors)
+
+
+def test_leakage_state_that_flipped_fails():
+    states = SUTHERLAND.legal_states()[:1]
+    vectors = {"v(q_0)": np.array([1.2])}
+    vectors.update({f"i(v{p}_0)": np.array([0.0]) for p in ("a", "b", "vdd", "vbn", "vbp")})
+    with pytest.raises(CharacteriseError, match="settled at 1.200 V"):
+        characterise.measure_leakage(SUTHERLAND, TT, states, vectors)
+
+
+def test_leakage_power_counts_every_supply_at_its_level():
+    corner = Corner("tt_standby", "tt", 1.2, 25, {"vbn": -0.4, "vbp": 1.6})
+    states = [((1, 1), 1)]
+    vectors = {"v(q_0)": np.array([1.2]), "i(va_0)": np.array([-1e-12]), "i(vb_0)": np.array([0.0]),
+               "i(vvdd_0)": np.array([-100e-12]), "i(vvbn_0)": np.array([10e-12]),
+               "i(vvbp_0)": np.array([-10e-12])}
+    (row,) = characterise.measure_leakage(SUTHERLAND, corner, states, vectors)
+    assert row["power_pw"] == pytest.approx(120 + 4 + 16)
+    assert row["input_power_pw"] == pytest.approx(1.2)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="no extracted netlist"):
+        characterise.transient_deck(SUTHERLAND, TT, 0.05, (0.001,), extracted=tmp_path)
+
+
+def test_deck_has_one_thread_and_the_corner_models(tmp_path):
+    (tmp_path / "embias_c2sutherland_1.spice").write_text("* empty\n")
+    deck, _, _, _ = characterise.transient_deck(SUTHERLAND, TT, 0.05, (0.001, 0.3), extracted=tmp_path)
+    assert "set num_threads=1" in deck
+    assert ".lib cornerMOSlv.lib mos_tt" in deck
+    assert "Cload_1 q_1 0 0.3p" in deck

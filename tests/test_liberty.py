@@ -1,0 +1,129 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from embias import liberty, libertytables, stepcheck
+from embias.characterise import Corner
+from embias.liberty import LibertyError
+from embias.stepcheck import StepCheckError
+
+CASES = Path(__file__).resolve().parent / "cases"
+FIGURES = CASES / "figures"
+TT = Corner("tt", "tt", 1.2, 25, {"vbn": 0.0, "vbp": 1.2})
+TT_STANDBY = Corner("tt_standby", "tt", 1.2, 25, {"vbn": -0.4, "vbp": 1.6})
+
+
+@pytest.fixture
+def lef_folder(tmp_path):
+    shutil.copy(CASES / "size_only.lef", tmp_path / "embias_c2keeper_1.lef")
+    shutil.copy(CASES / "size_only.lef", tmp_path / "embias_ringend.lef")
+    return tmp_path
+
+
+def written(tmp_path, text):
+    path = tmp_path / "out.lib"
+    path.write_text(text)
+    return libertytables.read(path)
+
+
+# WRITER
+
+def test_c_element_reads_back_with_its_tables(tmp_path, lef_folder):
+    text = liberty.library(TT, ["embias_c2keeper_1"], FIGURES, lef_folder)
+    cell = written(tmp_path, text).cell("embias_c2keeper_1")
+    assert cell.pin("Q").table("A", "cell_rise").at(0.0966, 0.0234) == pytest.approx(0.25)
+    assert cell.pin("Q").table("B", "cell_fall").at(0.0186, 0.001) == pytest.approx(0.16)
+    assert cell.pin("A").capacitance("rise") == pytest.approx(0.0022)
+    assert "area : 21.7728;" in text
+
+
+def test_leakage_states_carry_their_condition(lef_folder):
+    text = liberty.library(TT, ["embias_c2keeper_1"], FIGURES, lef_folder)
+    assert 'when : "A&!B&Q";' in text and "value : 224.0000;" in text
+    assert 'when : "!A&!B&!Q";' in text
+    assert "cell_leakage_power : 194.3333;" in text
+
+
+def test_voltage_map_follows_the_corner_bias(tmp_path, lef_folder):
+    figures = tmp_path / "figures" / "embias_c2keeper_1"
+    figures.mkdir(parents=True)
+    data = json.loads((FIGURES / "embias_c2keeper_1" / "tt.json").read_text())
+    data.update(corner="tt_standby", bias={"VBN": -0.4, "VBP": 1.6})
+    (figures / "tt_standby.json").write_text(json.dumps(data))
+    text = liberty.library(TT_STANDBY, ["embias_c2keeper_1"], tmp_path / "figures", lef_folder)
+    assert "voltage_map (VBN, -0.4);" in text and "voltage_map (VBP, 1.6);" in text
+
+
+def test_figures_from_other_supplies_fail(tmp_path, lef_folder):
+    figures = tmp_path / "figures" / "embias_c2keeper_1"
+    figures.mkdir(parents=True)
+    data = json.loads((FIGURES / "embias_c2keeper_1" / "tt.json").read_text())
+    data["corner"] = "tt_standby"
+    (figures / "tt_standby.json").write_text(json.dumps(data))
+    with pytest.raises(LibertyError, match="other supplies"):
+        liberty.library(TT_STANDBY, ["embias_c2keeper_1"], tmp_path / "figures", lef_folder)
+
+
+def test_figures_of_another_corner_fail(lef_folder):
+    other = Corner("ss", "ss", 1.08, 125, {"vbn": 0.0, "vbp": 1.08})
+    with pytest.raises(LibertyError, match="no characterisation"):
+        liberty.library(other, ["embias_c2keeper_1"], FIGURES, lef_folder)
+
+
+def test_garbled_figures_fail(tmp_path, lef_folder):
+    figures = tmp_path / "figures" / "embias_c2keeper_1"
+    figures.mkdir(parents=True)
+    (figures / "tt.json").write_text('{"cell": "embias_c2keeper_1", ')
+    with pytest.raises(LibertyError, match="tt.json"):
+        liberty.library(TT, ["embias_c2keeper_1"], tmp_path / "figures", lef_folder)
+
+
+def test_ring_end_has_area_and_supplies_only(tmp_path, lef_folder):
+    text = liberty.library(TT, ["embias_ringend"], FIGURES, lef_folder)
+    cell = written(tmp_path, text).cell("embias_ringend")
+    assert cell.outputs() == [] and cell.inputs() == []
+    assert "pg_pin (VBN)" in text and "pg_type : pwell;" in text
+
+
+def test_lef_without_size_fails(tmp_path):
+    shutil.copy(CASES / "no_size.lef", tmp_path / "embias_ringend.lef")
+    with pytest.raises(LibertyError, match="no SIZE line"):
+        liberty.library(TT, ["embias_ringend"], FIGURES, tmp_path)
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(LibertyError, match="no LEF"):
+        liberty.library(TT, ["embias_ringend"], FIGURES, tmp_path)
+
+
+# STEP CHECK
+
+def figures_with(delays):
+    return {"slews_ns": [0.0186, 0.0966], "loads_pf": [0.001, 0.0234],
+            "arcs": {"A": {"rise": {"delay_ns": delays, "transition_ns": [[0.04, 0.2], [0.05, 0.2]]}}}}
+
+
+def test_step_check_finds_the_worst_point_in_both_orders():
+    reference = figures_with([[0.1, 0.2], [0.1, 0.2]])
+    first = figures_with([[0.1075, 0.2], [0.1, 0.205]])
+    share, where = stepcheck.compare(reference, first)
+    assert share == pytest.approx(1.5) and "0.0186 ns, 0.001 pF" in where
+    second = figures_with([[0.1, 0.205], [0.1075, 0.2]])
+    share, where = stepcheck.compare(reference, second)
+    assert share == pytest.approx(1.5) and "0.0966 ns, 0.001 pF" in where
+
+
+def test_step_check_on_other_grids_fails():
+    other = figures_with([[0.1, 0.2], [0.1, 0.2]])
+    other["loads_pf"] = [0.001, 0.039]
+    with pytest.raises(StepCheckError, match="different grids"):
+        stepcheck.compare(figures_with([[0.1, 0.2], [0.1, 0.2]]), other)
+
+
+def test_step_check_on_a_garbled_file_fails(tmp_path):
+    path = tmp_path / "tt.json"
+    path.write_text('{"arcs": ')
+    with pytest.raises(StepCheckError):
+        stepcheck.load(path)
