@@ -526,6 +526,7 @@ def characterise(pairs, workers=2, out=OUT, extracted=EXTRACTED, slews=KIT_SLEWS
     tasks = [("leakage", key[0], every_corner[key[1]], None, (), str(extracted)) for key in grids]
     tasks += [transient(key, slew, loads) for key in grids for slew in slews]
     collect(run_all(tasks, workers, out / "run"))
+    print(f"{len(tasks)} ngspice runs on the kit's grid")
     figures = {key: figures_of(key) for key in grids}
 
     # BENDS
@@ -547,6 +548,7 @@ def characterise(pairs, workers=2, out=OUT, extracted=EXTRACTED, slews=KIT_SLEWS
                     tasks.append(transient(key, slew, chosen_loads))
         if tasks:
             collect(run_all(tasks, workers, out / "run"))
+            print(f"{len(tasks)} ngspice runs at added points of {', '.join(f'{c} at {k}' for c, k in changed)}")
             figures.update({key: figures_of(key) for key in changed})
 
     for (cell_name, corner_name), result in figures.items():

@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from embias import characterise
+from embias import characterise, spiceraw
 from embias.characterise import CELLS, CharacteriseError, Corner
+from embias.spiceraw import RawError
 
 CASES = Path(__file__).resolve().parent / "cases"
 SUTHERLAND = CELLS["embias_c2sutherland_1"]
@@ -162,3 +163,23 @@ def test_deck_has_one_thread_and_the_corner_models(tmp_path):
     assert "set num_threads=1" in deck
     assert ".lib cornerMOSlv.lib mos_tt" in deck
     assert "Cload_1 q_1 0 0.3p" in deck
+
+
+# NGSPICE FAILURES
+
+def test_deck_that_ngspice_refuses_fails(tmp_path):
+    deck = "* refused\nX1 a b nosuchcell\n.control\nop\nwrite leakage.raw v(a)\nquit\n.endc\n.end\n"
+    with pytest.raises(CharacteriseError, match="ngspice failed"):
+        characterise.simulate(tmp_path, deck, "leakage.raw", ["v(a)"], least_points=1)
+
+
+def test_run_that_writes_no_raw_file_fails(tmp_path):
+    deck = "* no output\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nquit\n.endc\n.end\n"
+    with pytest.raises(RawError, match="no raw file"):
+        characterise.simulate(tmp_path, deck, "leakage.raw", ["v(a)"], least_points=1)
+
+
+def test_empty_raw_file_fails(tmp_path):
+    (tmp_path / "empty.raw").write_bytes(b"")
+    with pytest.raises(RawError, match="not an ngspice binary raw file"):
+        spiceraw.read(tmp_path / "empty.raw")

@@ -11,27 +11,37 @@ EMBIAS generates body-biased asynchronous cells for the IHP SG13G2 kit, and will
 | embias_c2keeper_1 | Q = AB + Q(A + B), weak feedback (keeper) | 9 | 21.77 um² |
 | embias_ringend | closes the isolation ring, ties the ring NWell to VBP | 3 | 7.26 um² |
 
-Ports are ordered inputs, outputs, VDD, VSS, VBN, VBP. The areas are those that `signoff run` measured on the built layouts. The slice template, with its site, rails, tracks and wells, is described in doc/slice.rst, and the cells, their sizes and a first schematic run (`make sizing`) in doc/cells.rst. The cells, corners, macros and benches still to come are listed in signoff/pending.
+Ports are ordered inputs, outputs, VDD, VSS, VBN, VBP. The areas are those that `signoff run` measured on the built layouts. The slice template, with its site, rails, tracks and wells, is described in doc/slice.rst, and the cells, their sizes, their characterisation and the kit reference C-element in doc/cells.rst. The cells, corners, macros and benches still to come are listed in signoff/pending.
+
+## Views
+
+| view | path | corners |
+|---|---|---|
+| layout | build/gds/CELL.gds (built, not committed) | |
+| LEF | lef/CELL.lef, lef/embias_site.lef | |
+| Liberty | lib/embias_CORNER.lib | tt (1.20 V, 25 °C), ss (1.08 V, 125 °C), tt_standby and ss_standby (bodies at VRBN and VRBP) |
+| schematic | cells/CELL.spice | |
+| Verilog | cells/CELL.v, with specify delays from the tt Liberty | |
 
 ## Set-up
 
 Two commands do the whole set-up on a fresh machine of the project's kind:
 
-    make         # installs the Python dependencies, draws the leaves and writes GDS and LEF under build/
-    make test    # runs the tests, the kit's DRC of the two-row arrays, and signoff run signoff/embias.toml
+    make         # installs the Python dependencies, draws the leaves, writes GDS and LEF, extracts and characterises the cells and writes Liberty under build/
+    make test    # runs the tests, the kit's DRC of the two-row arrays, the kit reference check, and signoff run signoff/embias.toml
 
-`make update-views` copies the built LEF into lef/ and rewrites doc/slice.rst; both are generated files and are committed with their generators.
+`make update-views` copies the built LEF and Liberty into lef/ and lib/, rewrites the specify blocks of cells/CELL.v from lib/embias_tt.lib and rewrites doc/slice.rst. These are generated files and are committed with their generators. `make step-check` compares the characteriser's step settings with a 1 ps step ceiling (about 4 minutes).
 
 ## Tools
 
 | tool | use |
 |---|---|
-| Python 3 with klayout and PyYAML | the generators |
+| Python 3.11 with klayout, PyYAML and NumPy | the generators and the characteriser |
 | KLayout and the kit's DRC deck (ihp-sg13g2 under $PDK_ROOT) | DRC of the arrays |
 | Magic, Netgen, ngspice | used by signoff for extraction, LVS and simulation |
 | signoff | the project's sign-off |
 | pytest | our own tests |
-| ngspice with the kit's models | `make sizing`, the schematic run of doc/cells.rst |
+| ngspice with the kit's models | the characteriser, and `make sizing`, the schematic run of doc/cells.rst |
 
 ## Sign-off
 
