@@ -160,8 +160,8 @@ bias it was run at. ``make lib`` extracts the cells, runs
   less the leakage of the final state over the window and, for a rising Q, the
   load's C·VDD². Edges that do not switch Q go into the input pin's
   ``internal_power``. A rising input that does not switch Q returns charge to
-  VDD through the gate and wiring capacitance, so those values are negative and
-  cancel the falling edge's to within a few percent.
+  VDD through the gate and wiring capacitance, so those values are negative
+  (−1.3 to −2.6 fJ at tt), while such falling edges draw 0.6 to 3.0 fJ.
 - Leakage of each of the six legal states (A B Q of 000, 010, 011, 100, 101 and
   111) is a DC operating point with node sets on Q and nQ, from VDD, VBN and
   VBP. Input gate current is not included.

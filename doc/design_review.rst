@@ -134,8 +134,8 @@ held" and are not repeated here.
 Second review of the plan
 -------------------------
 
-A second review of the plan came as an issue filed by a person. It raised four
-cases, worked out by reasoning, and nothing was simulated for it. All four hold
+A second review of the plan came as an issue. It raised four cases, worked out
+by reasoning, and nothing was simulated for it. All four hold
 for the plan. None of the parts concerned is built yet, so for each case we
 state the rule that the design carries and the open row that holds it until
 its bench or macro runs.
@@ -191,3 +191,47 @@ its bench or macro runs.
        The tiler places as many switches in parallel as the macro needs, and
        the wake bench also runs on one larger size.
      - The tiler is not built. Open row ``project:macro:tiler``.
+
+Changes to the locked specification
+-----------------------------------
+
+Sections 13 to 18 of "Design review of the EMBIAS architecture" changed the
+locked specification, which the project now holds in an equal copy. Each
+change and where it stands:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - No.
+     - Change
+     - Where it stands
+   * - 13
+     - The leakage rows of fill and ring-end are printed only (stretch), and
+       a count row asks for at least 8 of the 10 leaves at or under 0.9.
+     - The two printed rows left the pending list. The count row
+       ``embias:spec:leak_cut_leaves`` is open until the leakage bench and
+       all ten leaves exist.
+   * - 14
+     - VRBP is VDD + 0.2 V at 125 °C (1.28 V at ss) and VDD + 0.4 V at 25 °C.
+     - The ss_standby Liberty is characterised with VBP at 1.28 V, and its
+       voltage_map says so. The leakage rows stay open
+       (``project:bench:leakage``).
+   * - 15
+     - The ring-end has no function and no bench key.
+     - Its Liberty cell has area and supply pins only. signoff's liberty and
+       logic checks pass and note it as a cell with no output.
+   * - 16
+     - Standby power, retention, wake and stress share one standby bench per
+       corner, and the 8 by 16 FIFO has its own wake row.
+     - The rows now name the standby bench. ``embias:spec:wake_time_large``
+       is open.
+   * - 17
+     - The resettable C2 must fit the area goal, so its base must leave a
+       site free within 11 sites.
+     - Open with the cell, ``project:cell:embias_c2reset_1``.
+   * - 18
+     - The isolation junction has a limit of 8.7 V.
+     - Open as ``embias:spec:stress_isolation_junction`` until the stress
+       check runs on the standby bench.
+
