@@ -154,7 +154,8 @@ bias it was run at. ``make lib`` extracts the cells, runs
   Q. Where an arc can start from more than one side state the table keeps the
   slowest per point, which the plus C-element will need.
 - Pin capacitance is the charge drawn from the input's source over its edge,
-  divided by VDD, averaged over the edges at 1 fF with the range in
+  divided by VDD, averaged over the edges at 1 fF and every input transition,
+  with the range in
   ``rise_capacitance_range`` and ``fall_capacitance_range``.
 - Internal energy is the energy from VDD, VBN and VBP over the edge's window,
   less the leakage of the final state over the window and, for a rising Q, the
@@ -166,8 +167,16 @@ bias it was run at. ``make lib`` extracts the cells, runs
   111) is a DC operating point with node sets on Q and nQ, from VDD, VBN and
   VBP. Input gate current is not included.
 - Runs use one ngspice thread, a fixed seed, a step ceiling of 0.1 ns and the
-  options ``trtol=1 reltol=1e-5``. ``make step-check`` compares these settings
-  with a 1 ps ceiling on the keeper slice at tt.
+  options ``trtol=1 reltol=1e-5``. A plain 20 ps ceiling put 1 fF transitions
+  up to 3 ps high, past signoff's 2 ps. ``make step-check`` compares our
+  settings with a 1 ps ceiling on the keeper slice at tt. Its run for this
+  note found every delay and transition within 0.21 of signoff's allowance (5
+  percent or 2 ps), the worst being the A fall transition at 1.263 ns and 1 fF
+  (57.75 ps against 58.36 ps).
+- Two workers run the 114 ngspice runs of the three C2 slices at four corners
+  and the kit reference at two (one leakage run and one run per input
+  transition for each, and two for the added points). ``make lib`` took 2 min
+  50 s on 2 cores in the run for this note, with at most 110 MB resident.
 
 signoff's liberty, logic and arcs checks pass for the three C2 slices at all
 four corners. The ring-end has no output, so its Liberty cell has area and
