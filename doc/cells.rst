@@ -155,8 +155,7 @@ bias it was run at. ``make lib`` extracts the cells, runs
   slowest per point, which the plus C-element will need.
 - Pin capacitance is the charge drawn from the input's source over its edge,
   divided by VDD, averaged over the edges at 1 fF and every input transition,
-  with the range in
-  ``rise_capacitance_range`` and ``fall_capacitance_range``.
+  with the range in ``rise_capacitance_range`` and ``fall_capacitance_range``.
 - Internal energy is the energy from VDD, VBN and VBP over the edge's window,
   less the leakage of the final state over the window and, for a rising Q, the
   load's C·VDD². Edges that do not switch Q go into the input pin's
