@@ -246,7 +246,7 @@ def transient_deck(cell, corner, slew_ns, loads, extracted=EXTRACTED):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", steps, ramp, saved
+    return "\n".join(lines) + "\n", steps, saved
 
 
 def leakage_deck(cell, corner, extracted=EXTRACTED):
@@ -299,7 +299,7 @@ def simulate(folder, deck, raw_name, expected, least_points=2):
     return spiceraw.read(raw, expected, least_points)
 
 
-def measure_transient(cell, corner, slew_ns, loads, steps, ramp, vectors):
+def measure_transient(cell, corner, slew_ns, loads, steps, vectors):
     """Per load and step: delay, transition, input charge and supply energy."""
     time = vectors["time"]
     vdd = corner.vdd
@@ -356,9 +356,9 @@ def run_task(task):
         deck, states, saved = leakage_deck(cell, corner, extracted)
         vectors = simulate(_worker_folder, deck, "leakage.raw", saved, least_points=1)
         return task, measure_leakage(cell, corner, states, vectors)
-    deck, steps, ramp, saved = transient_deck(cell, corner, slew_ns, loads, extracted)
+    deck, steps, saved = transient_deck(cell, corner, slew_ns, loads, extracted)
     vectors = simulate(_worker_folder, deck, "transient.raw", saved)
-    return task, measure_transient(cell, corner, slew_ns, loads, steps, ramp, vectors)
+    return task, measure_transient(cell, corner, slew_ns, loads, steps, vectors)
 
 
 def run_all(tasks, workers, folder):

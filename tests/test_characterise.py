@@ -125,12 +125,12 @@ def test_added_points_sit_beside_the_sharpest_bend():
 # MEASUREMENT ERRORS
 
 def test_unsettled_output_fails():
-    steps, ramp, stop = characterise.plan(SUTHERLAND, 0.05)
+    steps, _, stop = characterise.plan(SUTHERLAND, 0.05)
     time = np.linspace(0.0, stop + 0.5e-9, 2001)
     vectors = {"time": time, "v(a_0)": np.zeros_like(time), "v(b_0)": np.zeros_like(time),
                "v(q_0)": np.full_like(time, 0.6)}
     with pytest.raises(CharacteriseError, match="not settled"):
-        characterise.measure_transient(SUTHERLAND, TT, 0.05, (0.001,), steps, ramp, vectors)
+        characterise.measure_transient(SUTHERLAND, TT, 0.05, (0.001,), steps, vectors)
 
 
 def test_leakage_state_that_flipped_fails():
@@ -159,7 +159,7 @@ def test_missing_netlist_fails(tmp_path):
 
 def test_deck_has_one_thread_and_the_corner_models(tmp_path):
     (tmp_path / "embias_c2sutherland_1.spice").write_text("* empty\n")
-    deck, _, _, _ = characterise.transient_deck(SUTHERLAND, TT, 0.05, (0.001, 0.3), extracted=tmp_path)
+    deck, _, _ = characterise.transient_deck(SUTHERLAND, TT, 0.05, (0.001, 0.3), extracted=tmp_path)
     assert "set num_threads=1" in deck
     assert ".lib cornerMOSlv.lib mos_tt" in deck
     assert "Cload_1 q_1 0 0.3p" in deck
