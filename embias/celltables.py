@@ -3,11 +3,11 @@ import sys
 from pathlib import Path
 
 from embias import characterise, libertytables
+from embias.characterise import COMPARISON_LOAD_PF as LOAD_PF
+from embias.characterise import COMPARISON_TRANSITION_NS as TRANSITION_NS
 from embias.kitreference import read_characterised
 
 ROOT = Path(__file__).resolve().parent.parent
-LOAD_PF = 0.015
-SLEW_NS = 0.05
 
 
 def rst_table(header, rows):
@@ -35,18 +35,18 @@ def kit_delays(kit, pin, slew, load):
 def summary(library, kit, cells, corner):
     header = ["cell", "A rise/fall (fF)", "B rise/fall (fF)", "delay A rise/fall", "delay B rise/fall",
               "transition A rise/fall", "average delay / kit"]
-    kit_average = sum(kit_delays(kit, "A", SLEW_NS, LOAD_PF) + kit_delays(kit, "B", SLEW_NS, LOAD_PF)) / 4
+    kit_average = sum(kit_delays(kit, "A", TRANSITION_NS, LOAD_PF) + kit_delays(kit, "B", TRANSITION_NS, LOAD_PF)) / 4
     rows = []
     for name in cells:
         cell = library.cell(name)
         output = cell.pin("Q")
-        a, b = (arc_figures(output, pin, SLEW_NS, LOAD_PF) for pin in ("A", "B"))
+        a, b = (arc_figures(output, pin, TRANSITION_NS, LOAD_PF) for pin in ("A", "B"))
         average = (a[0] + a[1] + b[0] + b[1]) / 4
         capacitance = [f"{cell.pin(pin).capacitance('rise') * 1000:.2f} / {cell.pin(pin).capacitance('fall') * 1000:.2f}"
                        for pin in ("A", "B")]
         rows.append([name] + capacitance + [f"{ps(a[0])} / {ps(a[1])}", f"{ps(b[0])} / {ps(b[1])}",
                                             f"{ps(a[2])} / {ps(a[3])}", f"{average / kit_average:.2f}"])
-    a, b = kit_delays(kit, "A", SLEW_NS, LOAD_PF), kit_delays(kit, "B", SLEW_NS, LOAD_PF)
+    a, b = kit_delays(kit, "A", TRANSITION_NS, LOAD_PF), kit_delays(kit, "B", TRANSITION_NS, LOAD_PF)
     rows.append(["kit reference", "", "", f"{ps(a[0])} / {ps(a[1])}", f"{ps(b[0])} / {ps(b[1])}", "", "1.00"])
     return f"{corner}, 50 ps input transition, 15 fF, delays and transitions in ps\n\n" + rst_table(header, rows)
 
@@ -63,8 +63,8 @@ def sweeps(library, kit, name):
     header[0] = "load (fF)"
     rows = []
     for load in characterise.KIT_LOADS:
-        rows.append([f"{load * 1000:g}"] + [ps(v) for v in arc_figures(output, "A", SLEW_NS, load)]
-                    + [ps(v) for v in kit_delays(kit, "A", SLEW_NS, load)])
+        rows.append([f"{load * 1000:g}"] + [ps(v) for v in arc_figures(output, "A", TRANSITION_NS, load)]
+                    + [ps(v) for v in kit_delays(kit, "A", TRANSITION_NS, load)])
     return (f"{name}, A to Q at tt, 15 fF\n\n{by_slew}\n\n"
             f"{name}, A to Q at tt, 50 ps input transition\n\n{rst_table(header, rows)}")
 

@@ -22,6 +22,10 @@ KIT_SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 KIT_LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 LOWER, UPPER, MIDDLE = 0.2, 0.8, 0.5
 
+# The point at which the cell note, the kit reference check and the specify delays read the tables.
+COMPARISON_TRANSITION_NS = 0.05
+COMPARISON_LOAD_PF = 0.015
+
 FIRST_EDGE_NS = 1.0
 SWITCH_SETTLE_NS = 10.0
 HOLD_SETTLE_NS = 1.5

@@ -7,6 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from embias import libertytables
+from embias.characterise import COMPARISON_LOAD_PF as LOAD_PF
+from embias.characterise import COMPARISON_TRANSITION_NS as TRANSITION_NS
 from embias.libertytables import LibertyError
 
 CELL = "embias_kitref_c2"
@@ -14,8 +16,6 @@ KIT_LIBERTY = {
     "tt": "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
     "ss": "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib",
 }
-TRANSITION_NS = 0.05
-LOAD_PF = 0.015
 # The fall paths are 1.54 to 1.65 times the rise paths, so a swapped edge is at least 35 percent off.
 LIMIT = 0.25
 ARCS = (("A", "rise"), ("A", "fall"), ("B", "rise"), ("B", "fall"))

@@ -4,14 +4,11 @@ import re
 from pathlib import Path
 
 from embias import characterise
+from embias.libertytables import LibertyError
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS_WITHOUT_LOGIC = ("embias_ringend",)
 C_ELEMENT_TABLE = "L L : - : L, H H : - : H, L H : - : N, H L : - : N"
-
-
-class LibertyError(Exception):
-    pass
 
 
 def numbers(values, digits=6):

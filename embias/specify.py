@@ -4,11 +4,12 @@ import sys
 from pathlib import Path
 
 from embias import libertytables
+from embias.characterise import COMPARISON_LOAD_PF as LOAD_PF
+from embias.characterise import COMPARISON_TRANSITION_NS as TRANSITION_NS
 from embias.libertytables import LibertyError
 
-TRANSITION_NS = 0.05
-LOAD_PF = 0.015
-MARKER = "// Path delays from the tt Liberty at 50 ps and 15 fF, written by embias/specify.py."
+MARKER = (f"// Path delays from the tt Liberty at {TRANSITION_NS * 1000:g} ps and {LOAD_PF * 1000:g} fF, "
+          "written by embias/specify.py.")
 # The block claims the tt corner, so the Liberty must be at its supply and temperature.
 TT_VOLTAGE = 1.2
 TT_TEMPERATURE = 25.0
