@@ -429,7 +429,7 @@ def assemble(cell, corner, slews, loads, transient_rows, leakage_rows):
     """Liberty-ready figures of one cell at one corner from the rows of every run."""
     shape = (len(slews), len(loads))
     leakage = {(tuple(row["inputs"]), row["state"]): row["power_pw"] for row in leakage_rows}
-    arcs, energy, charges, passive = {}, {}, {}, {}
+    arcs, charges, passive = {}, {}, {}
     for (slew_index, load_indices), rows in transient_rows:
         for row in rows:
             i, j = slew_index, load_indices[row["load"]]
