@@ -3,7 +3,7 @@ CONFIG := signoff/embias.toml
 
 KIT_REFERENCE_CELLS := sg13g2_o21ai_1 sg13g2_inv_1 sg13g2_a21o_1
 
-.PHONY: all deps views extract lib update-views test pytest pins arrays-drc kit-reference specify-check signoff step-check sizing clean
+.PHONY: all deps views extract lib update-views test pytest pins arrays-drc kit-reference specify-check leakage-check signoff step-check leakage-sweep sizing clean
 
 all: deps views lib
 
@@ -22,14 +22,14 @@ lib: extract
 	$(PYTHON) -m embias.characterise --kit-reference
 	$(PYTHON) -m embias.liberty
 
-# Refresh the committed LEF, Liberty, specify blocks and doc/slice.rst after a change to the generators.
+# Refresh the committed LEF, Liberty, bench decks, specify blocks and doc/slice.rst after a change to the generators.
 update-views:
 	$(PYTHON) -m embias.build --update
 	mkdir -p lib
 	cp build/lib/embias_*.lib lib/
 	$(PYTHON) -m embias.specify lib/embias_tt.lib cells/*.v
 
-test: views pytest pins arrays-drc kit-reference specify-check signoff
+test: views pytest pins arrays-drc kit-reference specify-check leakage-check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -46,8 +46,18 @@ kit-reference:
 specify-check:
 	$(PYTHON) -m embias.specify --check lib/embias_tt.lib cells/*.v
 
+# The leakage bench at tt and ss on our own runs, against the Liberty leakage and the kit's isolbox model.
+leakage-check:
+	$(PYTHON) -m embias.leakagestudy run
+	$(PYTHON) -m embias.leakagestudy compare
+
 signoff:
 	signoff run $(CONFIG)
+
+# Standby power of the C2 leaves against VRBN and VRBP at tt and ss, for doc/study.rst.
+leakage-sweep: extract
+	$(PYTHON) -m embias.leakagestudy sweep
+	$(PYTHON) -m embias.studytables
 
 # Schematic delays and slews of the C2 slices and the kit's inverter at 15 fF (doc/cells.rst).
 sizing:

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from embias import arrays, leaves, lef, slicedoc, template
+from embias import arrays, leakage, leaves, lef, slicedoc, template
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -22,6 +22,7 @@ def build(out):
         (lefs / f"{name}.lef").write_text(lef.macro(builder, endcap=name == "embias_ringend"))
     (lefs / "embias_site.lef").write_text(lef.site(slice_))
     arrays.write(gds / "embias_arrays.gds")
+    leakage.write_bench(out / "benches" / "leakage.sp", gds)
     return sorted(p.name for p in lefs.iterdir())
 
 
@@ -29,7 +30,7 @@ def main():
     parser = argparse.ArgumentParser(description="Draw the EMBIAS leaves and write their views.")
     parser.add_argument("--out", default=str(ROOT / "build"))
     parser.add_argument("--update", action="store_true",
-                        help="copy the built LEF into lef/ and rewrite doc/slice.rst")
+                        help="copy the built LEF and bench decks into lef/ and benches/, and rewrite doc/slice.rst")
     args = parser.parse_args()
     out = Path(args.out)
     names = build(out)
@@ -37,6 +38,7 @@ def main():
         (ROOT / "lef").mkdir(exist_ok=True)
         for name in names:
             shutil.copy(out / "lef" / name, ROOT / "lef" / name)
+        shutil.copy(out / "benches" / "leakage.sp", ROOT / "benches" / "leakage.sp")
         slicedoc.write(ROOT / "doc" / "slice.rst")
     print(f"built {len(names)} LEF views and GDS under {out}")
 

@@ -281,6 +281,12 @@ def _start_worker(folders):
     _worker_folder = Path(folders.get())
 
 
+def worker_folder():
+    if _worker_folder is None:
+        raise CharacteriseError("no run folder: not inside a worker of run_all")
+    return _worker_folder
+
+
 def simulate(folder, deck, raw_name, expected, least_points=2):
     folder = Path(folder)
     (folder / "deck.sp").write_text(deck)
@@ -365,7 +371,7 @@ def run_task(task):
     return task, measure_transient(cell, corner, slew_ns, loads, steps, vectors)
 
 
-def run_all(tasks, workers, folder):
+def run_all(tasks, workers, folder, function=run_task):
     folder = Path(folder)
     manager = multiprocessing.Manager()
     folders = manager.Queue()
@@ -375,7 +381,7 @@ def run_all(tasks, workers, folder):
         shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", worker)
         folders.put(str(worker))
     with multiprocessing.Pool(workers, initializer=_start_worker, initargs=(folders,)) as pool:
-        return list(pool.imap_unordered(run_task, tasks))
+        return list(pool.imap_unordered(function, tasks))
 
 
 # TABLES

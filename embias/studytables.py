@@ -1,0 +1,114 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from embias import leakagestudy
+from embias.celltables import rst_table
+from embias.leakage import LeakageError
+
+OUT = leakagestudy.OUT
+STRESS_NAMES = {
+    "vgs_max_v": "abs VGS, VGD, VGB",
+    "vdb_nmos_max_v": "abs VDB, VSB, NMOS",
+    "vdb_pmos_max_v": "abs VDB, VSB, PMOS",
+    "forward_max_v": "forward junction",
+    "iso_junction_max_v": "isolated PWell to nBuLay",
+}
+
+
+def _load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LeakageError(f"no figures {path}; run the leakage study first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise LeakageError(f"{path}: {error}") from None
+
+
+def power(value):
+    return f"{value:.1f}" if abs(value) >= 10 else f"{value:.3g}"
+
+
+def leakage_table(runs):
+    rows = []
+    for corner, run in runs.items():
+        reference = run["results"]["kitref_c2"]["rail_pw"]
+        for name, result in run["results"].items():
+            if "ratio" not in result:
+                continue
+            devices = "" if result["ratio_devices"] is None else f"{result['ratio_devices']:.3f}"
+            share = result["standby_junction_pw"] / result["standby_pw"]
+            rows.append([name, corner, power(result["rail_pw"]), power(result["standby_pw"]),
+                         f"{result['ratio']:.3f}", devices,
+                         f"{result['worst_state']} ({result['worst_state_ratio']:.2f})", f"{share:.1%}",
+                         f"{result['rail_pw'] / reference:.2f}" if result["ratio_devices"] is not None else ""])
+        rows.append(["kit reference", corner, power(reference), "", "", "", "", "", "1"])
+    header = ["leaf", "corner", "rails (pW)", "standby (pW)", "ratio", "ratio without junctions",
+              "worst state (standby over rails)", "junction share in standby", "rails against kit reference"]
+    return rst_table(header, rows)
+
+
+def stress_table(runs):
+    rows = []
+    for corner, run in runs.items():
+        for figure, label in STRESS_NAMES.items():
+            worst = run["stress"]["figures"][figure]
+            if worst is None:
+                raise LeakageError(f"{corner}: stress figure {figure} was not measured")
+            rows.append([corner, label, f"{worst['value']:.2f}", f"{worst['limit']:.2f}",
+                         f"{worst['limit'] - worst['value']:.2f}", f"{worst['quantity']} of {worst['device']}"])
+    return rst_table(["corner", "quantity", "worst (V)", "limit (V)", "margin (V)", "where"], rows)
+
+
+def sweep_table(rows, corner, name):
+    chosen = [row for row in rows if row["corner"] == corner]
+    if not chosen:
+        raise LeakageError(f"the sweep has no point at {corner}")
+    vrbns = sorted({row["vrbn"] for row in chosen}, reverse=True)
+    vrbps = sorted({row["vrbp"] for row in chosen})
+    cells = {(row["vrbn"], row["vrbp"]): row for row in chosen}
+    body = []
+    for vrbn in vrbns:
+        line = [f"{vrbn:g}"]
+        for vrbp in vrbps:
+            row = cells.get((vrbn, vrbp))
+            if row is None:
+                raise LeakageError(f"the sweep at {corner} lacks VRBN {vrbn} V, VRBP {vrbp} V")
+            if not row["stress"]["holds"]:
+                line.append("stress")
+                continue
+            result = row["cells"][name]
+            line.append(f"{result['ratio']:.2f}" + ("*" if result["worse_states"] else ""))
+        body.append(line)
+    return rst_table(["VRBN (V) / VRBP (V)"] + [f"{vrbp:g}" for vrbp in vrbps], body)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the tables of the leakage study for doc/study.rst.")
+    parser.add_argument("--out", default=str(OUT))
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    try:
+        runs = {corner: _load(out / f"{corner}.json") for corner in leakagestudy.CORNERS}
+        print(leakage_table(runs))
+        print(stress_table(runs))
+        sweep = out / "sweep.json"
+        if sweep.is_file():
+            rows = _load(sweep)
+            names = sorted(rows[0]["cells"]) if rows else []
+            for corner in leakagestudy.CORNERS:
+                for name in names:
+                    print(f"{name} at {corner}\n")
+                    print(sweep_table(rows, corner, name))
+                    best = leakagestudy.best_bias(rows, name)[corner]
+                    print(f"lowest ratio {best[2]:.3f} at VRBN {best[0]:g} V, VRBP {best[1]:g} V\n")
+    except LeakageError as error:
+        print(f"LEAKAGE ERROR {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,13 @@
+library (leakage_case_tt_standby) {
+  leakage_power_unit : "1pW";
+  cell (embias_c2keeper_1) {
+    leakage_power () {
+      when : "!A&!B&!Q";
+      value : 96.0;
+    }
+    leakage_power () {
+      when : "A&B&Q";
+      value : 138.0;
+    }
+  }
+}
