@@ -23,6 +23,9 @@ GMIN = 1e-18
 # A held node further than this share of VDD from its level means the operating point fell into another state.
 STATE_TOLERANCE = 0.1
 
+# Standby at the rail voltages gives the rail figures again to within solver noise, which must not mark a state.
+WORSE_SHARE = 1e-6
+
 RAIL, STANDBY = "rail", "standby"
 BIAS_LEVELS = {RAIL: ("0", "{vdd}"), STANDBY: ("{vrbn}", "{vrbp}")}
 SUPPLIES = ("VDD", "VSS", "VBN", "VBP")
@@ -219,7 +222,8 @@ def summary(rows):
         devices = result["rail_devices_pw"] > 0 and result["standby_devices_pw"] > 0
         result["ratio_devices"] = result["standby_devices_pw"] / result["rail_devices_pw"] if devices else None
         rails = {row["state"]: row["power_pw"] for row in by_bias[RAIL]}
-        result["worse_states"] = [row["state"] for row in by_bias[STANDBY] if row["power_pw"] > rails[row["state"]]]
+        result["worse_states"] = [row["state"] for row in by_bias[STANDBY]
+                                  if row["power_pw"] > rails[row["state"]] * (1 + WORSE_SHARE)]
         worst = max(by_bias[STANDBY], key=lambda row: row["power_pw"] / rails[row["state"]])
         result["worst_state"] = worst["state"]
         result["worst_state_ratio"] = worst["power_pw"] / rails[worst["state"]]

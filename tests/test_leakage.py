@@ -140,6 +140,11 @@ def test_worst_state_is_the_greatest_standby_over_rail(rail, standby, worst):
 
 def test_state_leaking_more_in_standby_is_listed():
     assert leakage.summary(rows([100.0, 300.0], [100.1, 100.0]))["worse_states"] == ["s0"]
+    assert leakage.summary(rows([100.0, 300.0], [100.0002, 100.0]))["worse_states"] == ["s0"]
+
+
+def test_standby_equal_to_the_rails_within_solver_noise_is_not_worse():
+    assert leakage.summary(rows([100.0, 300.0], [100.00005, 300.0]))["worse_states"] == []
 
 
 def test_non_positive_rail_power_fails():
