@@ -1,14 +1,13 @@
 import argparse
 import json
-import multiprocessing
 import os
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from embias import characterise, junctions, spiceraw
-from embias.characterise import CELLS, KIT_REFERENCE, Corner
+from embias import characterise, junctions, spiceraw, stress
+from embias.characterise import CELLS, KIT_REFERENCE
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "leakage.sp"
@@ -309,8 +308,6 @@ def figure_lines(results, rows):
 
 def post(folder, limits=characterise.LIMITS, gds_folder=ROOT / "build" / "gds"):
     """Figures of one signoff run of the bench, from the operating point that its deck wrote."""
-    from embias import stress
-
     folder = Path(folder)
     leaves = library_leaves()
     figures = junction_figures([leaf.name for leaf in leaves], gds_folder)
@@ -348,8 +345,6 @@ def main(argv=None):
     except LeakageError as error:
         print(f"LEAKAGE ERROR {error}", file=sys.stderr)
         return 2
-    from embias import stress
-
     print("\n".join(lines))
     print("\n".join(stress.summary(report, os.environ.get("SIGNOFF_CORNER"))))
     return 0 if report.holds else 1

@@ -5,7 +5,8 @@ import shutil
 import sys
 from pathlib import Path
 
-from embias import characterise, leakage, libertytables, spiceraw
+from embias import characterise, leakage, libertytables, spiceraw, stress
+from embias.liberty import condition
 from embias.leakage import LeakageError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,8 +56,6 @@ def deck(corner, params, leaves, figures, extracted=EXTRACTED, reference=True):
 
 def run_point(task):
     """One operating point of every leaf, with the stress check over it."""
-    from embias import stress
-
     corner, params, names, figures, extracted, reference = task
     leaves = [leakage.LEAVES[name] for name in names]
     folder = characterise.worker_folder()
@@ -76,8 +75,6 @@ def run_point(task):
 
 def stress_record(report):
     """Worst value and device of each stress figure, and whether every limit holds."""
-    from embias import stress
-
     figures = {}
     for figure in stress.FIGURES:
         worst = report.worst.get(figure)
@@ -161,8 +158,6 @@ def liberty_leakage(path, cell, when):
 
 def compare(bench, libraries, leaf=COMPARISON_LEAF, state=COMPARISON_STATE, share=COMPARISON_SHARE):
     """Device leakage of one state on the bench (junctions taken out) against the Liberty of each bias."""
-    from embias.liberty import condition
-
     cell = leakage.LEAVES[leaf]
     vector, held = state
     name = leakage.state_name(cell, vector, held)
@@ -220,6 +215,16 @@ def compare_junctions(bench, isolbox_pw, leaf=COMPARISON_LEAF, share=COMPARISON_
 
 # MAIN
 
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LeakageError(f"no figures {path}; run python3 -m embias.leakagestudy first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise LeakageError(f"{path}: {error}") from None
+
+
 def _figures(leaves):
     return leakage.junction_figures([leaf.name for leaf in leaves])
 
@@ -253,16 +258,10 @@ def main(argv=None):
                 for corner, (vrbn, vrbp, ratio) in sorted(best_bias(rows, leaf.short).items()):
                     print(f"{leaf.short} {corner}: lowest ratio {ratio:.3f} at VRBN {vrbn:g} V, VRBP {vrbp:g} V")
         else:
-            path = out / "tt.json"
-            if not path.is_file():
-                raise LeakageError(f"no bench figures {path}; run python3 -m embias.leakagestudy run first")
-            bench = json.loads(path.read_text())["results"]
+            bench = load(out / "tt.json")["results"]
             libraries = {bias: ROOT / "lib" / f"embias_{corner}.lib" for bias, corner in COMPARISON_CORNERS.items()}
             holds, lines = compare(bench, libraries)
-            path = out / f"{JUNCTION_CORNER}.json"
-            if not path.is_file():
-                raise LeakageError(f"no bench figures {path}; run python3 -m embias.leakagestudy run first")
-            bench = json.loads(path.read_text())["results"]
+            bench = load(out / f"{JUNCTION_CORNER}.json")["results"]
             corner = every_corner[JUNCTION_CORNER]
             figures = _figures([leakage.LEAVES[COMPARISON_LEAF]])[COMPARISON_LEAF]
             junctions_hold, more = compare_junctions(bench, isolbox_power(corner, figures, out / "isolbox"))

@@ -1,5 +1,4 @@
 import argparse
-import json
 import sys
 from pathlib import Path
 
@@ -15,16 +14,6 @@ STRESS_NAMES = {
     "forward_max_v": "forward junction",
     "iso_junction_max_v": "isolated PWell to nBuLay",
 }
-
-
-def _load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LeakageError(f"no figures {path}; run the leakage study first")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise LeakageError(f"{path}: {error}") from None
 
 
 def power(value):
@@ -91,12 +80,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out)
     try:
-        runs = {corner: _load(out / f"{corner}.json") for corner in leakagestudy.CORNERS}
+        runs = {corner: leakagestudy.load(out / f"{corner}.json") for corner in leakagestudy.CORNERS}
         print(leakage_table(runs))
         print(stress_table(runs))
         sweep = out / "sweep.json"
         if sweep.is_file():
-            rows = _load(sweep)
+            rows = leakagestudy.load(sweep)
             names = sorted(rows[0]["cells"]) if rows else []
             for corner in leakagestudy.CORNERS:
                 for name in names:
