@@ -20,7 +20,8 @@ VRBN and VBP at VRBP. Each copy has sources of its own, so the power of each
 supply (VDD, VSS, VBN, VBP) is read apart. The kit reference C-element
 (sg13g2_o21ai_1, sg13g2_inv_1 and sg13g2_a21o_1, extracted from the kit's
 layouts) sits beside them at the rails only, because kit cells tie their
-bodies to VDD and VSS.
+bodies to VDD and VSS. It carries no well junction, because the kit's diode
+models hold none for an NWell on the substrate.
 
 - Every state is a DC operating point, held by node sets on Q and on the
   inner nodes of the storage loop. A transient average reads high for
@@ -75,24 +76,26 @@ Results
 
 At tt (1.20 V, 25 °C) the standby bias is VRBN = -0.4 V and VRBP = 1.6 V,
 and at ss (1.08 V, 125 °C) it is VRBN = -0.4 V and VRBP = 1.28 V. The
-worst state is the one with the greatest standby-over-rails power. The
-junction share is the power of the isolation junctions over the whole
-standby power.
+worst state is the one with the greatest standby-over-rails power, given in
+brackets. The junction share is the power of the isolation junctions over the
+whole standby power. The stress margin is that of the figure closest to its
+limit over all states of the leaf at both biases (section Device stress).
+The last column is the rail power over that of the kit reference.
 
-==============  ======  ==========  ============  =====  =======================  ================================  =========================  ===========================
-leaf            corner  rails (pW)  standby (pW)  ratio  ratio without junctions  worst state (standby over rails)  junction share in standby  rails against kit reference
-==============  ======  ==========  ============  =====  =======================  ================================  =========================  ===========================
-c2keeper_1      tt      194.7       117.2         0.602  0.602                    a1b1q1 (0.83)                     0.0%                       0.73
-c2sutherland_1  tt      129.9       69.9          0.538  0.538                    a0b0q0 (0.65)                     0.0%                       0.49
-c2vanberkel_1   tt      139.2       70.0          0.503  0.503                    a0b0q0 (0.66)                     0.0%                       0.52
-ringend         tt      0.00115     0.00164       1.427                           static (1.43)                     100.0%
-kit reference   tt      267.4                                                                                                                  1
-c2keeper_1      ss      1005.2      596.4         0.593  0.563                    a1b1q1 (0.89)                     9.8%                       0.71
-c2sutherland_1  ss      706.1       534.4         0.757  0.721                    a1b1q1 (0.91)                     12.2%                      0.50
-c2vanberkel_1   ss      825.2       629.2         0.762  0.729                    a1b1q1 (0.98)                     11.3%                      0.58
-ringend         ss      36.5        43.3          1.186                           static (1.19)                     100.0%
-kit reference   ss      1423.6                                                                                                                 1
-==============  ======  ==========  ============  =====  =======================  ================================  =========================  ===========================
+==============  ======  ==========  ============  =====  =================  =============  ==============  =================  ==============
+leaf            corner  rails (pW)  standby (pW)  ratio  without junctions  worst state    junction share  stress margin (V)  rails over kit
+==============  ======  ==========  ============  =====  =================  =============  ==============  =================  ==============
+c2keeper_1      tt      194.7       117.2         0.602  0.602              a1b1q1 (0.83)  0.0%            0.05 (gate)        0.73
+c2sutherland_1  tt      129.9       69.9          0.538  0.538              a0b0q0 (0.65)  0.0%            0.05 (gate)        0.49
+c2vanberkel_1   tt      139.2       70.0          0.503  0.503              a0b0q0 (0.66)  0.0%            0.05 (gate)        0.52
+ringend         tt      0.00115     0.00164       1.427                     static (1.43)  100.0%
+kit reference   tt      267.4                                                                                                 1
+c2keeper_1      ss      1005.2      596.4         0.593  0.563              a1b1q1 (0.89)  9.8%            0.17 (gate)        0.71
+c2sutherland_1  ss      706.1       534.4         0.757  0.721              a1b1q1 (0.91)  12.2%           0.17 (gate)        0.50
+c2vanberkel_1   ss      825.2       629.2         0.762  0.729              a1b1q1 (0.98)  11.3%           0.17 (gate)        0.58
+ringend         ss      36.5        43.3          1.186                     static (1.19)  100.0%
+kit reference   ss      1423.6                                                                                                1
+==============  ======  ==========  ============  =====  =================  =============  ==============  =================  ==============
 
 - Every C2 meets the specification's bound of 0.9 at both corners. At tt
   the junctions are negligible. At ss they are 5 to 8 percent of the rail

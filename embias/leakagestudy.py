@@ -68,9 +68,23 @@ def run_point(task):
     paths = [folder / "deck.sp"] + netlists(leaves, extracted, reference)
     try:
         report = stress.check(paths, folder / leakage.RAW)
+        for leaf in leaves:
+            if leaf.inputs:
+                own = stress.check(paths, folder / leakage.RAW, select=lambda path: f"{leaf.short}_" in path)
+                results[leaf.short]["stress_margin"] = least_margin(own)
     except stress.StressError as error:
         raise LeakageError(f"stress check: {error}") from None
     return task, results, stress_record(report)
+
+
+def least_margin(report):
+    """The stress figure closest to its limit, and its margin in V."""
+    margins = [(getattr(report.limits, figure) - worst.value, figure)
+               for figure, worst in report.worst.items() if worst is not None]
+    if not margins:
+        raise LeakageError("the stress check measured no figure")
+    margin, figure = min(margins)
+    return {"figure": figure, "margin_v": margin}
 
 
 def stress_record(report):

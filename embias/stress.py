@@ -300,11 +300,17 @@ def _voltages(vectors, nodes, raw_path):
     return found, points
 
 
-def check(netlist_paths, raw_path, limits=Limits()):
-    """Worst of every figure over the devices of the netlists and every point of the raw file."""
+def check(netlist_paths, raw_path, limits=Limits(), select=None):
+    """Worst of every figure over the devices of the netlists and every point of the raw file.
+
+    select, where given, takes a device path and keeps only the devices for which it is true.
+    """
     mos, isolation = devices(netlist_paths)
+    if select is not None:
+        mos = [device for device in mos if select(device.path)]
+        isolation = [diode for diode in isolation if select(diode.path)]
     if not mos:
-        raise StressError("the netlists hold no MOS device")
+        raise StressError("the netlists hold no MOS device" + (" that the selection keeps" if select else ""))
     try:
         vectors = spiceraw.read(raw_path, least_points=1)
     except RawError as error:

@@ -14,10 +14,18 @@ STRESS_NAMES = {
     "forward_max_v": "forward junction",
     "iso_junction_max_v": "isolated PWell to nBuLay",
 }
+SHORT_NAMES = {"vgs_max_v": "gate", "vdb_nmos_max_v": "NMOS bulk", "vdb_pmos_max_v": "PMOS bulk",
+               "forward_max_v": "forward", "iso_junction_max_v": "isolation"}
 
 
 def power(value):
     return f"{value:.1f}" if abs(value) >= 10 else f"{value:.3g}"
+
+
+def margin(least):
+    if least is None:
+        return ""
+    return f"{least['margin_v']:.2f} ({SHORT_NAMES[least['figure']]})"
 
 
 def leakage_table(runs):
@@ -32,10 +40,11 @@ def leakage_table(runs):
             rows.append([name, corner, power(result["rail_pw"]), power(result["standby_pw"]),
                          f"{result['ratio']:.3f}", devices,
                          f"{result['worst_state']} ({result['worst_state_ratio']:.2f})", f"{share:.1%}",
+                         margin(result.get("stress_margin")),
                          f"{result['rail_pw'] / reference:.2f}" if result["ratio_devices"] is not None else ""])
-        rows.append(["kit reference", corner, power(reference), "", "", "", "", "", "1"])
-    header = ["leaf", "corner", "rails (pW)", "standby (pW)", "ratio", "ratio without junctions",
-              "worst state (standby over rails)", "junction share in standby", "rails against kit reference"]
+        rows.append(["kit reference", corner, power(reference), "", "", "", "", "", "", "1"])
+    header = ["leaf", "corner", "rails (pW)", "standby (pW)", "ratio", "without junctions", "worst state",
+              "junction share", "stress margin (V)", "rails over kit"]
     return rst_table(header, rows)
 
 

@@ -139,3 +139,31 @@ def test_deck_without_extracted_netlist_fails(tmp_path):
     figures = {leaf.name: {"aw": 1e-12, "pw": 1e-6, "ab": 1e-12, "pb": 1e-6}}
     with pytest.raises(LeakageError, match="no extracted netlist"):
         leakagestudy.deck(corner, dict(corner.params), [leaf], figures, extracted=tmp_path)
+
+
+# STRESS MARGIN
+
+def stress_report(gate_v, bulk_v):
+    from embias.stress import Limits, Report, Worst
+
+    worst = {"vgs_max_v": Worst("vgs_max_v", gate_v, "x1", "VGB", 0),
+             "vdb_nmos_max_v": Worst("vdb_nmos_max_v", bulk_v, "x1", "VDB", 0),
+             "vdb_pmos_max_v": None, "forward_max_v": None, "iso_junction_max_v": None}
+    return Report(Limits(), 1, worst)
+
+
+@pytest.mark.parametrize("gate_v, bulk_v, figure, margin", [
+    (1.60, 1.60, "vgs_max_v", 0.05),
+    (1.00, 1.70, "vdb_nmos_max_v", 0.10),
+])
+def test_least_margin_is_the_figure_closest_to_its_limit(gate_v, bulk_v, figure, margin):
+    least = leakagestudy.least_margin(stress_report(gate_v, bulk_v))
+    assert least["figure"] == figure
+    assert least["margin_v"] == pytest.approx(margin)
+
+
+def test_least_margin_without_figures_fails():
+    from embias.stress import Limits, Report
+
+    with pytest.raises(LeakageError, match="measured no figure"):
+        leakagestudy.least_margin(Report(Limits(), 1, {"vgs_max_v": None}))

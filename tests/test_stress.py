@@ -125,6 +125,21 @@ def test_worst_of_two_time_points_in_both_orders(tmp_path, gate, point):
     assert (worst.point, worst.time, worst.value) == (point, time[point], 1.3)
 
 
+def test_selection_keeps_only_the_devices_it_names(tmp_path):
+    voltages = {"d1": 0.0, "g1": 1.0, "s1": 0.0, "b1": 0.0, "d2": 0.0, "g2": 1.7, "s2": 0.0, "b2": 0.0}
+    raw = write_raw(tmp_path / "op.raw", voltages)
+    assert not stress.check([TWO_NMOS], raw).holds
+    kept = stress.check([TWO_NMOS], raw, select=lambda path: path == "x1")
+    assert kept.holds
+    assert kept.worst["vgs_max_v"].device == "x1"
+
+
+def test_selection_that_keeps_no_device_fails(tmp_path):
+    raw = write_raw(tmp_path / "op.raw", {"d1": 0, "g1": 0, "s1": 0, "b1": 0, "d2": 0, "g2": 0, "s2": 0, "b2": 0})
+    with pytest.raises(StressError, match="that the selection keeps"):
+        stress.check([TWO_NMOS], raw, select=lambda path: False)
+
+
 def test_violations_list_each_device_worst_first(tmp_path):
     voltages = {"d1": 0.5, "g1": 1.7, "s1": 0.0, "b1": 0.0, "d2": 0.5, "g2": 1.8, "s2": 0.0, "b2": 0.0}
     report = stress.check([TWO_NMOS], write_raw(tmp_path / "op.raw", voltages))
