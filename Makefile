@@ -56,6 +56,7 @@ signoff:
 
 # Standby power of the C2 leaves against VRBN and VRBP at tt and ss, for doc/study.rst.
 leakage-sweep: extract
+	$(PYTHON) -m embias.leakagestudy run
 	$(PYTHON) -m embias.leakagestudy sweep
 	$(PYTHON) -m embias.studytables
 
