@@ -130,13 +130,16 @@ class CellModel:
         return states
 
 
-KIT_REFERENCE_WRAPPER = """\
-.subckt embias_kitref_c2 A B Q VDD VSS
-Xnh nh A B Q VDD VSS sg13g2_o21ai_1
-Xh h nh VDD VSS sg13g2_inv_1
-Xq Q A B h VDD VSS sg13g2_a21o_1
-.ends
-"""
+# The kit reference C-element: instance, kit cell and its nets in the kit's port order.
+KIT_REFERENCE_PARTS = (
+    ("nh", "sg13g2_o21ai_1", ("nh", "A", "B", "Q", "VDD", "VSS")),
+    ("h", "sg13g2_inv_1", ("h", "nh", "VDD", "VSS")),
+    ("q", "sg13g2_a21o_1", ("Q", "A", "B", "h", "VDD", "VSS")),
+)
+KIT_REFERENCE_WRAPPER = "".join(
+    [".subckt embias_kitref_c2 A B Q VDD VSS\n"]
+    + [f"X{name} {' '.join(ports)} {cell}\n" for name, cell, ports in KIT_REFERENCE_PARTS]
+    + [".ends\n"])
 
 BODIES = ("VDD", "VSS", "VBN", "VBP")
 CELLS = {
@@ -144,7 +147,7 @@ CELLS = {
     for name in ("embias_c2sutherland_1", "embias_c2vanberkel_1", "embias_c2keeper_1")
 }
 KIT_REFERENCE = CellModel("embias_kitref_c2", ("A", "B"), "Q", ("VDD", "VSS"), c_element, C_ELEMENT_WALK,
-                          includes=("sg13g2_o21ai_1", "sg13g2_inv_1", "sg13g2_a21o_1"),
+                          includes=tuple(cell for _, cell, _ in KIT_REFERENCE_PARTS),
                           wrapper=KIT_REFERENCE_WRAPPER, held=(("nh", False), ("h", True)))
 KIT_REFERENCE_CORNERS = ("tt", "ss")
 

@@ -7,12 +7,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from embias import characterise, junctions, spiceraw, stress
-from embias.characterise import CELLS, KIT_REFERENCE
+from embias.characterise import CELLS, KIT_REFERENCE, KIT_REFERENCE_PARTS
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / "benches" / "leakage.sp"
 BUILT_BENCH = ROOT / "build" / "benches" / "leakage.sp"
-OUT = ROOT / "build" / "leakage"
 RAW = "leakage.raw"
 
 # The default gmin of 1e-12 S sits across every junction and reads about 14 pW per leaf at tt, more than the
@@ -65,12 +63,6 @@ def state_name(leaf, vector, state):
 def _from_model(model):
     return Leaf(model.name, model.ports, model.inputs, model.output, model.held, tuple(model.legal_states()))
 
-
-KIT_REFERENCE_PARTS = (
-    ("nh", "sg13g2_o21ai_1", ("nh", "A", "B", "Q", "VDD", "VSS")),
-    ("h", "sg13g2_inv_1", ("h", "nh", "VDD", "VSS")),
-    ("q", "sg13g2_a21o_1", ("Q", "A", "B", "h", "VDD", "VSS")),
-)
 
 LEAVES = {model.name: _from_model(model) for model in CELLS.values()}
 LEAVES["embias_ringend"] = Leaf("embias_ringend", SUPPLIES)
