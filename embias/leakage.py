@@ -147,7 +147,9 @@ def bench_deck(leaves, figures):
     return "\n".join([title, note] + deck_body(leaves, figures) + [".end"]) + "\n"
 
 
-def junction_figures(names, gds_folder=ROOT / "build" / "gds"):
+def junction_figures(leaves, gds_folder=ROOT / "build" / "gds"):
+    """SPICE parameters of the isolation diodes of each leaf, measured on its GDS."""
+    names = [leaf.name for leaf in leaves]
     try:
         measured = junctions.measure_leaves(names, gds_folder)
     except junctions.JunctionError as error:
@@ -269,7 +271,7 @@ def library_leaves():
 
 def write_bench(path=BUILT_BENCH, gds_folder=ROOT / "build" / "gds"):
     leaves = library_leaves()
-    deck = bench_deck(leaves, junction_figures([leaf.name for leaf in leaves], gds_folder))
+    deck = bench_deck(leaves, junction_figures(leaves, gds_folder))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(deck)
@@ -302,7 +304,7 @@ def post(folder, limits=characterise.LIMITS, gds_folder=ROOT / "build" / "gds"):
     """Figures of one signoff run of the bench, from the operating point that its deck wrote."""
     folder = Path(folder)
     leaves = library_leaves()
-    figures = junction_figures([leaf.name for leaf in leaves], gds_folder)
+    figures = junction_figures(leaves, gds_folder)
     try:
         vectors = spiceraw.read(folder / RAW, least_points=1)
     except spiceraw.RawError as error:

@@ -239,13 +239,9 @@ def load(path):
         raise LeakageError(f"{path}: {error}") from None
 
 
-def _figures(leaves):
-    return leakage.junction_figures([leaf.name for leaf in leaves])
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Leakage study of the leaves: locked corners, bias sweep, "
-                                                 "and the comparison with the Liberty leakage.")
+    parser = argparse.ArgumentParser(description="Leakage study of the leaves: locked corners, bias sweep, and "
+                                                 "the comparisons with the Liberty and the kit's isolbox model.")
     parser.add_argument("command", choices=("run", "sweep", "compare"))
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--workers", type=int, default=2)
@@ -256,15 +252,15 @@ def main(argv=None):
         every_corner = characterise.corners()
         leaves = leakage.library_leaves()
         if args.command == "run":
-            outcomes = run([every_corner[name] for name in CORNERS], leaves, _figures(leaves), args.workers,
-                           out / "run")
+            chosen = [every_corner[name] for name in CORNERS]
+            outcomes = run(chosen, leaves, leakage.junction_figures(leaves), args.workers, out / "run")
             for task, results, stress_summary in outcomes:
                 path = out / f"{task[0].name}.json"
                 path.write_text(json.dumps({"results": results, "stress": stress_summary}, indent=1) + "\n")
                 print(f"wrote {path}")
         elif args.command == "sweep":
             chosen = [leaf for leaf in leaves if leaf.inputs]
-            figures = _figures(chosen)
+            figures = leakage.junction_figures(chosen)
             tasks = [task for name in CORNERS for task in sweep_tasks(every_corner[name], chosen, figures)]
             rows = sweep_rows(characterise.run_all(tasks, args.workers, out / "run", run_point))
             (out / "sweep.json").write_text(json.dumps(rows, indent=1) + "\n")
@@ -272,13 +268,13 @@ def main(argv=None):
                 for corner, (vrbn, vrbp, ratio) in sorted(best_bias(rows, leaf.short).items()):
                     print(f"{leaf.short} {corner}: lowest ratio {ratio:.3f} at VRBN {vrbn:g} V, VRBP {vrbp:g} V")
         else:
-            bench = load(out / "tt.json")["results"]
+            typical = load(out / "tt.json")["results"]
             libraries = {bias: ROOT / "lib" / f"embias_{corner}.lib" for bias, corner in COMPARISON_CORNERS.items()}
-            holds, lines = compare(bench, libraries)
-            bench = load(out / f"{JUNCTION_CORNER}.json")["results"]
-            corner = every_corner[JUNCTION_CORNER]
-            figures = _figures([leakage.LEAVES[COMPARISON_LEAF]])[COMPARISON_LEAF]
-            junctions_hold, more = compare_junctions(bench, isolbox_power(corner, figures, out / "isolbox"))
+            holds, lines = compare(typical, libraries)
+            hot = load(out / f"{JUNCTION_CORNER}.json")["results"]
+            figures = leakage.junction_figures([leakage.LEAVES[COMPARISON_LEAF]])[COMPARISON_LEAF]
+            isolbox_pw = isolbox_power(every_corner[JUNCTION_CORNER], figures, out / "isolbox")
+            junctions_hold, more = compare_junctions(hot, isolbox_pw)
             holds &= junctions_hold
             print("\n".join(lines + more))
             return 0 if holds else 1
