@@ -20,7 +20,7 @@ module embias_c2keeper_1 (A, B, Q);
 
   // Path delays from the tt Liberty at 50 ps and 15 fF, written by embias/specify.py.
   specify
-    (A => Q) = (0.160, 0.205);
-    (B => Q) = (0.155, 0.203);
+    (A => Q) = (0.146, 0.126);
+    (B => Q) = (0.138, 0.125);
   endspecify
 endmodule

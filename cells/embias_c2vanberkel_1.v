@@ -20,7 +20,7 @@ module embias_c2vanberkel_1 (A, B, Q);
 
   // Path delays from the tt Liberty at 50 ps and 15 fF, written by embias/specify.py.
   specify
-    (A => Q) = (0.113, 0.116);
-    (B => Q) = (0.113, 0.115);
+    (A => Q) = (0.126, 0.120);
+    (B => Q) = (0.125, 0.119);
   endspecify
 endmodule

@@ -12,20 +12,21 @@ Metal3 body tracks.
 Cells
 -----
 
-All three C2 slices compute Q = AB + Q(A + B) and end in the same output
-inverter, so that their drive is the same to first order.
+All three C2 slices compute Q = AB + Q(A + B) and end in an output inverter
+of sg13g2_inv_1's size, and their stages are sized for equal drive (see
+Sizing).
 
 ======================  =========================================  =======  =====  ==========  ==========
 cell                    topology                                   devices  sites  area (um²)  wiring (fF)
 ======================  =========================================  =======  =====  ==========  ==========
-embias_c2sutherland_1   pull-up/pull-down: A-B series stack in         12     10      24.19        5.48
+embias_c2sutherland_1   pull-up/pull-down: A-B series stack in         12     10      24.19        5.45
                         parallel with (A or B) in series with Q
-embias_c2vanberkel_1    two crossed series stacks (A over B, B         12     11      26.61        6.66
+embias_c2vanberkel_1    two crossed series stacks (A over B, B         12     11      26.61        6.67
                         over A) whose middle nodes a Q-gated
                         device bridges
-embias_c2keeper_1       A-B series stacks on nQ held by a weak          8      9      21.77        3.74
+embias_c2keeper_1       A-B series stacks on nQ held by a weak          8      9      21.77        4.00
                         inverter from Q (long channel)
-embias_ringend          closes the ring, ties the ring NWell            0      3       7.26        0.56
+embias_ringend          closes the ring, ties the ring NWell            0      3       7.26        0.58
 ======================  =========================================  =======  =====  ==========  ==========
 
 Areas and wiring capacitances (signoff's CELL.area_um2 and CELL.wiring_fF) are
@@ -42,59 +43,114 @@ VBP with an n+ tap.
 Transistor sizes
 ----------------
 
-All lengths are 0.13 um except the keeper's. Widths in um.
+Widths in um. All lengths are 0.13 um except the keeper's. The stacks are the
+devices that switch nQ, and the hold devices are those gated by Q and the ones
+in series with them (the van Berkel slice's bridge, the keeper's feedback
+inverter).
 
-======================  ==============  ==============  ===============  ===============
-cell                    NMOS core       PMOS core       keeper (W / L)   output inverter
-======================  ==============  ==============  ===============  ===============
-embias_c2sutherland_1   5 × 0.50        5 × 0.74        none             0.74 / 1.12
-embias_c2vanberkel_1    5 × 0.50        5 × 0.74        none             0.74 / 1.12
-embias_c2keeper_1       2 × 0.50        2 × 1.12        0.30 / 0.50      0.74 / 1.12
-======================  ==============  ==============  ===============  ===============
-
-The keeper row gives the NMOS and the PMOS of the feedback inverter, which
-share one gate column.
+======================  ============  ============  ====================  ====================  ===============
+cell                    NMOS stack    PMOS stack    hold NMOS             hold PMOS             output inverter
+======================  ============  ============  ====================  ====================  ===============
+embias_c2sutherland_1   2 × 0.58      2 × 1.12      3 × 0.36              3 × 0.40              0.74 / 1.12
+embias_c2vanberkel_1    4 × 0.30      4 × 0.56      0.30                  0.30                  0.74 / 1.12
+embias_c2keeper_1       2 × 0.58      2 × 1.60      0.15, L = 0.6         0.15, L = 0.6         0.78 / 1.12
+======================  ============  ============  ====================  ====================  ===============
 
 Sizing
 ------
 
-We sized the slices by hand for equal drive at 15 fF.
+The slices are sized stage by stage for equal drive, as the reference paper
+did (section V): the three must drive the largest load of the tables with the
+same output transition. The sizes are the ``Sizes`` entries of
+``embias/leaves.py``, and the schematics carry the same numbers.
 
-- The output inverter has the widths of sg13g2_inv_1 (NMOS 0.74 um, PMOS
-  1.12 um), so drive X1 is the kit's X1. Interpolated in the kit's typical
-  Liberty at 50 ps input slew and 15 fF, sg13g2_inv_1 has a delay of 74 ps
-  rising and 67 ps falling and a transition of 73 ps and 57 ps.
-- The core stacks drive only the gate of the output inverter (0.24 um² of
-  gate) and the Q-gated devices, so they are kept small. The NMOS width of
-  0.5 um leaves the isolated region room for the stack and its contacts.
-- In the keeper slice the stack must overpower the keeper. The NMOS stack of
-  two 0.5 um devices in series is 3.2 times the PMOS keeper (0.3/0.5) in W/L
-  before the mobility ratio is counted. The PMOS stack of two 1.12 um devices
-  is 7.2 times the NMOS keeper in W/L, which after a mobility ratio of 2 to 3
-  still leaves the stack 2.4 to 3.6 times stronger. A PMOS stack of 0.74 um
-  would leave it only 1.6 to 2.4 times stronger, which we judged too little margin at ss.
+- **Output stage.** Each slice ends in an inverter with the widths of
+  sg13g2_inv_1 (NMOS 0.74 um, PMOS 1.12 um), so drive X1 is the kit's X1. At
+  300 fF the output transition is set by this stage alone, as long as nQ sits
+  at its rail while Q moves.
+- **nQ stage, equal effort.** The network that switches nQ has the same
+  effective width in every topology, counting W/n for n devices in series and
+  adding parallel paths. nQ is loaded by the output inverter's gate (1.86 um of
+  gate width) and by the drains on it, so equal width gives nearly equal effort.
+
+  ======================  =====================  =====================  ==================
+  cell                    NMOS effective (um)    PMOS effective (um)    drains on nQ (um)
+  ======================  =====================  =====================  ==================
+  embias_c2sutherland_1   0.58 / 2 = 0.29        1.12 / 2 = 0.56        2.46
+  embias_c2vanberkel_1    2 × 0.30 / 2 = 0.30    2 × 0.56 / 2 = 0.56    1.72
+  embias_c2keeper_1       0.58 / 2 = 0.29        1.60 / 2 = 0.80        2.48
+  ======================  =====================  =====================  ==================
+
+  The NMOS stacks cannot be wider than 0.58 um, because the three Metal1
+  levels and their poly pads lie between the strips and the middle levels
+  move up with the NMOS. At 0.58 um a pad on the top level is 0.15 um from
+  the PMOS active (Cnt.e asks 0.14 um). Two parallel stacks let the van Berkel
+  slice reach the same width with 0.30 um devices, which also cuts its pin
+  capacitance by a quarter.
+- **Hold devices** only hold the state, so they are as narrow as their
+  contacts allow (0.30 um). In the Sutherland slice a 0.30 um NMOS would bring
+  its contacts within a Metal1 space of the B wire under the strip, and a 0.30
+  um PMOS its contacts within a Metal1 space of the top middle level, so
+  these are 0.36 um and 0.40 um.
+- **Keeper.** The keeper devices are 0.15 um, the kit's narrowest active,
+  contacted on the wider active beside them. While a heavily loaded Q falls,
+  the NMOS keeper is still on and pulls on nQ against the PMOS stack, which
+  slows the output NMOS. We widened the PMOS stack to 1.60 um (the PMOS band
+  holds 1.63 um) and lengthened the keeper to 0.6 um. Longer keepers gained
+  little in schematic trials at 2.5 ns, and their gates add to Q's own load.
+  With a 0.74 um output NMOS the keeper slice still fell 4 to 5 percent slower than the
+  others at 300 fF, so its output NMOS is 0.78 um, the only departure from
+  sg13g2_inv_1's widths.
+
+The drive check (``python3 -m embias.drive``, in ``make test``) reads the tt
+library and fails when the output transitions of the three slices at the
+largest load differ by more than 5 percent at any input transition of the
+table, or when max_capacitance on Q differs between cells or libraries. It
+also prints the spread at 15 fF and 50 ps.
+
+Result of the ``make lib`` run for this note, at tt (output transitions in ps,
+the slower of the A and B arcs):
+
+======================  ===================  ===================  ==================
+cell                    300 fF, rise / fall  15 fF, rise / fall   max_capacitance
+======================  ===================  ===================  ==================
+embias_c2sutherland_1   1218 / 907           80 / 64              0.3 pF
+embias_c2vanberkel_1    1217 / 906           79 / 63              0.3 pF
+embias_c2keeper_1       1231 / 892           87 / 67              0.3 pF
+======================  ===================  ===================  ==================
+
+- At 300 fF the three agree within 1.4 percent rising and 1.7 percent falling
+  over every input transition from 18.6 ps to 2.51 ns.
+- At 15 fF they spread by 9.7 percent rising and 5.9 percent falling. There
+  the keeper slice's own load on Q (the keeper gates and the wider output
+  NMOS) is a tenth of the load, and it matters nowhere else. Widening the
+  keeper slice's output PMOS by the 9 percent needed would, to first order,
+  make it 8 percent faster than the others at 300 fF, so the two loads cannot
+  both be met with this keeper.
+  The point stays open in the pending list.
 
 A schematic run checks the sizing and our bench at one point: ``make sizing``
 runs ``benches/sizing`` on the hand-written schematics and on the kit's
 sg13g2_inv_1 netlist, with bodies at the rails, 50 ps ramps (20 to 80
-percent) and 15 fF on each output. Delays are from 50 percent of the input to
-50 percent of Q, and transitions are 20 to 80 percent.
+percent) on A and B together and 15 fF on each output. Delays are from 50
+percent of the input to 50 percent of Q, and transitions are 20 to 80
+percent.
 
 ==========================  ==========  ==========  ==========  ==========
 tt, 1.20 V, 25 °C           delay rise  delay fall  slew rise   slew fall
 ==========================  ==========  ==========  ==========  ==========
-embias_c2sutherland_1       175 ps      195 ps      82 ps       73 ps
-embias_c2vanberkel_1        124 ps      127 ps      79 ps       64 ps
-embias_c2keeper_1           173 ps      223 ps      92 ps       91 ps
+embias_c2sutherland_1       154 ps      153 ps      77 ps       63 ps
+embias_c2vanberkel_1        135 ps      131 ps      77 ps       62 ps
+embias_c2keeper_1           154 ps      137 ps      83 ps       64 ps
 sg13g2_inv_1 (kit netlist)  73 ps       64 ps       67 ps       49 ps
 ==========================  ==========  ==========  ==========  ==========
 
 ==========================  ==========  ==========  ==========  ==========
 ss, 1.08 V, 125 °C          delay rise  delay fall  slew rise   slew fall
 ==========================  ==========  ==========  ==========  ==========
-embias_c2sutherland_1       272 ps      298 ps      127 ps      118 ps
-embias_c2vanberkel_1        185 ps      191 ps      122 ps      104 ps
-embias_c2keeper_1           267 ps      312 ps      142 ps      138 ps
+embias_c2sutherland_1       236 ps      231 ps      120 ps      103 ps
+embias_c2vanberkel_1        207 ps      196 ps      119 ps      101 ps
+embias_c2keeper_1           235 ps      202 ps      127 ps      102 ps
 sg13g2_inv_1 (kit netlist)  103 ps      92 ps       103 ps      82 ps
 ==========================  ==========  ==========  ==========  ==========
 
@@ -102,15 +158,6 @@ The kit inverter on our bench is within 3 and 5 percent of its Liberty delays
 and 8 and 13 percent under its Liberty transitions, which are characterised on
 the kit's layout. That is close enough to show that the bench's edges,
 thresholds and ramp are the kit's.
-
-The first sizing does not yet equalise the drive. At tt the output slews of
-the three slices spread by 16 percent rising and 42 percent falling, against
-the 5 percent that the architecture asks for, and all three are slower than
-the kit inverter. The spread comes from what hangs on Q inside each cell (the
-keeper's long gates most of all) and from the slope of nQ at the output
-inverter's input. The extracted figures below show the same spread, and the
-slices are resized for equal drive in the next step of the work. The item
-stays open in the pending list until then.
 
 Layout
 ------
@@ -175,7 +222,9 @@ bias it was run at. ``make lib`` extracts the cells, runs
 - Two workers run the 114 ngspice runs of the three C2 slices at four corners
   and the kit reference at two (one leakage run and one run per input
   transition for each, and two for the added points). ``make lib`` took 2 min
-  50 s on 2 cores in the run for this note, with at most 110 MB resident.
+  50 s on 2 cores, with at most 110 MB resident, in the run of the previous
+  sizing. The run for this note shared its cores with other jobs and was not
+  timed.
 
 signoff's liberty, logic and arcs checks pass for the three C2 slices at all
 four corners. The ring-end has no output, so its Liberty cell has area and
@@ -185,119 +234,138 @@ Results
 ~~~~~~~
 
 The tables below were printed by ``python3 -m embias.celltables`` from the
-libraries and the kit reference figures of one ``make lib`` run. Delays are
-interpolated in the Liberty tables at 15 fF, between the 1 fF and 23.4 fF
-points. The pin capacitances are the rise and fall figures, and the delays
-and transitions are those of Q.
+libraries and the kit reference figures of the ``make lib`` run for this note.
+Delays are interpolated in the Liberty tables at 15 fF, between the 1 fF and
+23.4 fF points. The pin capacitances are the rise and fall figures, and the
+delays and transitions are those of Q.
+
+tt, 50 ps input transition, 15 fF, delays and transitions in ps:
 
 =====================  ================  ================  =================  =================  ======================  ===================
 cell                   A rise/fall (fF)  B rise/fall (fF)  delay A rise/fall  delay B rise/fall  transition A rise/fall  average delay / kit
 =====================  ================  ================  =================  =================  ======================  ===================
-embias_c2keeper_1      2.22 / 2.12       2.15 / 2.18       160 / 205          155 / 203          95 / 92                 1.00
-embias_c2sutherland_1  3.98 / 3.99       3.58 / 3.59       150 / 166          151 / 167          84 / 71                 0.87
-embias_c2vanberkel_1   3.54 / 3.54       3.77 / 3.73       113 / 116          113 / 115          79 / 64                 0.63
+embias_c2keeper_1      2.82 / 2.63       2.71 / 2.78       146 / 126          138 / 125          87 / 67                 0.74
+embias_c2sutherland_1  3.95 / 3.98       3.60 / 3.53       133 / 132          136 / 133          80 / 64                 0.74
+embias_c2vanberkel_1   2.71 / 2.70       2.95 / 2.92       126 / 120          125 / 119          79 / 63                 0.68
 kit reference                                              137 / 228          139 / 223                                  1.00
 =====================  ================  ================  =================  =================  ======================  ===================
 
+ss, 50 ps input transition, 15 fF, delays and transitions in ps:
+
 =====================  ================  ================  =================  =================  ======================  ===================
 cell                   A rise/fall (fF)  B rise/fall (fF)  delay A rise/fall  delay B rise/fall  transition A rise/fall  average delay / kit
 =====================  ================  ================  =================  =================  ======================  ===================
-embias_c2keeper_1      2.15 / 2.05       2.06 / 2.09       247 / 288          241 / 288          147 / 141               0.95
-embias_c2sutherland_1  3.85 / 3.85       3.46 / 3.46       234 / 257          233 / 257          131 / 116               0.88
-embias_c2vanberkel_1   3.40 / 3.40       3.64 / 3.59       172 / 177          170 / 176          123 / 105               0.62
+embias_c2keeper_1      2.72 / 2.55       2.60 / 2.67       223 / 188          212 / 188          135 / 107               0.73
+embias_c2sutherland_1  3.81 / 3.85       3.48 / 3.42       206 / 203          208 / 203          125 / 105               0.73
+embias_c2vanberkel_1   2.62 / 2.60       2.86 / 2.82       195 / 184          193 / 182          124 / 103               0.67
 kit reference                                              209 / 352          213 / 344                                  1.00
 =====================  ================  ================  =================  =================  ======================  ===================
 
-The van Berkel slice is the fastest of the three and is 0.63 of the kit
-reference in average delay at tt. The Sutherland slice is 0.87 of it and the
-keeper slice is level with it, because the keeper's PMOS stack fights the
-NMOS keeper on every falling Q. The kit reference is slow to fall (about 225
-ps at tt) because that edge goes through all three kit gates, while its rising
-edge takes only the a21o.
-
-embias_c2sutherland_1, A to Q at tt against input transition at 15 fF (ps):
+embias_c2keeper_1, A to Q at tt, 15 fF:
 
 ==========  ==========  ==========  ===============  ===============  ==============  ==============
 input (ps)  delay rise  delay fall  transition rise  transition fall  kit delay rise  kit delay fall
 ==========  ==========  ==========  ===============  ===============  ==============  ==============
-19          139         156         84               71               125             217
-97          167         181         84               71               155             242
-174         193         204         84               72               183             265
-329         236         243         87               75               225             304
-641         299         299         92               81               285             361
-1263        387         375         101              91               367             443
-2507        507         472         116              105              481             559
+19          133         114         87               67               125             217
+97          165         144         87               67               155             242
+174         195         172         88               69               183             265
+329         241         217         92               73               225             304
+641         306         286         99               80               285             361
+1263        390         396         114              91               367             443
+2507        493         574         140              106              481             559
 ==========  ==========  ==========  ===============  ===============  ==============  ==============
 
-embias_c2sutherland_1, A to Q at tt against load at 50 ps (ps):
+embias_c2keeper_1, A to Q at tt, 50 ps input transition:
 
 =========  ==========  ==========  ===============  ===============  ==============  ==============
 load (fF)  delay rise  delay fall  transition rise  transition fall  kit delay rise  kit delay fall
 =========  ==========  ==========  ===============  ===============  ==============  ==============
-1          107         127         31               33               95              193
-23.4       176         189         116              95               162             248
-39         219         225         177              139              205             284
-64.8       291         283         280              214              277             341
-108        410         378         453              342              396             437
-180        609         536         741              555              595             595
-300        940         800         1220             911              926             859
+1          102         89          33               27               95              193
+23.4       172         148         120              91               162             248
+39         217         185         182              135              205             284
+64.8       290         244         285              210              277             341
+108        412         343         459              335              396             437
+180        615         508         748              544              595             595
+300        952         782         1231             892              926             859
 =========  ==========  ==========  ===============  ===============  ==============  ==============
 
-embias_c2vanberkel_1, A to Q at tt against input transition at 15 fF (ps):
+embias_c2sutherland_1, A to Q at tt, 15 fF:
 
 ==========  ==========  ==========  ===============  ===============  ==============  ==============
 input (ps)  delay rise  delay fall  transition rise  transition fall  kit delay rise  kit delay fall
 ==========  ==========  ==========  ===============  ===============  ==============  ==============
-19          102         105         79               64               125             217
-97          131         132         80               64               155             242
-174         151         152         81               66               183             265
-329         179         178         84               70               225             304
-641         211         206         91               78               285             361
-1263        237         224         106              95               367             443
-2507        234         203         135              124              481             559
+19          122         122         80               64               125             217
+97          150         146         80               64               155             242
+174         175         167         81               65               183             265
+329         212         197         84               68               225             304
+641         262         234         89               74               285             361
+1263        322         271         100              84               367             443
+2507        381         294         118              100              481             559
 ==========  ==========  ==========  ===============  ===============  ==============  ==============
 
-embias_c2vanberkel_1, A to Q at tt against load at 50 ps (ps):
+embias_c2sutherland_1, A to Q at tt, 50 ps input transition:
 
 =========  ==========  ==========  ===============  ===============  ==============  ==============
 load (fF)  delay rise  delay fall  transition rise  transition fall  kit delay rise  kit delay fall
 =========  ==========  ==========  ===============  ===============  ==============  ==============
-1          73          81          25               24               95              193
-23.4       138         137         112              88               162             248
-39         181         171         174              133              205             284
-64.8       252         228         278              210              277             341
-108        371         323         450              338              396             437
-180        569         481         738              551              595             595
-300        900         744         1218             908              926             859
+1          91          96          27               25               95              193
+23.4       158         153         113              88               162             248
+39         202         188         174              133              205             284
+64.8       273         245         278              209              277             341
+108        392         340         450              337              396             437
+180        591         498         738              551              595             595
+300        921         761         1218             907              926             859
 =========  ==========  ==========  ===============  ===============  ==============  ==============
 
-embias_c2keeper_1, A to Q at tt against input transition at 15 fF (ps):
+embias_c2vanberkel_1, A to Q at tt, 15 fF:
 
 ==========  ==========  ==========  ===============  ===============  ==============  ==============
 input (ps)  delay rise  delay fall  transition rise  transition fall  kit delay rise  kit delay fall
 ==========  ==========  ==========  ===============  ===============  ==============  ==============
-19          147         191         95               92               125             217
-97          179         226         95               92               155             242
-174         212         269         95               92               183             265
-329         271         360         99               92               225             304
-641         366         539         106              95               285             361
-1263        522         872         118              101              367             443
-2507        783         1497        135              108              481             559
+19          114         109         79               63               125             217
+97          144         137         79               63               155             242
+174         169         159         81               65               183             265
+329         205         188         84               69               225             304
+641         249         220         92               77               285             361
+1263        296         243         108              95               367             443
+2507        325         224         139              127              481             559
 ==========  ==========  ==========  ===============  ===============  ==============  ==============
 
-embias_c2keeper_1, A to Q at tt against load at 50 ps (ps):
+embias_c2vanberkel_1, A to Q at tt, 50 ps input transition:
 
 =========  ==========  ==========  ===============  ===============  ==============  ==============
 load (fF)  delay rise  delay fall  transition rise  transition fall  kit delay rise  kit delay fall
 =========  ==========  ==========  ===============  ===============  ==============  ==============
-1          114         149         41               46               95              193
-23.4       187         238         128              119              162             248
-39         234         291         190              171              205             284
-64.8       310         376         295              256              277             341
-108        436         516         470              399              396             437
-180        647         748         762              638              595             595
-300        997         1134        1249             1037             926             859
+1          84          85          25               23               95              193
+23.4       151         142         112              87               162             248
+39         195         176         174              132              205             284
+64.8       266         233         277              208              277             341
+108        385         328         449              336              396             437
+180        583         486         737              550              595             595
+300        914         749         1217             906              926             859
 =========  ==========  ==========  ===============  ===============  ==============  ==============
+
+At 15 fF and 50 ps every C2 slice is well under the kit reference in average
+delay: 0.68 of it for the van Berkel slice and 0.74 for the other two at tt,
+and 0.67 and 0.73 at ss. The kit reference is slow to fall (about 225 ps at
+tt) because that edge goes through all three kit gates, while its rising edge
+takes only the a21o.
+
+Before this sizing the keeper slice was level with the kit reference (1.00 at
+tt) and the Sutherland slice was at 0.87. The runs showed why:
+
+- The keeper slice's falling Q took 205 ps, 45 ps more than its rising Q,
+  because its 0.3 um NMOS keeper fought the PMOS stack on every rising nQ.
+  With a 0.15 um keeper and a 1.6 um stack the falling delay is 126 ps.
+- The Sutherland slice drove nQ through one stack of 0.5 um devices, against
+  two stacks in the van Berkel slice. Its stack is now 0.58 um and its hold
+  devices are narrower, so nQ carries less drain.
+
+At the longest input transition (2.51 ns) the keeper slice is still 3 percent
+slower than the kit reference on average (533 against 520 ps at 15 fF),
+because the PMOS stack turns on as slowly as its input moves while the keeper
+still holds nQ down. The other two stay under the kit reference over the
+whole table.
 
 Kit reference
 ~~~~~~~~~~~~~

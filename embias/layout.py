@@ -54,16 +54,25 @@ class Builder:
         strap = self.rect("Metal1", xc - size // 2, ys[0] - endcap, xc + size // 2, top + endcap)
         return strap
 
-    def strip(self, kind, x0, tokens):
+    def strip(self, kind, x0, tokens, partner=None):
         """Diffusion strip from x0: node names and gates (name, width) alternate.
 
-        Node None is an uncontacted series node. Returns the x centre of every node
-        (by position) and the poly columns (name, x0, x1, width)."""
+        Node None is an uncontacted series node. partner is the other strip on the same gate
+        columns, whose narrow gates widen this strip's nodes too. Returns the x centre of every
+        node (by position) and the poly columns (name, x0, x1, width)."""
         s = self.slice
         y0 = s.iso_bottom if kind == "n" else s.pmos_bottom
         length = self.nm("gate_length")
+        enclose = self.nm("activ_enclose_cont")
         contacted = 2 * self.nm("cont_space_gate") + self.nm("cont_size")
-        end = self.nm("activ_enclose_cont") + self.nm("cont_size") + self.nm("cont_space_gate")
+        end = enclose + self.nm("cont_size") + self.nm("cont_space_gate")
+        least = 2 * enclose + self.nm("cont_size")
+        if partner is not None and len(partner) != len(tokens):
+            raise ValueError(f"the {kind} strip and its partner hold different numbers of nodes and gates")
+
+        def narrowest(position):
+            return min(strip[position][1] for strip in (tokens, partner) if strip is not None)
+
         nodes, gates = [], []
         x = x0
         for i, token in enumerate(tokens):
@@ -72,21 +81,29 @@ class Builder:
                 extra = 0
                 if isinstance(token, tuple):
                     token, extra = token
+                left_w = tokens[i - 1][1] if i > 0 else None
+                right_w = tokens[i + 1][1] if i + 1 < len(tokens) else None
+                widths = [w for w in (left_w, right_w) if w]
+                # Beside a gate too narrow to contact, the contact moves one enclosure further out,
+                # so that the wider active around it starts at the usual step and still encloses it.
+                narrow_left = token is not None and i > 0 and narrowest(i - 1) < least
+                narrow_right = token is not None and i + 1 < len(tokens) and narrowest(i + 1) < least
+                if narrow_left and narrow_right or (narrow_left or narrow_right) and len(widths) < 2:
+                    raise ValueError(f"node {token} of a {kind} strip has no contactable side")
+                shift = enclose * (narrow_left - narrow_right)
+                extra += enclose * (narrow_left + narrow_right)
                 if token is None:
                     span = self.nm("poly_space") + extra
                 elif first or last:
                     span = end + extra
                 else:
                     span = contacted + extra
-                left_w = tokens[i - 1][1] if i > 0 else None
-                right_w = tokens[i + 1][1] if i + 1 < len(tokens) else None
-                widths = [w for w in (left_w, right_w) if w]
                 if token is not None and first:
-                    xc = x + self.nm("activ_enclose_cont") + self.nm("cont_size") // 2
+                    xc = x + enclose + self.nm("cont_size") // 2
                 elif token is not None and last:
-                    xc = x + span - self.nm("activ_enclose_cont") - self.nm("cont_size") // 2
+                    xc = x + span - enclose - self.nm("cont_size") // 2
                 else:
-                    xc = x + span // 2
+                    xc = x + (span + shift) // 2
                 if left_w and right_w and left_w != right_w:
                     # Step the active one contact-to-gate space from the narrow gate,
                     # so that the wide gate keeps its full source/drain extension (Act.c).
@@ -98,7 +115,8 @@ class Builder:
                     self.rect("Activ", x, y0, x + span, y0 + max(widths))
                 strap = None
                 if token is not None:
-                    strap = self.contacts(xc, y0, y0 + min(widths))
+                    reach = max(widths) if narrow_left or narrow_right else min(widths)
+                    strap = self.contacts(xc, y0, y0 + reach)
                 nodes.append((token, xc, strap))
                 x += span
             else:

@@ -5,12 +5,34 @@ import klayout.db as db
 from embias import template
 from embias.layout import Builder
 
-NMOS_CORE = 500
-PMOS_CORE = 740
+# SIZES
+
+# The output inverter has the widths of sg13g2_inv_1, so that drive X1 is the kit's X1.
 NMOS_OUT = 740
 PMOS_OUT = 1120
-KEEPER_WIDTH = 300
-KEEPER_LENGTH = 500
+
+
+@dataclass(frozen=True)
+class Sizes:
+    """Device widths of one C2 slice in nm. The hold devices are those gated by Q and those in series with them."""
+
+    nmos: int
+    pmos: int
+    hold_nmos: int
+    hold_pmos: int
+    hold_length: int = 130
+    output_nmos: int = NMOS_OUT
+    output_pmos: int = PMOS_OUT
+
+
+SUTHERLAND = Sizes(nmos=580, pmos=1120, hold_nmos=360, hold_pmos=400)
+VANBERKEL = Sizes(nmos=300, pmos=560, hold_nmos=300, hold_pmos=300)
+# The keeper's NMOS holds nQ down while a heavily loaded Q falls, which cost up to 5 percent of the fall
+# transition at 300 fF, so its output NMOS is 5 percent wider than sg13g2_inv_1's.
+KEEPER = Sizes(nmos=580, pmos=1600, hold_nmos=150, hold_pmos=150, hold_length=600, output_nmos=780)
+# The middle wiring levels never sit lower than over a 0.5 um NMOS: lower, the van Berkel slice's Q wire
+# would pass within a Metal1 space of the output inverter's VSS contacts.
+LEVEL_FLOOR_NMOS = 500
 
 
 @dataclass(frozen=True)
@@ -41,11 +63,12 @@ class Levels:
         return reach + self.spacing + self.wire - self.gate_to_contact
 
 
-def levels(s):
+def levels(s, nmos=LEVEL_FLOOR_NMOS):
     r = s.rules
+    nmos = max(nmos, LEVEL_FLOOR_NMOS)
     half_cont = r.nm("cont_size") // 2
     step = r.nm("cont_size") + r.nm("metal1_space")
-    first = s.iso_bottom + NMOS_CORE + r.nm("poly_cont_space_activ") + half_cont
+    first = s.iso_bottom + nmos + r.nm("poly_cont_space_activ") + half_cont
     low_pad = s.iso_bottom - r.nm("poly_cont_space_activ") - half_cont
     pad = half_cont + r.nm("poly_enclose_cont")
     tap_width = r.nm("cont_size") + 2 * r.nm("activ_enclose_cont")
@@ -87,8 +110,10 @@ class Slice(Builder):
     def rows(self, tokens_n, tokens_p, x0=None):
         s = self.slice
         x0 = self.nm("nwell_space_iso_activ") if x0 is None else x0
-        self.n_nodes, self.gates, x_end = self.strip("n", x0, tokens_n)
-        self.p_nodes, gates_p, _ = self.strip("p", x0, tokens_p)
+        self.n_nodes, self.gates, x_end = self.strip("n", x0, tokens_n, tokens_p)
+        self.p_nodes, gates_p, p_end = self.strip("p", x0, tokens_p, tokens_n)
+        if [g[1:3] for g in self.gates] != [g[1:3] for g in gates_p] or p_end != x_end:
+            raise ValueError(f"{self.name}: the NMOS and PMOS strips do not share their gate columns")
         self.strip_end = x_end
         # pSD over the PMOS strip, past every gate by pSD.i.
         p_top = s.pmos_bottom + max(g[3] for g in gates_p)
@@ -153,6 +178,14 @@ def mid(box):
     return (box.bottom + box.top) // 2
 
 
+def shared_mid(first, second):
+    """Middle of the height that two contact straps share, where a jumper can land on both."""
+    bottom, top = max(first.bottom, second.bottom), min(first.top, second.top)
+    if bottom >= top:
+        raise ValueError("contact straps share no height for a jumper")
+    return (bottom + top) // 2 // 5 * 5
+
+
 def sites_for(width, site):
     return -(-width // site)
 
@@ -168,11 +201,13 @@ def drawn(layout, name, s, draw):
 
 def c2sutherland(layout, slice_=None):
     s = slice_ or template.build()
-    lv = levels(s)
-    n, p, o, q = NMOS_CORE, PMOS_CORE, NMOS_OUT, PMOS_OUT
+    size = SUTHERLAND
+    lv = levels(s, size.nmos)
+    n, p, hn, hp = size.nmos, size.pmos, size.hold_nmos, size.hold_pmos
+    o, q = size.output_nmos, size.output_pmos
     gap, end = (None, lv.uncontacted_extra), ("Q", lv.end_extra(lv.reach))
-    nodes_n = ["z", ("A", n), "VSS", ("B", n), "z", ("Q", n), "nQ", ("B", n), gap, ("A", n), "VSS", ("nQ", o), end]
-    nodes_p = ["zp", ("A", p), "VDD", ("B", p), "zp", ("Q", p), "nQ", ("B", p), gap, ("A", p), "VDD", ("nQ", q), end]
+    nodes_n = ["z", ("A", hn), "VSS", ("B", hn), "z", ("Q", hn), "nQ", ("B", n), gap, ("A", n), "VSS", ("nQ", o), end]
+    nodes_p = ["zp", ("A", hp), "VDD", ("B", hp), "zp", ("Q", hp), "nQ", ("B", p), gap, ("A", p), "VDD", ("nQ", q), end]
     b = drawn(layout, "embias_c2sutherland_1", s, lambda b: b.row_pair(nodes_n, nodes_p))
     n, p = b.n_nodes, b.p_nodes
     t0, t1, t2 = lv.middle
@@ -219,7 +254,7 @@ def c2sutherland(layout, slice_=None):
     b.pad(1, lv.low_pad)
     b.pad(3, lv.low_pad)
     b.pin("B", b.metal1(b.gate_x(1), lv.low_pad, b.gate_x(3), lv.low_pad))
-    b.landing("B", s.vertical_track_x(3), lv.low_pad - w)
+    b.landing("B", s.vertical_track_x(3), lv.low_pad + w, downward=True)
     # Q and nQ columns
     b.column(2, None, lv.high_pad + lv.pad)
     b.column(5)
@@ -228,10 +263,12 @@ def c2sutherland(layout, slice_=None):
 
 def c2vanberkel(layout, slice_=None):
     s = slice_ or template.build()
-    lv = levels(s)
-    n, p, o, q = NMOS_CORE, PMOS_CORE, NMOS_OUT, PMOS_OUT
-    main_n = ["y1", ("A", n), "nQ", ("B", n), "y2", ("A", n), "VSS", ("B", n), "y1", ("Q", n), "y2"]
-    main_p = ["w1", ("A", p), "nQ", ("B", p), "w2", ("A", p), "VDD", ("B", p), "w1", ("Q", p), "w2"]
+    size = VANBERKEL
+    lv = levels(s, size.nmos)
+    n, p, hn, hp = size.nmos, size.pmos, size.hold_nmos, size.hold_pmos
+    o, q = size.output_nmos, size.output_pmos
+    main_n = ["y1", ("A", n), "nQ", ("B", n), "y2", ("A", n), "VSS", ("B", n), "y1", ("Q", hn), "y2"]
+    main_p = ["w1", ("A", p), "nQ", ("B", p), "w2", ("A", p), "VDD", ("B", p), "w1", ("Q", hp), "w2"]
     # The output gate's pad turns its endcaps upright, so Q needs less room beside it.
     end = ("Q", lv.end_extra(lv.wire))
     out_n = ["VSS", ("nQ", o), end]
@@ -252,8 +289,9 @@ def c2vanberkel(layout, slice_=None):
     t0, t1, t2 = lv.middle
     w = lv.wire
     # Series nodes: y1 and w1 jump on Metal2 from strap to strap, y2 and w2 meet in the middle
-    b.jumper(n[0][1], mid(n[0][2]), n[4][1], mid(n[4][2]), compact=False)
-    b.jumper(p[0][1], mid(p[0][2]), p[4][1], mid(p[4][2]))
+    for nodes in (n, p):
+        y = shared_mid(nodes[0][2], nodes[4][2])
+        b.jumper(nodes[0][1], y, nodes[4][1], y, compact=False)
     for i in (2, 5):
         b.metal1(n[i][1], mid(n[i][2]), n[i][1], t0)
         b.metal1(p[i][1], mid(p[i][2]), p[i][1], t2)
@@ -301,13 +339,12 @@ def c2vanberkel(layout, slice_=None):
 
 def c2keeper(layout, slice_=None):
     s = slice_ or template.build()
-    # The PMOS stack is as wide as the output PMOS: it has to overpower the NMOS keeper.
-    n, p, o, q = NMOS_CORE, PMOS_OUT, NMOS_OUT, PMOS_OUT
-    lv = levels(s)
-    k = (KEEPER_WIDTH, KEEPER_LENGTH)
+    size = KEEPER
+    lv = levels(s, size.nmos)
+    n, p, o, q = size.nmos, size.pmos, size.output_nmos, size.output_pmos
     gap, end = (None, lv.uncontacted_extra), ("Q", lv.end_extra(lv.reach))
-    nodes_n = [end, ("nQ", o), "VSS", ("Q",) + k, "nQ", ("A", n), gap, ("B", n), "VSS"]
-    nodes_p = [end, ("nQ", q), "VDD", ("Q",) + k, "nQ", ("A", p), gap, ("B", p), "VDD"]
+    nodes_n = [end, ("nQ", o), "VSS", ("Q", size.hold_nmos, size.hold_length), "nQ", ("A", n), gap, ("B", n), "VSS"]
+    nodes_p = [end, ("nQ", q), "VDD", ("Q", size.hold_pmos, size.hold_length), "nQ", ("A", p), gap, ("B", p), "VDD"]
     b = drawn(layout, "embias_c2keeper_1", s, lambda b: b.row_pair(nodes_n, nodes_p))
     n, p = b.n_nodes, b.p_nodes
     t0, t1, t2 = lv.middle
@@ -336,7 +373,7 @@ def c2keeper(layout, slice_=None):
     b.landing("A", s.vertical_track_x(4), low + w, downward=True)
     b.pad(3, t1)
     b.pin("B", b.metal1(b.gate_x(3) - 300, t1, b.gate_x(3) + 300, t1))
-    b.landing("B", s.vertical_track_x(5), t1 - w)
+    b.landing("B", s.vertical_track_x(6), t1 - w)
     for i in (0, 1, 3):
         b.column(i)
     return b

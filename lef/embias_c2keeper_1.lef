@@ -14,7 +14,7 @@ MACRO embias_c2keeper_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.84 0.92 2.45 1.08 ;
+        RECT 2.08 0.92 2.69 1.08 ;
       LAYER Metal1 ;
         RECT 2.015 0.87 2.305 1.08 ;
     END
@@ -24,9 +24,9 @@ MACRO embias_c2keeper_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.335 2.22 3.095 2.38 ;
+        RECT 2.575 2.3 3.335 2.46 ;
       LAYER Metal1 ;
-        RECT 2.495 2.22 2.785 2.43 ;
+        RECT 2.975 2.3 3.265 2.51 ;
     END
   END B
   PIN Q
@@ -34,9 +34,9 @@ MACRO embias_c2keeper_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.46 1.88 0.62 2.72 ;
+        RECT 0.46 1.96 0.62 2.8 ;
       LAYER Metal1 ;
-        RECT 0.615 1.75 0.825 2.04 ;
+        RECT 0.615 1.83 0.825 2.12 ;
     END
   END Q
   PIN VDD
@@ -77,26 +77,26 @@ MACRO embias_c2keeper_1
   END VBP
   OBS
     LAYER Metal1 ;
-      RECT 1.105 0.22 1.265 1.52 ;
-      RECT 2.89 0.22 3.05 1.62 ;
-      RECT 1.985 1.26 2.145 2.22 ;
-      RECT 0.46 1.31 0.62 1.75 ;
-      RECT 3.4 1.38 3.56 1.52 ;
-      RECT 3.335 1.52 3.625 1.84 ;
-      RECT 0.46 1.75 0.615 1.88 ;
-      RECT 3.4 1.84 3.56 1.98 ;
-      RECT 0.8 2.22 2.145 2.38 ;
-      RECT 1.985 2.38 2.145 3.23 ;
-      RECT 0.62 2.56 1.755 2.72 ;
-      RECT 0.46 2.72 0.62 3.98 ;
-      RECT 1.105 2.97 1.265 4.82 ;
-      RECT 2.89 3.04 3.05 4.82 ;
-      RECT 3.4 3.9 3.56 4.04 ;
-      RECT 3.335 4.04 3.625 4.36 ;
-      RECT 3.4 4.36 3.56 4.5 ;
+      RECT 1.105 0.22 1.265 1.93 ;
+      RECT 3.13 0.22 3.29 1.66 ;
+      RECT 0.46 1.33 0.62 1.83 ;
+      RECT 3.64 1.38 3.8 1.52 ;
+      RECT 2.225 1.4 2.385 2.3 ;
+      RECT 3.575 1.52 3.865 1.84 ;
+      RECT 0.46 1.83 0.615 1.96 ;
+      RECT 3.64 1.84 3.8 1.98 ;
+      RECT 0.8 2.3 2.385 2.46 ;
+      RECT 2.225 2.46 2.385 4.39 ;
+      RECT 0.62 2.64 1.875 2.8 ;
+      RECT 0.46 2.8 0.62 3.98 ;
+      RECT 1.105 3.04 1.265 4.82 ;
+      RECT 3.13 3.11 3.29 4.82 ;
+      RECT 3.64 3.9 3.8 4.04 ;
+      RECT 3.575 4.04 3.865 4.36 ;
+      RECT 3.64 4.36 3.8 4.5 ;
     LAYER Metal2 ;
-      RECT 3.33 1.44 3.63 1.92 ;
-      RECT 3.33 3.96 3.63 4.44 ;
+      RECT 3.57 1.44 3.87 1.92 ;
+      RECT 3.57 3.96 3.87 4.44 ;
   END
 END embias_c2keeper_1
 

@@ -14,9 +14,9 @@ MACRO embias_c2sutherland_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.59 2.56 3.17 2.72 ;
+        RECT 2.59 2.64 3.17 2.8 ;
       LAYER Metal1 ;
-        RECT 2.975 2.56 3.265 2.77 ;
+        RECT 2.975 2.64 3.265 2.85 ;
     END
   END A
   PIN B
@@ -26,7 +26,7 @@ MACRO embias_c2sutherland_1
       LAYER Metal1 ;
         RECT 1.225 0.94 2.405 1.1 ;
       LAYER Metal1 ;
-        RECT 1.535 0.94 1.825 1.15 ;
+        RECT 1.535 0.89 1.825 1.1 ;
     END
   END B
   PIN Q
@@ -34,9 +34,9 @@ MACRO embias_c2sutherland_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.54 1.88 3.7 2.72 ;
+        RECT 3.54 1.96 3.7 2.8 ;
       LAYER Metal1 ;
-        RECT 3.495 2.56 3.705 2.85 ;
+        RECT 3.495 2.64 3.705 2.93 ;
     END
   END Q
   PIN VDD
@@ -77,28 +77,28 @@ MACRO embias_c2sutherland_1
   END VBP
   OBS
     LAYER Metal1 ;
-      RECT 0.835 0.22 0.995 1.36 ;
-      RECT 2.895 0.22 3.055 1.62 ;
+      RECT 0.835 0.22 0.995 1.29 ;
+      RECT 2.895 0.22 3.055 1.66 ;
       RECT 1.175 0.94 1.225 1.1 ;
       RECT 2.405 0.94 2.455 1.1 ;
-      RECT 3.54 1.31 3.7 1.88 ;
-      RECT 0.46 1.36 0.62 1.88 ;
-      RECT 0.835 1.36 1.13 1.52 ;
-      RECT 1.48 1.36 1.64 1.88 ;
-      RECT 1.99 1.36 2.15 2.22 ;
+      RECT 0.46 1.29 0.62 1.96 ;
+      RECT 0.835 1.29 1.13 1.45 ;
+      RECT 1.48 1.29 1.64 1.96 ;
+      RECT 1.99 1.29 2.15 2.3 ;
+      RECT 3.54 1.31 3.7 1.96 ;
       RECT 4.05 1.38 4.21 1.52 ;
-      RECT 0.97 1.52 1.13 1.62 ;
+      RECT 0.97 1.45 1.13 1.55 ;
       RECT 3.985 1.52 4.275 1.84 ;
       RECT 4.05 1.84 4.21 1.98 ;
-      RECT 0.46 1.88 1.64 2.04 ;
-      RECT 1.99 2.22 3.36 2.38 ;
-      RECT 1.99 2.38 2.15 3.62 ;
-      RECT 0.46 2.56 1.64 2.72 ;
-      RECT 0.46 2.72 0.62 3.62 ;
-      RECT 1.48 2.72 1.64 3.62 ;
-      RECT 3.54 2.85 3.7 4.13 ;
+      RECT 0.46 1.96 1.64 2.12 ;
+      RECT 1.99 2.3 3.36 2.46 ;
+      RECT 1.99 2.46 2.15 3.28 ;
+      RECT 0.46 2.64 1.64 2.8 ;
+      RECT 0.46 2.8 0.62 3.28 ;
+      RECT 1.48 2.8 1.64 3.28 ;
+      RECT 3.54 2.93 3.7 4.13 ;
       RECT 0.97 3.02 1.13 4.82 ;
-      RECT 2.895 3.02 3.055 4.82 ;
+      RECT 2.895 3.04 3.055 4.82 ;
       RECT 4.05 3.9 4.21 4.04 ;
       RECT 3.985 4.04 4.275 4.36 ;
       RECT 1.67 4.13 1.96 4.45 ;

@@ -1,0 +1,112 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from embias import drive, libertytables
+
+CASE = Path(__file__).parent / "cases" / "drive_tt.lib"
+CELLS = ["embias_c2one_1", "embias_c2two_1", "embias_c2three_1"]
+
+
+def variant(tmp_path, old, new, name="embias_tt.lib", count=1):
+    text = CASE.read_text()
+    assert text.count(old) >= count
+    path = tmp_path / name
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+def run(tmp_path, *paths):
+    folder = tmp_path / "lib"
+    folder.mkdir(exist_ok=True)
+    for path in paths:
+        shutil.copy(path, folder / (path.name if path.name.startswith("embias_") else "embias_tt.lib"))
+    return drive.main(["--lib", str(folder), "--cells", *CELLS])
+
+
+# SPREAD
+
+def test_case_spreads_are_the_hand_figures():
+    library = libertytables.read(CASE)
+    spreads = drive.largest_load_spreads(library, CELLS)
+    assert len(spreads) == 4
+    rise = [item for item in spreads if item.edge == "rise"]
+    fall = [item for item in spreads if item.edge == "fall"]
+    assert rise[0].share == pytest.approx(1.25 / 1.20 - 1)
+    assert fall[0].share == pytest.approx(0.94 / 0.90 - 1)
+    assert (rise[0].fastest, rise[0].slowest) == ("embias_c2one_1", "embias_c2three_1")
+
+
+def test_slower_pin_is_taken(tmp_path):
+    # B slower than A on the fastest cell narrows the spread.
+    path = variant(tmp_path, '"0.070, 0.8900", "0.080, 0.8900"', '"0.070, 0.9100", "0.080, 0.9100"')
+    fall = [item for item in drive.largest_load_spreads(libertytables.read(path), CELLS) if item.edge == "fall"]
+    assert fall[0].by_cell["embias_c2one_1"] == pytest.approx(0.91)
+
+
+@pytest.mark.parametrize("value, verdict", [("0.9455", 1), ("0.9445", 0)])
+def test_limit_just_past_and_just_inside(tmp_path, value, verdict):
+    path = variant(tmp_path, '"0.070, 0.9400", "0.080, 0.9400"', f'"0.070, {value}", "0.080, {value}"')
+    assert run(tmp_path, path) == verdict
+
+
+@pytest.mark.parametrize("slow", ["embias_c2one_1", "embias_c2three_1"])
+def test_worst_found_in_either_order(tmp_path, slow):
+    # The 5.6 percent outlier is placed on the first cell or on the last.
+    figure = "1.2000" if slow == "embias_c2one_1" else "1.2500"
+    path = variant(tmp_path, f'"0.070, {figure}", "0.080, {figure}"', '"0.070, 1.3300", "0.080, 1.3300"')
+    library = libertytables.read(path)
+    rise = [item for item in drive.largest_load_spreads(library, CELLS) if item.edge == "rise"][0]
+    assert rise.slowest == slow
+    assert rise.share > drive.SPREAD_LIMIT
+    assert run(tmp_path, path) == 1
+
+
+def test_spread_at_one_input_transition_fails(tmp_path):
+    path = variant(tmp_path, '"0.080, 0.9400"', '"0.080, 0.9600"')
+    assert run(tmp_path, path) == 1
+
+
+# MAX CAPACITANCE
+
+def test_max_capacitance_differing_between_libraries_fails(tmp_path):
+    first = variant(tmp_path, "max_capacitance : 0.3;", "max_capacitance : 0.3;")
+    second = variant(tmp_path, "max_capacitance : 0.3;", "max_capacitance : 0.25;", name="embias_ss.lib")
+    assert run(tmp_path, first, second) == 1
+
+
+def test_max_capacitance_differing_between_cells_fails(tmp_path):
+    path = variant(tmp_path, "max_capacitance : 0.3;", "max_capacitance : 0.29;")
+    assert run(tmp_path, path) == 1
+
+
+def test_missing_max_capacitance_is_an_error(tmp_path):
+    path = variant(tmp_path, "max_capacitance : 0.3;", "")
+    assert run(tmp_path, path) == 2
+
+
+# INPUTS
+
+def test_case_passes(tmp_path):
+    assert run(tmp_path, CASE) == 0
+
+
+def test_no_library_is_an_error(tmp_path):
+    assert run(tmp_path) == 2
+
+
+def test_garbled_library_is_an_error(tmp_path):
+    path = variant(tmp_path, "values (", "values ((")
+    assert run(tmp_path, path) == 2
+
+
+def test_missing_cell_is_an_error(tmp_path):
+    path = variant(tmp_path, "cell (embias_c2two_1)", "cell (embias_c2other_1)")
+    with pytest.raises(libertytables.LibertyError):
+        drive.report(libertytables.read(path), [path], CELLS)
+
+
+def test_one_cell_is_no_spread():
+    with pytest.raises(drive.DriveError):
+        drive.spread(libertytables.read(CASE), CELLS[:1], "rise", 0.05, 0.3)
