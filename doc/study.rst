@@ -85,30 +85,31 @@ The last column is the rail power over that of the kit reference.
 ==============  ======  ==========  ============  =====  =================  =============  ==============  =================  ==============
 leaf            corner  rails (pW)  standby (pW)  ratio  without junctions  worst state    junction share  stress margin (V)  rails over kit
 ==============  ======  ==========  ============  =====  =================  =============  ==============  =================  ==============
-c2keeper_1      tt      194.7       117.2         0.602  0.602              a1b1q1 (0.83)  0.0%            0.05 (gate)        0.73
-c2sutherland_1  tt      129.9       69.9          0.538  0.538              a0b0q0 (0.65)  0.0%            0.05 (gate)        0.49
-c2vanberkel_1   tt      139.2       70.0          0.503  0.503              a0b0q0 (0.66)  0.0%            0.05 (gate)        0.52
+c2keeper_1      tt      181.7       108.6         0.598  0.598              a1b1q1 (0.79)  0.0%            0.05 (gate)        0.68
+c2sutherland_1  tt      121.5       63.1          0.519  0.519              a0b0q0 (0.64)  0.0%            0.05 (gate)        0.45
+c2vanberkel_1   tt      108.6       53.1          0.489  0.489              a0b0q0 (0.60)  0.0%            0.05 (gate)        0.41
 ringend         tt      0.00115     0.00164       1.427                     static (1.43)  100.0%
 kit reference   tt      267.4                                                                                                 1
-c2keeper_1      ss      1005.2      596.4         0.593  0.563              a1b1q1 (0.89)  9.8%            0.17 (gate)        0.71
-c2sutherland_1  ss      706.1       534.4         0.757  0.721              a1b1q1 (0.91)  12.2%           0.17 (gate)        0.50
-c2vanberkel_1   ss      825.2       629.2         0.762  0.729              a1b1q1 (0.98)  11.3%           0.17 (gate)        0.58
+c2keeper_1      ss      887.3       621.9         0.701  0.672              a1b1q1 (0.94)  9.4%            0.17 (gate)        0.62
+c2sutherland_1  ss      708.4       545.7         0.770  0.735              a1b1q1 (0.92)  11.9%           0.17 (gate)        0.50
+c2vanberkel_1   ss      654.7       503.6         0.769  0.727              a1b1q1 (0.91)  14.2%           0.17 (gate)        0.46
 ringend         ss      36.5        43.3          1.186                     static (1.19)  100.0%
 kit reference   ss      1423.6                                                                                                1
 ==============  ======  ==========  ============  =====  =================  =============  ==============  =================  ==============
 
 - Every C2 meets the specification's bound of 0.9 at both corners. At tt
-  the junctions are negligible. At ss they are 5 to 8 percent of the rail
-  power and 10 to 12 percent of the standby power, which raises the ratio by
+  the junctions are negligible. At ss they are 6 to 9 percent of the rail
+  power and 9 to 14 percent of the standby power, which raises the ratio by
   0.03 to 0.04.
 - No state of a C2 leaks more in standby than at the rails at the locked
   bias. State 111 is the worst at ss for all three. In standby nearly all of
   its power comes from VBP, through the junctions of the PMOS devices to the
-  raised NWell, and the van Berkel slice saves only 2.5 percent of it.
+  raised NWell, and the keeper slice, with the widest PMOS stack, saves only 6
+  percent of it.
 - The ring-end has no transistors, so bias can only raise its junction
   leakage. Its row is printed and gates nothing.
-- Input gate power is at most 57 pW per C2 at tt and 10 pW at ss, in state
-  111 with both inputs high, against 115 pW and 21 pW for the kit reference.
+- Input gate power is at most 52 pW per C2 at tt and 9 pW at ss, in state
+  111 with both inputs high, against 115 pW and 20 pW for the kit reference.
   The bench prints it as CELL_BIAS_STATE_input_pw.
 
 Device stress
@@ -120,14 +121,14 @@ architecture (section "Operating points").
 ======  ========================  =========  =========  ==========  ========================================================
 corner  quantity                  worst (V)  limit (V)  margin (V)  where
 ======  ========================  =========  =========  ==========  ========================================================
-tt      abs VGS, VGD, VGB         1.60       1.65       0.05        VGB of xc2keeper_1_standby_a0b0q0.x4
-tt      abs VDB, VSB, NMOS        1.60       1.80       0.20        VDB of xc2sutherland_1_standby_a0b1q1.x11
+tt      abs VGS, VGD, VGB         1.60       1.65       0.05        VGB of xc2keeper_1_standby_a0b0q0.x3
+tt      abs VDB, VSB, NMOS        1.60       1.80       0.20        VDB of xc2vanberkel_1_standby_a1b1q1.x11
 tt      abs VDB, VSB, PMOS        1.60       2.00       0.40        VDB of xc2vanberkel_1_standby_a0b0q0.x8
 tt      forward junction          0.00       0.30       0.30        drain to body of xc2keeper_1_rail_a0b0q0.x0
 tt      isolated PWell to nBuLay  2.00       8.70       6.70        NWell to isolated PWell of xjw_c2keeper_1_standby_a0b0q0
 ss      abs VGS, VGD, VGB         1.48       1.65       0.17        VGB of xc2sutherland_1_standby_a1b0q0.x11
 ss      abs VDB, VSB, NMOS        1.48       1.80       0.32        VDB of xc2sutherland_1_standby_a1b0q0.x8
-ss      abs VDB, VSB, PMOS        1.28       2.00       0.72        VDB of xc2sutherland_1_standby_a0b0q0.x7
+ss      abs VDB, VSB, PMOS        1.28       2.00       0.72        VSB of xc2keeper_1_standby_a0b0q0.x0
 ss      forward junction          0.00       0.30       0.30        drain to body of xc2keeper_1_rail_a0b0q0.x0
 ss      isolated PWell to nBuLay  1.68       8.70       7.02        NWell to isolated PWell of xjw_c2keeper_1_standby_a0b0q0
 ======  ========================  =========  =========  ==========  ========================================================
@@ -145,87 +146,87 @@ point past a stress limit reads "stress". A star marks a point where at least
 one state leaks more in standby than at the rails. The entries are the
 ratios, standby over rails.
 
-embias_c2sutherland_1 at tt (1.20 V, 25 °C). Lowest ratio 0.538 at VRBN -0.4 V and VRBP 1.6 V.
+embias_c2sutherland_1 at tt (1.20 V, 25 °C). Lowest ratio 0.519 at VRBN -0.4 V and VRBP 1.6 V.
 
 ===================  ======  ======  ======  ======  ======  ======  ======
 VRBN (V) / VRBP (V)  1.2     1.3     1.4     1.5     1.6     1.7     1.8
 ===================  ======  ======  ======  ======  ======  ======  ======
-0                    1.00    0.84    0.74    0.68    0.64    stress  stress
--0.1                 0.95    0.79    0.69    0.64    0.60    stress  stress
--0.2                 0.92    0.76    0.67    0.61    0.57    stress  stress
--0.3                 0.91    0.74    0.65    0.59    0.55    stress  stress
--0.4                 0.89    0.73    0.63    0.58    0.54    stress  stress
+0                    1.00    0.83    0.73    0.67    0.63    stress  stress
+-0.1                 0.95    0.78    0.68    0.62    0.58    stress  stress
+-0.2                 0.92    0.75    0.65    0.59    0.55    stress  stress
+-0.3                 0.90    0.73    0.63    0.57    0.53    stress  stress
+-0.4                 0.89    0.72    0.62    0.56    0.52    stress  stress
 -0.5                 stress  stress  stress  stress  stress  stress  stress
 -0.6                 stress  stress  stress  stress  stress  stress  stress
 ===================  ======  ======  ======  ======  ======  ======  ======
 
-embias_c2vanberkel_1 at tt (1.20 V, 25 °C). Lowest ratio 0.503 at VRBN -0.4 V and VRBP 1.6 V.
+embias_c2vanberkel_1 at tt (1.20 V, 25 °C). Lowest ratio 0.489 at VRBN -0.4 V and VRBP 1.6 V.
 
 ===================  ======  ======  ======  ======  ======  ======  ======
 VRBN (V) / VRBP (V)  1.2     1.3     1.4     1.5     1.6     1.7     1.8
 ===================  ======  ======  ======  ======  ======  ======  ======
-0                    1.00    0.82    0.72    0.66    0.62    stress  stress
--0.1                 0.95    0.77    0.67    0.61    0.57    stress  stress
--0.2                 0.92    0.74    0.64    0.58    0.54    stress  stress
--0.3                 0.90    0.72    0.62    0.56    0.52    stress  stress
--0.4                 0.89    0.71    0.61    0.54    0.50    stress  stress
+0                    1.00    0.82    0.71    0.64    0.60    stress  stress
+-0.1                 0.95    0.77    0.66    0.59    0.55    stress  stress
+-0.2                 0.92    0.74    0.63    0.56    0.52    stress  stress
+-0.3                 0.90    0.72    0.61    0.54    0.50    stress  stress
+-0.4                 0.89    0.71    0.60    0.53    0.49    stress  stress
 -0.5                 stress  stress  stress  stress  stress  stress  stress
 -0.6                 stress  stress  stress  stress  stress  stress  stress
 ===================  ======  ======  ======  ======  ======  ======  ======
 
-embias_c2keeper_1 at tt (1.20 V, 25 °C). Lowest ratio 0.602 at VRBN -0.4 V and VRBP 1.6 V.
+embias_c2keeper_1 at tt (1.20 V, 25 °C). Lowest ratio 0.598 at VRBN -0.4 V and VRBP 1.6 V.
 
 ===================  ======  ======  ======  ======  ======  ======  ======
 VRBN (V) / VRBP (V)  1.2     1.3     1.4     1.5     1.6     1.7     1.8
 ===================  ======  ======  ======  ======  ======  ======  ======
-0                    1.00    0.91    0.86    0.82    0.80    stress  stress
--0.1                 0.91    0.82    0.77    0.73    0.71    stress  stress
--0.2                 0.86    0.76    0.71    0.68    0.66    stress  stress
--0.3                 0.82    0.73    0.68    0.64    0.62    stress  stress
--0.4                 0.80    0.71    0.66    0.62    0.60    stress  stress
+0                    1.00    0.89    0.83    0.79    0.76    stress  stress
+-0.1                 0.93    0.82    0.75    0.71    0.69    stress  stress
+-0.2                 0.88    0.77    0.71    0.67    0.64    stress  stress
+-0.3                 0.85    0.74    0.68    0.64    0.62    stress  stress
+-0.4                 0.84    0.73    0.66    0.62    0.60    stress  stress
 -0.5                 stress  stress  stress  stress  stress  stress  stress
 -0.6                 stress  stress  stress  stress  stress  stress  stress
 ===================  ======  ======  ======  ======  ======  ======  ======
 
-embias_c2sutherland_1 at ss (1.08 V, 125 °C). Lowest ratio 0.747 at VRBN -0.5 V and VRBP 1.28 V.
+embias_c2sutherland_1 at ss (1.08 V, 125 °C). Lowest ratio 0.761 at VRBN -0.5 V and VRBP 1.28 V.
 
 ===================  ======  ======  ======  ======  ======  ======  ======
 VRBN (V) / VRBP (V)  1.08    1.18    1.28    1.38    1.48    1.58    1.68
 ===================  ======  ======  ======  ======  ======  ======  ======
-0                    1.00    0.89    0.88*   0.93*   1.03*   1.16*   stress
--0.1                 0.95    0.84    0.83*   0.88*   0.97*   1.11*   stress
--0.2                 0.91    0.81    0.79    0.84*   0.94*   1.08*   stress
--0.3                 0.89    0.78    0.77    0.82*   0.92*   1.05*   stress
--0.4                 0.88    0.77    0.76    0.81*   0.90*   1.04*   stress
--0.5                 0.87    0.76    0.75    0.80*   0.89*   1.03*   stress
+0                    1.00    0.90*   0.89*   0.94*   1.04*   1.17*   stress
+-0.1                 0.95    0.85    0.84*   0.89*   0.98*   1.12*   stress
+-0.2                 0.92    0.82    0.81    0.86*   0.95*   1.08*   stress
+-0.3                 0.90    0.79    0.78    0.83*   0.93*   1.06*   stress
+-0.4                 0.88    0.78    0.77    0.82*   0.92*   1.05*   stress
+-0.5                 0.87    0.77    0.76    0.81*   0.91*   1.04*   stress
 -0.6                 stress  stress  stress  stress  stress  stress  stress
 ===================  ======  ======  ======  ======  ======  ======  ======
 
-embias_c2vanberkel_1 at ss (1.08 V, 125 °C). Lowest ratio 0.752 at VRBN -0.5 V and VRBP 1.28 V.
+embias_c2vanberkel_1 at ss (1.08 V, 125 °C). Lowest ratio 0.760 at VRBN -0.5 V and VRBP 1.28 V.
 
 ===================  ======  ======  ======  ======  ======  ======  ======
 VRBN (V) / VRBP (V)  1.08    1.18    1.28    1.38    1.48    1.58    1.68
 ===================  ======  ======  ======  ======  ======  ======  ======
-0                    1.00    0.90*   0.88*   0.93*   1.02*   1.14*   stress
--0.1                 0.95    0.85    0.83*   0.88*   0.97*   1.09*   stress
--0.2                 0.91    0.81    0.80*   0.84*   0.93*   1.06*   stress
--0.3                 0.89    0.79    0.78    0.82*   0.91*   1.03*   stress
--0.4                 0.88    0.78    0.76    0.81*   0.90*   1.02*   stress
--0.5                 0.87    0.77    0.75    0.80*   0.89*   1.01*   stress
+0                    1.00    0.90*   0.88*   0.93*   1.01*   1.13*   stress
+-0.1                 0.95    0.85    0.83*   0.88*   0.96*   1.08*   stress
+-0.2                 0.92    0.82    0.80    0.85*   0.93*   1.05*   stress
+-0.3                 0.90    0.80    0.78    0.83*   0.91*   1.03*   stress
+-0.4                 0.89    0.78    0.77    0.81*   0.90*   1.01*   stress
+-0.5                 0.88    0.78    0.76    0.80*   0.89*   1.01*   stress
 -0.6                 stress  stress  stress  stress  stress  stress  stress
 ===================  ======  ======  ======  ======  ======  ======  ======
 
-embias_c2keeper_1 at ss (1.08 V, 125 °C). Lowest ratio 0.565 at VRBN -0.5 V and VRBP 1.28 V.
+embias_c2keeper_1 at ss (1.08 V, 125 °C). Lowest ratio 0.683 at VRBN -0.5 V and VRBP 1.28 V.
 
 ===================  ======  ======  ======  ======  ======  ======  ======
 VRBN (V) / VRBP (V)  1.08    1.18    1.28    1.38    1.48    1.58    1.68
 ===================  ======  ======  ======  ======  ======  ======  ======
-0                    1.00    0.93*   0.92*   0.95*   1.01*   1.09*   stress
--0.1                 0.86    0.79    0.78    0.81*   0.87*   0.95*   stress
--0.2                 0.77    0.70    0.69    0.72*   0.78*   0.86*   stress
--0.3                 0.71    0.64    0.63    0.66*   0.72*   0.80*   stress
--0.4                 0.67    0.60    0.59    0.62*   0.68*   0.76*   stress
--0.5                 0.64    0.57    0.57    0.59    0.65*   0.73*   stress
+0                    1.00    0.92*   0.92*   0.96*   1.04*   1.15*   stress
+-0.1                 0.91    0.83    0.82*   0.87*   0.95*   1.06*   stress
+-0.2                 0.85    0.77    0.77    0.81*   0.89*   1.00*   stress
+-0.3                 0.81    0.73    0.73    0.77*   0.85*   0.96*   stress
+-0.4                 0.79    0.71    0.70    0.74*   0.82*   0.93*   stress
+-0.5                 0.77    0.69    0.68    0.73*   0.81*   0.92*   stress
 -0.6                 stress  stress  stress  stress  stress  stress  stress
 ===================  ======  ======  ======  ======  ======  ======  ======
 
@@ -236,7 +237,7 @@ VRBN (V) / VRBP (V)  1.08    1.18    1.28    1.38    1.48    1.58    1.68
   more than the bias saves. VRBP = VDD + 0.2 V, the locked value, is the
   lowest column for all three slices.
 - At ss the gate limit allows VRBN down to -0.5 V, which lowers the ratios
-  by 0.01 to 0.03 against the locked -0.4 V. The rows are met at the locked
+  by 0.01 to 0.02 against the locked -0.4 V. The rows are met at the locked
   bias, so the specification's bias stands.
 
 Second simulations
@@ -249,9 +250,9 @@ either differs by more than 5 percent.
 =============================================  ==========  ==================================  ================
 figure                                         bench (pW)  second simulation (pW)              difference
 =============================================  ==========  ==================================  ================
-embias_c2keeper_1, state 111, tt, junctions    166.04      166.04, Liberty at tt               0.00 percent
+embias_c2keeper_1, state 111, tt, junctions    146.37      146.37, Liberty at tt               0.00 percent
 taken out
-embias_c2keeper_1, state 111, tt standby,      138.27      138.27, Liberty at tt_standby       0.00 percent
+embias_c2keeper_1, state 111, tt standby,      114.91      114.91, Liberty at tt_standby       0.00 percent
 junctions taken out
 embias_c2keeper_1 junctions, ss standby        58.58       58.58, the kit's isolbox model      0.00 percent
 =============================================  ==========  ==================================  ================
@@ -261,5 +262,5 @@ default gmin and no isolation junctions. The two agree to the last digit
 printed, so the default gmin does not reach the transistors' own junctions in
 these models. The isolbox run takes the kit's whole model with the same areas
 and perimeters at VRBN and VRBP. Exchanging the rail and standby figures of
-the state would differ by 20 percent, and a factor of 2 in a junction by 50
+the state would differ by over 20 percent, and a factor of 2 in a junction by 50
 percent, so both are caught.
