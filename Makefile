@@ -3,7 +3,7 @@ CONFIG := signoff/embias.toml
 
 KIT_REFERENCE_CELLS := sg13g2_o21ai_1 sg13g2_inv_1 sg13g2_a21o_1
 
-.PHONY: all deps views extract lib update-views test pytest pins arrays-drc kit-reference specify-check leakage-check signoff step-check leakage-sweep sizing clean
+.PHONY: all deps views extract lib update-views test pytest pins arrays-drc kit-reference specify-check drive-check leakage-check signoff step-check leakage-sweep sizing study study-check clean
 
 all: deps views lib
 
@@ -29,7 +29,7 @@ update-views:
 	cp build/lib/embias_*.lib lib/
 	$(PYTHON) -m embias.specify lib/embias_tt.lib cells/*.v
 
-test: views pytest pins arrays-drc kit-reference specify-check leakage-check signoff
+test: views pytest pins arrays-drc kit-reference specify-check drive-check leakage-check study-check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -46,6 +46,10 @@ kit-reference:
 specify-check:
 	$(PYTHON) -m embias.specify --check lib/embias_tt.lib cells/*.v
 
+# Output transitions of the C2 slices at the largest load within 5 percent, and one max_capacitance on Q.
+drive-check:
+	$(PYTHON) -m embias.drive
+
 # The leakage bench at tt and ss on our own runs, against the Liberty leakage and the kit's isolbox model.
 leakage-check:
 	$(PYTHON) -m embias.leakagestudy run
@@ -59,6 +63,16 @@ leakage-sweep: extract
 	$(PYTHON) -m embias.leakagestudy run
 	$(PYTHON) -m embias.leakagestudy sweep
 	$(PYTHON) -m embias.studytables
+
+# The reference paper's Tables I and II and Figure 4 on our C2 slices and the kit reference (doc/study.rst).
+# Plots go to build/study, and the tables are printed.
+study:
+	$(PYTHON) -m embias.paperstudy plots
+	$(PYTHON) -m embias.paperstudy tables
+
+# The Sutherland slice at 50 ps and 15 fF on a bench of its own, against the tables and the plotted curve.
+study-check:
+	$(PYTHON) -m embias.paperstudy check
 
 # Schematic delays and slews of the C2 slices and the kit's inverter at 15 fF (doc/cells.rst).
 sizing:

@@ -216,9 +216,9 @@ bias it was run at. ``make lib`` extracts the cells, runs
   options ``trtol=1 reltol=1e-5``. A plain 20 ps ceiling put 1 fF transitions
   up to 3 ps high, past signoff's 2 ps. ``make step-check`` compares our
   settings with a 1 ps ceiling on the keeper slice at tt. Its run for this
-  note found every delay and transition within 0.21 of signoff's allowance (5
-  percent or 2 ps), the worst being the A fall transition at 1.263 ns and 1 fF
-  (57.75 ps against 58.36 ps).
+  note found every delay and transition within 0.19 of signoff's allowance (5
+  percent or 2 ps), the worst being the B fall transition at 1.263 ns and 1 fF
+  (54.55 ps against 55.06 ps).
 - Two workers run the 114 ngspice runs of the three C2 slices at four corners
   and the kit reference at two (one leakage run and one run per input
   transition for each, and two for the added points). ``make lib`` took 2 min

@@ -4,8 +4,9 @@ Standby study
 The leaves hold their state with the bodies at the rails while a block works,
 and with VBN at VRBN and VBP at VRBP while it sleeps. This note gives the
 static power of each leaf in both cases, the device stress that the standby
-bias puts on it, and how the saving moves with the bias. Later sections will
-add the standby, retention, wake and ring figures of the macros.
+bias puts on it and how the saving moves with the bias, and it compares the
+three C2 slices with the reference paper. Later sections will add the
+standby, retention, wake and ring figures of the macros.
 
 Leakage at the rails and in standby
 -----------------------------------
@@ -264,3 +265,189 @@ these models. The isolbox run takes the kit's whole model with the same areas
 and perimeters at VRBN and VRBP. Exchanging the rail and standby figures of
 the state would differ by over 20 percent, and a factor of 2 in a junction by 50
 percent, so both are caught.
+
+Comparison with the reference paper
+-----------------------------------
+
+"Impact of C-Elements in Asynchronous Circuits" (section V) compares the same
+three topologies, drawn as standard cells of equal drive in a 65 nm process at
+1 V. We repeat its Tables I and II and its Figure 4 on our slices, beside the
+kit reference C-element and the paper's own figures. Absolute values cannot
+be compared across the two processes, so we compare the order of the three
+topologies on each figure.
+
+``make study`` prints the tables below with ``python3 -m embias.paperstudy
+tables`` and draws Figure 4 as ``build/study/figure4a.png`` and
+``figure4b.png`` (not committed). Every figure is at tt (1.20 V, 25 °C) with
+the bodies at the rails. It comes from the characterised tables of the
+``make lib`` run for the cell note and from the report of the
+``signoff run signoff/embias.toml`` that followed it.
+
+Area and wiring
+~~~~~~~~~~~~~~~
+
+Areas and wiring capacitances of our slices are signoff's (CELL.area_um2 and
+CELL.wiring_fF). For the kit reference the area is the sum of the three kit
+cells' LEF sizes, and the wiring is the sum of every capacitor in their
+extracted netlists, with none added between them. The same sum on our
+extracted netlists gives signoff's figure to 0.00 percent for all three
+slices, so the two columns are measured alike. ``python3 -m embias.paperstudy
+tables`` fails when the sum and signoff's figure differ by more than 1
+percent.
+
+=====================  ==========  ===========
+cell                   area (um²)  wiring (fF)
+=====================  ==========  ===========
+embias_c2sutherland_1  24.19       5.45
+embias_c2vanberkel_1   26.61       6.67
+embias_c2keeper_1      21.77       4.00
+kit reference          27.22       6.26
+paper, Sutherland      6.24        6.066
+paper, van Berkel      7.28        9.383
+paper, weak feedback   5.72        4.469
+=====================  ==========  ===========
+
+Pins, energy and leakage
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Pin capacitance is the mean of the rise and fall figures of each pin.
+Internal energy is the mean over the A and B arcs of the switching edge, at
+the shortest input transition of the tables (18.6 ps) and 15 fF, where the
+paper took 1.2 ps and 15 fF. Leakage is the mean over the six legal states at
+the rails.
+
+=====================  ======  ======  ==================  ==================  ============
+cell                   A (fF)  B (fF)  energy Q rise (fJ)  energy Q fall (fJ)  leakage (pW)
+=====================  ======  ======  ==================  ==================  ============
+embias_c2sutherland_1  3.96    3.56    5.58                12.49               121.5
+embias_c2vanberkel_1   2.70    2.93    5.37                10.28               108.6
+embias_c2keeper_1      2.73    2.75    7.77                14.90               181.7
+kit reference          5.12    5.22    14.10               23.06               267.4
+=====================  ======  ======  ==================  ==================  ============
+
+The paper's Table II, in its own units as printed (its internal power column
+is headed fW):
+
+=============  ======  ======  ========================  ========================  ============
+paper          A (fF)  B (fF)  internal power rise (fW)  internal power fall (fW)  leakage (nW)
+=============  ======  ======  ========================  ========================  ============
+Sutherland     4.565   4.410   12.454                    20.447                    1.316
+van Berkel     3.113   3.081   12.871                    17.628                    1.190
+weak feedback  5.633   5.849   21.930                    30.591                    4.889
+=============  ======  ======  ========================  ========================  ============
+
+Delay against load and input transition
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Delay is the mean of the rise and fall delays of the A and B arcs. Figure
+4(a) holds the input transition at 18.6 ps, the shortest of the tables (the
+paper used 1.2 ps), and Figure 4(b) holds the load at 1 fF. The tables give
+the plotted curves at the grid points. Between them the curves are the
+bilinear interpolation of the characterised tables.
+
+Figure 4(a), average delay (ps) against load at 18.6 ps:
+
+=========  ==========  ==========  ======  =============
+load (fF)  Sutherland  van Berkel  keeper  kit reference
+=========  ==========  ==========  ======  =============
+1          84          72          82      132
+23.4       146         134         146     193
+39         185         173         186     233
+64.8       249         237         253     297
+108        356         344         363     405
+150        460         448         470     509
+=========  ==========  ==========  ======  =============
+
+Figure 4(b), average delay (ps) against input transition at 1 fF:
+
+=====================  ==========  ==========  ======  =============
+input transition (ps)  Sutherland  van Berkel  keeper  kit reference
+=====================  ==========  ==========  ======  =============
+18.6                   84          72          82      132
+96.6                   111         102         111     160
+174                    135         124         138     186
+180                    136         125         140     188
+=====================  ==========  ==========  ======  =============
+
+The sensitivities are chords over the whole table, from 1 fF to 300 fF at
+18.6 ps and from 18.6 ps to 2.51 ns at 1 fF.
+
+=====================  ===================  ========================  =========================
+cell                   delay at 15 fF (ps)  load sensitivity (ps/fF)  slope sensitivity (ps/ps)
+=====================  ===================  ========================  =========================
+embias_c2sutherland_1  122                  2.50                      0.080
+embias_c2vanberkel_1   111                  2.50                      0.053
+embias_c2keeper_1      122                  2.58                      0.142
+kit reference          170                  2.50                      0.141
+=====================  ===================  ========================  =========================
+
+Ranking
+~~~~~~~
+
+Least first. Where the paper shows two topologies level, ours count as level
+when they differ by at most 5 percent.
+
+========================  ================================  ================================  ===========  ==========
+figure                    ours, least first                 paper, least first                paper        same order
+========================  ================================  ================================  ===========  ==========
+area                      keeper < Sutherland < van Berkel  keeper < Sutherland < van Berkel  Table I      yes
+wiring capacitance        keeper < Sutherland < van Berkel  keeper < Sutherland < van Berkel  Table I      yes
+pin capacitance, A and B  keeper < van Berkel < Sutherland  van Berkel < Sutherland < keeper  Table II     no
+internal energy, Q rise   van Berkel < Sutherland < keeper  Sutherland < van Berkel < keeper  Table II     no
+internal energy, Q fall   van Berkel < Sutherland < keeper  van Berkel < Sutherland < keeper  Table II     yes
+leakage at the rails      van Berkel < Sutherland < keeper  van Berkel < Sutherland < keeper  Table II     yes
+delay at 15 fF            van Berkel < keeper < Sutherland  Sutherland = van Berkel = keeper  Figure 4(a)  no
+load sensitivity          van Berkel < Sutherland < keeper  Sutherland = van Berkel < keeper  Figure 4(a)  yes
+slope sensitivity         van Berkel < Sutherland < keeper  van Berkel < Sutherland < keeper  Figure 4(b)  yes
+========================  ================================  ================================  ===========  ==========
+
+- **Area and wiring** follow the paper. The van Berkel slice needs the most
+  area and wire for its two crossed stacks and bridge, and the keeper slice
+  the least.
+- **Pin capacitance** is the main difference. The paper's weak-feedback cell
+  had the largest inputs, because it used the largest transistors (section
+  V). Our keeper is 0.15 um wide and 0.6 um long, so each input drives
+  one NMOS of 0.58 um and one PMOS of 1.60 um, and the keeper slice and the
+  van Berkel slice (two 0.30 um NMOS and two 0.56 um PMOS per input) are
+  within 3 percent of each other. The Sutherland slice carries a stack
+  device and a hold device on each input and has the most.
+- **Internal energy on a rising Q** puts Sutherland and van Berkel the other
+  way round. They are within 4 percent of each other, and the paper's within
+  about 3 percent, so the two are close to level in both studies.
+- **Delay at 15 fF** is level in the paper and not in ours, where the van
+  Berkel slice is 9 percent faster than the other two. At equal effective
+  stack width its nQ carries 1.72 um of drain against 2.46 um and 2.48 um in
+  the other two (The C2 slices and the ring-end, section Sizing).
+- **Sensitivities** follow the paper. All three slices grow with load at the
+  same rate as the kit reference, because the X1 output stage sets the slope.
+  The keeper slice is the most sensitive to input transition, as in the
+  paper, because its stack turns on as slowly as its input moves while the
+  keeper still holds nQ.
+
+Second simulation
+~~~~~~~~~~~~~~~~~
+
+signoff re-simulates the Liberty arcs at their grid points, but not the
+averaged figures, the internal energies or the curves between grid points.
+``make study-check`` (``python3 -m embias.paperstudy check``, in ``make
+test``) runs embias_c2sutherland_1 from its extracted netlist on a bench of
+its own, which shares no deck with the characteriser. The bench switches Q on
+every edge of A and B with 15 fF on Q, once at 50 ps and once at 18.6 ps input
+transition, and compares the results with the tables at the same points. Both
+points lie between grid points in load, and the first also in input
+transition. The check fails past 5 percent in delay and 10 percent in energy.
+
+=======================================  ======  =================  ==========  =====
+figure at 15 fF                          tables  second simulation  difference  limit
+=======================================  ======  =================  ==========  =====
+average delay, 50 ps (ps)                133.42  135.28             +1.40%      5%
+delay Q rise, 50 ps (ps)                 134.69  136.22             +1.13%      5%
+delay Q fall, 50 ps (ps)                 132.15  134.35             +1.67%      5%
+internal energy Q rise, 50 ps (fJ)       5.46    5.54               +1.53%      10%
+internal energy Q fall, 50 ps (fJ)       12.36   12.44              +0.65%      10%
+average delay on the plot, 18.6 ps (ps)  122.41  124.24             +1.50%      5%
+=======================================  ======  =================  ==========  =====
+
+The energies of a rising and a falling Q differ by a factor of 2.3, so an
+exchanged edge or a factor of 2 in energy fails the check. The tests of the
+check show both.

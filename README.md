@@ -11,7 +11,7 @@ EMBIAS generates body-biased asynchronous cells for the IHP SG13G2 kit, and will
 | embias_c2keeper_1 | Q = AB + Q(A + B), weak feedback (keeper) | 9 | 21.77 um² |
 | embias_ringend | closes the isolation ring, ties the ring NWell to VBP | 3 | 7.26 um² |
 
-Ports are ordered inputs, outputs, VDD, VSS, VBN, VBP. The areas are those that `signoff run` measured on the built layouts. The slice template, with its site, rails, tracks and wells, is described in doc/slice.rst, and the cells, their sizes, their characterisation and the kit reference C-element in doc/cells.rst. doc/study.rst gives the leakage of each leaf at the rails and in standby bias, its device stress and a sweep of the bias. The cells, corners, macros and benches still to come are listed in signoff/pending.
+Ports are ordered inputs, outputs, VDD, VSS, VBN, VBP. The areas are those that `signoff run` measured on the built layouts. The slice template, with its site, rails, tracks and wells, is described in doc/slice.rst, and the cells, their sizes, their characterisation and the kit reference C-element in doc/cells.rst. doc/study.rst gives the leakage of each leaf at the rails and in standby bias, its device stress and a sweep of the bias, and compares the three C2 slices with the reference paper and the kit. The cells, corners, macros and benches still to come are listed in signoff/pending.
 
 ## Views
 
@@ -29,15 +29,15 @@ Ports are ordered inputs, outputs, VDD, VSS, VBN, VBP. The areas are those that 
 Two commands do the whole set-up on a fresh machine of the project's kind:
 
     make         # installs the Python dependencies, draws the leaves, writes GDS and LEF, extracts and characterises the cells and writes Liberty under build/
-    make test    # runs the tests, the kit's DRC of the two-row arrays, the kit reference and leakage checks, and signoff run signoff/embias.toml
+    make test    # runs the tests, the kit's DRC of the two-row arrays, the kit reference, drive, leakage and study checks, and signoff run signoff/embias.toml
 
-`make update-views` copies the built LEF, Liberty and leakage bench into lef/, lib/ and benches/, rewrites the specify blocks of cells/CELL.v from lib/embias_tt.lib and rewrites doc/slice.rst. These are generated files and are committed with their generators. `make step-check` compares the characteriser's step settings with a 1 ps step ceiling (about 4 minutes). `make leakage-sweep` runs the bias sweep of doc/study.rst (about 2 minutes on 2 cores).
+`make update-views` copies the built LEF, Liberty and leakage bench into lef/, lib/ and benches/, rewrites the specify blocks of cells/CELL.v from lib/embias_tt.lib and rewrites doc/slice.rst. These are generated files and are committed with their generators. `make step-check` compares the characteriser's step settings with a 1 ps step ceiling (about 4 minutes). `make leakage-sweep` runs the bias sweep of doc/study.rst (about 2 minutes on 2 cores). `make study` prints the comparison with the reference paper in doc/study.rst and draws its Figure 4 under build/study/, from the characterised tables and the report of the last `signoff run`.
 
 ## Tools
 
 | tool | use |
 |---|---|
-| Python 3.11 with klayout, PyYAML and NumPy | the generators and the characteriser |
+| Python 3.11 with klayout, PyYAML, NumPy and matplotlib | the generators, the characteriser and the study plots |
 | KLayout and the kit's DRC deck (ihp-sg13g2 under $PDK_ROOT) | DRC of the arrays |
 | Magic, Netgen, ngspice | used by signoff for extraction, LVS and simulation |
 | signoff | the project's sign-off |
