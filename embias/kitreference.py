@@ -115,16 +115,23 @@ class Characterised:
     delays: dict        # (pin, edge) to a delay table in ns
 
 
-def _number(value, where):
+def number(value, where, error=None):
+    """A finite JSON number; anything else raises error (KitReferenceError unless given)."""
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise KitReferenceError(f"{where} is {value!r}, not a number")
+        raise (error or KitReferenceError)(f"{where} is {value!r}, not a number")
     return float(value)
 
 
-def _grid(value, where):
+def grid(value, where, error=None):
     if not isinstance(value, list) or not value:
-        raise KitReferenceError(f"{where} is not a list of numbers")
-    return [_number(item, f"{where}[{k}]") for k, item in enumerate(value)]
+        raise (error or KitReferenceError)(f"{where} is not a list of numbers")
+    return [number(item, f"{where}[{k}]", error) for k, item in enumerate(value)]
+
+
+def rows(value, where, error=None):
+    if not isinstance(value, list) or not value or not all(isinstance(row, list) for row in value):
+        raise (error or KitReferenceError)(f"{where} is not a list of rows")
+    return [[number(item, f"{where}[{i}][{j}]", error) for j, item in enumerate(row)] for i, row in enumerate(value)]
 
 
 def read_characterised(path):
@@ -145,22 +152,19 @@ def read_characterised(path):
     corner = data["corner"]
     if corner not in KIT_LIBERTY:
         raise KitReferenceError(f"{path}: corner {corner!r} has no kit Liberty (known: {', '.join(KIT_LIBERTY)})")
-    slews = _grid(data["slews_ns"], f"{path} slews_ns")
-    loads = _grid(data["loads_pf"], f"{path} loads_pf")
+    slews = grid(data["slews_ns"], f"{path} slews_ns")
+    loads = grid(data["loads_pf"], f"{path} loads_pf")
 
     delays = {}
     for pin, edge in ARCS:
         where = f"{path} arcs.{pin}.{edge}.delay_ns"
         try:
-            rows = data["arcs"][pin][edge]["delay_ns"]
+            found = data["arcs"][pin][edge]["delay_ns"]
         except (KeyError, TypeError):
             raise KitReferenceError(f"{path} has no {pin} {edge} arc (arcs.{pin}.{edge}.delay_ns)") from None
-        if not isinstance(rows, list) or not all(isinstance(row, list) for row in rows):
-            raise KitReferenceError(f"{where} is not a list of rows")
-        rows = [[_number(value, f"{where}[{i}][{j}]") for j, value in enumerate(row)] for i, row in enumerate(rows)]
-        delays[(pin, edge)] = libertytables.make_table(where, VARIABLES, (slews, loads), rows)
-    return Characterised(path, corner, _number(data["vdd"], f"{path} vdd"),
-                         _number(data["temp"], f"{path} temp"), delays)
+        delays[(pin, edge)] = libertytables.make_table(where, VARIABLES, (slews, loads), rows(found, where))
+    return Characterised(path, corner, number(data["vdd"], f"{path} vdd"),
+                         number(data["temp"], f"{path} temp"), delays)
 
 
 def check_conditions(characterised, library):

@@ -24,6 +24,11 @@ class Sizes:
     output_nmos: int = NMOS_OUT
     output_pmos: int = PMOS_OUT
 
+    @property
+    def widths(self):
+        """Stack, hold and output widths, NMOS before PMOS."""
+        return (self.nmos, self.pmos, self.hold_nmos, self.hold_pmos, self.output_nmos, self.output_pmos)
+
 
 SUTHERLAND = Sizes(nmos=580, pmos=1120, hold_nmos=360, hold_pmos=400)
 VANBERKEL = Sizes(nmos=300, pmos=560, hold_nmos=300, hold_pmos=300)
@@ -201,10 +206,8 @@ def drawn(layout, name, s, draw):
 
 def c2sutherland(layout, slice_=None):
     s = slice_ or template.build()
-    size = SUTHERLAND
-    lv = levels(s, size.nmos)
-    n, p, hn, hp = size.nmos, size.pmos, size.hold_nmos, size.hold_pmos
-    o, q = size.output_nmos, size.output_pmos
+    lv = levels(s, SUTHERLAND.nmos)
+    n, p, hn, hp, o, q = SUTHERLAND.widths
     gap, end = (None, lv.uncontacted_extra), ("Q", lv.end_extra(lv.reach))
     nodes_n = ["z", ("A", hn), "VSS", ("B", hn), "z", ("Q", hn), "nQ", ("B", n), gap, ("A", n), "VSS", ("nQ", o), end]
     nodes_p = ["zp", ("A", hp), "VDD", ("B", hp), "zp", ("Q", hp), "nQ", ("B", p), gap, ("A", p), "VDD", ("nQ", q), end]
@@ -263,10 +266,8 @@ def c2sutherland(layout, slice_=None):
 
 def c2vanberkel(layout, slice_=None):
     s = slice_ or template.build()
-    size = VANBERKEL
-    lv = levels(s, size.nmos)
-    n, p, hn, hp = size.nmos, size.pmos, size.hold_nmos, size.hold_pmos
-    o, q = size.output_nmos, size.output_pmos
+    lv = levels(s, VANBERKEL.nmos)
+    n, p, hn, hp, o, q = VANBERKEL.widths
     main_n = ["y1", ("A", n), "nQ", ("B", n), "y2", ("A", n), "VSS", ("B", n), "y1", ("Q", hn), "y2"]
     main_p = ["w1", ("A", p), "nQ", ("B", p), "w2", ("A", p), "VDD", ("B", p), "w1", ("Q", hp), "w2"]
     # The output gate's pad turns its endcaps upright, so Q needs less room beside it.
@@ -339,12 +340,12 @@ def c2vanberkel(layout, slice_=None):
 
 def c2keeper(layout, slice_=None):
     s = slice_ or template.build()
-    size = KEEPER
-    lv = levels(s, size.nmos)
-    n, p, o, q = size.nmos, size.pmos, size.output_nmos, size.output_pmos
+    lv = levels(s, KEEPER.nmos)
+    n, p, hn, hp, o, q = KEEPER.widths
+    length = KEEPER.hold_length
     gap, end = (None, lv.uncontacted_extra), ("Q", lv.end_extra(lv.reach))
-    nodes_n = [end, ("nQ", o), "VSS", ("Q", size.hold_nmos, size.hold_length), "nQ", ("A", n), gap, ("B", n), "VSS"]
-    nodes_p = [end, ("nQ", q), "VDD", ("Q", size.hold_pmos, size.hold_length), "nQ", ("A", p), gap, ("B", p), "VDD"]
+    nodes_n = [end, ("nQ", o), "VSS", ("Q", hn, length), "nQ", ("A", n), gap, ("B", n), "VSS"]
+    nodes_p = [end, ("nQ", q), "VDD", ("Q", hp, length), "nQ", ("A", p), gap, ("B", p), "VDD"]
     b = drawn(layout, "embias_c2keeper_1", s, lambda b: b.row_pair(nodes_n, nodes_p))
     n, p = b.n_nodes, b.p_nodes
     t0, t1, t2 = lv.middle

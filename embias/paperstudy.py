@@ -8,12 +8,13 @@ import subprocess
 import sys
 import traceback
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 from matplotlib.figure import Figure
 
-from embias import characterise, libertytables
+from embias import characterise, kitreference, libertytables
 from embias.celltables import rst_table
 from embias.kitreference import VARIABLES
 from embias.libertytables import LibertyError
@@ -110,22 +111,9 @@ class Figures:
     leakage: tuple          # pW, one per state
 
 
-def number(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise PaperStudyError(f"{where} is {value!r}, not a number")
-    return float(value)
-
-
-def numbers_of(value, where):
-    if not isinstance(value, list) or not value:
-        raise PaperStudyError(f"{where} is not a list of numbers")
-    return [number(item, f"{where}[{k}]") for k, item in enumerate(value)]
-
-
-def rows_of(value, where):
-    if not isinstance(value, list) or not value or not all(isinstance(row, list) for row in value):
-        raise PaperStudyError(f"{where} is not a list of rows")
-    return [[number(item, f"{where}[{i}][{j}]") for j, item in enumerate(row)] for i, row in enumerate(value)]
+number = partial(kitreference.number, error=PaperStudyError)
+numbers_of = partial(kitreference.grid, error=PaperStudyError)
+rows_of = partial(kitreference.rows, error=PaperStudyError)
 
 
 def dig(data, keys, where):
