@@ -65,7 +65,8 @@ same output transition. The sizes are the ``Sizes`` entries of
 ``embias/leaves.py``, and the schematics carry the same numbers.
 
 - **Output stage.** Each slice ends in an inverter with the widths of
-  sg13g2_inv_1 (NMOS 0.74 um, PMOS 1.12 um), so drive X1 is the kit's X1. At
+  sg13g2_inv_1 (NMOS 0.74 um, PMOS 1.12 um), so drive X1 is the kit's X1.
+  The keeper slice's output NMOS is the one exception (see Keeper below). At
   300 fF the output transition is set by this stage alone, as long as nQ sits
   at its rail while Q moves.
 - **nQ stage, equal effort.** The network that switches nQ has the same
@@ -98,9 +99,10 @@ same output transition. The sizes are the ``Sizes`` entries of
   slows the output NMOS. We widened the PMOS stack to 1.60 um (the PMOS band
   holds 1.63 um) and lengthened the keeper to 0.6 um. Longer keepers gained
   little in schematic trials at 2.5 ns, and their gates add to Q's own load.
-  With a 0.74 um output NMOS the keeper slice still fell 4 to 5 percent slower than the
-  others at 300 fF, so its output NMOS is 0.78 um, the only departure from
-  sg13g2_inv_1's widths.
+  With a 0.74 um output NMOS the keeper slice still fell 4.2 to 5.3 percent
+  slower than the others at 300 fF, the most at the longest input transition,
+  so its output NMOS is 0.78 um, the only departure from sg13g2_inv_1's
+  widths.
 
 The drive check (``python3 -m embias.drive``, in ``make test``) reads the tt
 library and fails when the output transitions of the three slices at the
@@ -126,8 +128,7 @@ embias_c2keeper_1       1231 / 892           87 / 67              0.3 pF
   NMOS) is a tenth of the load, and it matters nowhere else. Widening the
   keeper slice's output PMOS by the 9 percent needed would, to first order,
   make it 8 percent faster than the others at 300 fF, so the two loads cannot
-  both be met with this keeper.
-  The point stays open in the pending list.
+  both be met with this keeper. The point stays open in the pending list.
 
 A schematic run checks the sizing and our bench at one point: ``make sizing``
 runs ``benches/sizing`` on the hand-written schematics and on the kit's
