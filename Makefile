@@ -19,15 +19,15 @@ extract:
 	signoff extract $(CONFIG) $(KIT_REFERENCE_CELLS)
 
 lib: extract
-	$(PYTHON) -m embias.characterise --kit-reference
-	$(PYTHON) -m embias.liberty
+	$(PYTHON) -m embias.models.characterise --kit-reference
+	$(PYTHON) -m embias.models.liberty
 
 # Refresh the committed LEF, Liberty, bench decks, specify blocks and doc/slice.rst after a change to the generators.
 update-views:
 	$(PYTHON) -m embias.build --update
 	mkdir -p lib
 	cp build/lib/embias_*.lib lib/
-	$(PYTHON) -m embias.specify lib/embias_tt.lib cells/*.v
+	$(PYTHON) -m embias.models.specify lib/embias_tt.lib cells/*.v
 
 test: views pytest pins arrays-drc kit-reference specify-check drive-check leakage-check study-check signoff
 
@@ -35,44 +35,44 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 pins:
-	$(PYTHON) -m embias.pincheck $$(ls build/lef/*.lef | grep -v embias_site)
+	$(PYTHON) -m embias.layout.pincheck $$(ls build/lef/*.lef | grep -v embias_site)
 
 arrays-drc:
-	$(PYTHON) -m embias.arraycheck --out build/arrays --cores 2
+	$(PYTHON) -m embias.layout.arraycheck --out build/arrays --cores 2
 
 kit-reference:
-	$(PYTHON) -m embias.kitreference build/characterise/embias_kitref_c2/tt.json build/characterise/embias_kitref_c2/ss.json
+	$(PYTHON) -m embias.models.kitreference build/characterise/embias_kitref_c2/tt.json build/characterise/embias_kitref_c2/ss.json
 
 specify-check:
-	$(PYTHON) -m embias.specify --check lib/embias_tt.lib cells/*.v
+	$(PYTHON) -m embias.models.specify --check lib/embias_tt.lib cells/*.v
 
 # Output transitions of the C2 slices at the largest load within 5 percent, and one max_capacitance on Q.
 drive-check:
-	$(PYTHON) -m embias.drive
+	$(PYTHON) -m embias.models.drive
 
 # The leakage bench at tt and ss on our own runs, against the Liberty leakage and the kit's isolbox model.
 leakage-check:
-	$(PYTHON) -m embias.leakagestudy run
-	$(PYTHON) -m embias.leakagestudy compare
+	$(PYTHON) -m embias.study.leakagestudy run
+	$(PYTHON) -m embias.study.leakagestudy compare
 
 signoff:
 	signoff run $(CONFIG)
 
 # Standby power of the C2 leaves against VRBN and VRBP at tt and ss, for doc/study.rst.
 leakage-sweep: extract
-	$(PYTHON) -m embias.leakagestudy run
-	$(PYTHON) -m embias.leakagestudy sweep
-	$(PYTHON) -m embias.studytables
+	$(PYTHON) -m embias.study.leakagestudy run
+	$(PYTHON) -m embias.study.leakagestudy sweep
+	$(PYTHON) -m embias.study.studytables
 
 # The reference paper's Tables I and II and Figure 4 on our C2 slices and the kit reference (doc/study.rst).
 # Plots go to build/study, and the tables are printed.
 study:
-	$(PYTHON) -m embias.paperstudy plots
-	$(PYTHON) -m embias.paperstudy tables
+	$(PYTHON) -m embias.study.paperstudy plots
+	$(PYTHON) -m embias.study.paperstudy tables
 
 # The Sutherland slice at 50 ps and 15 fF on a bench of its own, against the tables and the plotted curve.
 study-check:
-	$(PYTHON) -m embias.paperstudy check
+	$(PYTHON) -m embias.study.paperstudy check
 
 # Schematic delays and slews of the C2 slices and the kit's inverter at 15 fF (doc/cells.rst).
 sizing:
@@ -87,7 +87,7 @@ clean:
 
 # Our step settings against a 1 ps step ceiling, on the keeper slice at tt (about 4 minutes).
 step-check: extract
-	$(PYTHON) -m embias.characterise --cells embias_c2keeper_1 --corners tt --no-refine --out build/step/ours
-	$(PYTHON) -m embias.characterise --cells embias_c2keeper_1 --corners tt --no-refine --out build/step/fine \
+	$(PYTHON) -m embias.models.characterise --cells embias_c2keeper_1 --corners tt --no-refine --out build/step/ours
+	$(PYTHON) -m embias.models.characterise --cells embias_c2keeper_1 --corners tt --no-refine --out build/step/fine \
 	  --max-step-ns 0.001 --solver-options "trtol=7"
-	$(PYTHON) -m embias.stepcheck build/step/fine/embias_c2keeper_1/tt.json build/step/ours/embias_c2keeper_1/tt.json
+	$(PYTHON) -m embias.models.stepcheck build/step/fine/embias_c2keeper_1/tt.json build/step/ours/embias_c2keeper_1/tt.json

@@ -18,7 +18,7 @@ module embias_c2sutherland_1 (A, B, Q);
 
   assign Q = state;
 
-  // Path delays from the tt Liberty at 50 ps and 15 fF, written by embias/specify.py.
+  // Path delays from the tt Liberty at 50 ps and 15 fF, written by embias/models/specify.py.
   specify
     (A => Q) = (0.133, 0.132);
     (B => Q) = (0.136, 0.133);

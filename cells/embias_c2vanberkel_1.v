@@ -18,7 +18,7 @@ module embias_c2vanberkel_1 (A, B, Q);
 
   assign Q = state;
 
-  // Path delays from the tt Liberty at 50 ps and 15 fF, written by embias/specify.py.
+  // Path delays from the tt Liberty at 50 ps and 15 fF, written by embias/models/specify.py.
   specify
     (A => Q) = (0.126, 0.120);
     (B => Q) = (0.125, 0.119);

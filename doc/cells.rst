@@ -4,8 +4,9 @@ The C2 slices and the ring-end
 The first leaves are the three static C2 topologies compared in "Impact of
 C-Elements in Asynchronous Circuits" (section IV, Figure 2) and the ring-end
 slice that closes the isolation ring of a row. All four are drawn on
-EmbiasSite (see the slice template note) by ``embias/leaves.py``. Every NMOS
-sits in the isolated PWell on VBN and every PMOS in the NWell on VBP, and each
+EmbiasSite (see the slice template note), the C2 slices by
+``embias/layout/c2.py`` and the ring-end by ``embias/layout/ringend.py``. Every
+NMOS sits in the isolated PWell on VBN and every PMOS in the NWell on VBP, and each
 C2 slice carries its own p+ tap on VBN and n+ tap on VBP, stacked to the
 Metal3 body tracks.
 
@@ -62,7 +63,7 @@ Sizing
 The slices are sized stage by stage for equal drive, as the reference paper
 did (section V): the three must drive the largest load of the tables with the
 same output transition. The sizes are the ``Sizes`` entries of
-``embias/leaves.py``, and the schematics carry the same numbers.
+``embias/layout/c2.py``, and the schematics carry the same numbers.
 
 - **Output stage.** Each slice ends in an inverter with the widths of
   sg13g2_inv_1 (NMOS 0.74 um, PMOS 1.12 um), so drive X1 is the kit's X1.
@@ -104,7 +105,7 @@ same output transition. The sizes are the ``Sizes`` entries of
   so its output NMOS is 0.78 um, the only departure from sg13g2_inv_1's
   widths.
 
-The drive check (``python3 -m embias.drive``, in ``make test``) reads the tt
+The drive check (``python3 -m embias.models.drive``, in ``make test``) reads the tt
 library and fails when the output transitions of the three slices at the
 largest load differ by more than 5 percent at any input transition of the
 table, or when max_capacitance on Q differs between cells or libraries. It
@@ -234,7 +235,7 @@ supply pins only, and signoff notes it as a cell with no logic.
 Results
 ~~~~~~~
 
-The tables below were printed by ``python3 -m embias.celltables`` from the
+The tables below were printed by ``python3 -m embias.models.celltables`` from the
 libraries and the kit reference figures of the ``make lib`` run for this note.
 Delays are interpolated in the Liberty tables at 15 fF, between the 1 fF and
 23.4 fF points. The pin capacitances are the rise and fall figures, and the

@@ -98,7 +98,7 @@ Findings
      - nBuLay covers the full slice height. The PMOS NWell band over it is at
        least 2.40 um tall, because Magic reads p+ active in a narrower
        NWell-over-nBuLay band as a pnpMPA.
-     - Runs now. The ``embias.arrays`` module builds a two-row (N, FS) array
+     - Runs now. The ``embias.layout.arrays`` module builds a two-row (N, FS) array
        of each leaf between ring-end slices, and the kit's KLayout DRC deck
        checks it in ``make test`` (target ``make arrays-drc``).
    * - 7

@@ -15,7 +15,7 @@ Bench
 ~~~~~
 
 The leakage bench (``benches/leakage.sp``, written by ``python3 -m
-embias.leakage deck`` from the leaf GDS) holds one copy of every leaf in
+embias.study.leakage deck`` from the leaf GDS) holds one copy of every leaf in
 every legal state, once with VBN at VSS and VBP at VDD and once with VBN at
 VRBN and VBP at VRBP. Each copy has sources of its own, so the power of each
 supply (VDD, VSS, VBN, VBP) is read apart. The kit reference C-element
@@ -35,13 +35,13 @@ models hold none for an NWell on the substrate.
 - The ratio is the state-averaged standby power over the state-averaged rail
   power. The count of leaves at or under 0.9 takes the ten leaves of the
   specification, and a leaf not built yet counts as a miss.
-- The bench's post script (``python3 -m embias.leakage post``) reads the
+- The bench's post script (``python3 -m embias.study.leakage post``) reads the
   operating point, prints the figures and runs the device-stress check of
-  ``embias/stress.py`` over it. A stress limit exceeded fails the bench.
+  ``embias/study/stress.py`` over it. A stress limit exceeded fails the bench.
 
 ``signoff run`` runs the bench at tt and ss on its own extracted netlists.
 ``make leakage-check`` runs the same deck body on ours with
-``python3 -m embias.leakagestudy run``. The two print the same ratios, and
+``python3 -m embias.study.leakagestudy run``. The two print the same ratios, and
 the figures below come from the latter.
 
 Isolation junctions
@@ -50,7 +50,7 @@ Isolation junctions
 The extracted netlists hold no isolation junctions, so the bench adds the
 two halves of the kit's isolbox model to every copy of a leaf: dpwdnw from the
 isolated PWell (VBN) to nBuLay (VBP), and ddnwpsub from nBuLay and the NWell
-(VBP) to the substrate. ``embias/junctions.py`` measures their areas and
+(VBP) to the substrate. ``embias/study/junctions.py`` measures their areas and
 perimeters from each leaf's GDS. The isolated PWell is nBuLay not covered by
 NWell, and the substrate junction is the union of nBuLay and NWell. An edge on
 a side that abuts a neighbour in a row is not counted. The ring-end is the
@@ -140,7 +140,7 @@ body at VRBP sees 1.60 V against 1.65 V, so VRBP cannot rise past 1.65 V.
 Bias sweep
 ~~~~~~~~~~
 
-``make leakage-sweep`` (``python3 -m embias.leakagestudy sweep``) runs the
+``make leakage-sweep`` (``python3 -m embias.study.leakagestudy sweep``) runs the
 three C2 slices at tt and ss with VRBN from 0 to -0.6 V and VRBP from VDD to
 VDD + 0.6 V in steps of 0.1 V, and runs the stress check at every point. A
 point past a stress limit reads "stress". A star marks a point where at least
@@ -276,7 +276,7 @@ kit reference C-element and the paper's own figures. Absolute values cannot
 be compared across the two processes, so we compare the order of the three
 topologies on each figure.
 
-``make study`` prints the tables below with ``python3 -m embias.paperstudy
+``make study`` prints the tables below with ``python3 -m embias.study.paperstudy
 tables`` and draws Figure 4 as ``build/study/figure4a.png`` and
 ``figure4b.png`` (not committed). Every figure is at tt (1.20 V, 25 °C) with
 the bodies at the rails. It comes from the characterised tables of the
@@ -291,7 +291,7 @@ CELL.wiring_fF). For the kit reference the area is the sum of the three kit
 cells' LEF sizes, and the wiring is the sum of every capacitor in their
 extracted netlists, with none added between them. The same sum on our
 extracted netlists gives signoff's figure to 0.00 percent for all three
-slices, so the two columns are measured alike. ``python3 -m embias.paperstudy
+slices, so the two columns are measured alike. ``python3 -m embias.study.paperstudy
 tables`` fails when the sum and signoff's figure differ by more than 1
 percent.
 
@@ -429,7 +429,7 @@ Second simulation
 
 signoff re-simulates the Liberty arcs at their grid points, but not the
 averaged figures, the internal energies or the curves between grid points.
-``make study-check`` (``python3 -m embias.paperstudy check``, in ``make
+``make study-check`` (``python3 -m embias.study.paperstudy check``, in ``make
 test``) runs embias_c2sutherland_1 from its extracted netlist on a bench of
 its own, which shares no deck with the characteriser. The bench switches Q on
 every edge of A and B with 15 fF on Q, once at 50 ps and once at 18.6 ps input

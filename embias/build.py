@@ -4,7 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from embias import arrays, leakage, leaves, lef, slicedoc, template
+from embias.layout import arrays, leaves, lef, slicedoc, template
+from embias.study import leakage
 
 ROOT = Path(__file__).resolve().parent.parent
 

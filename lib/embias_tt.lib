@@ -1,5 +1,5 @@
 library (embias_tt) {
-  comment : "EMBIAS cells at tt, written by embias/liberty.py from our own ngspice runs on the netlists of signoff extract";
+  comment : "EMBIAS cells at tt, written by embias/models/liberty.py from our own ngspice runs on the netlists of signoff extract";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from embias import arraycheck
-from embias.arraycheck import CheckError, read_report
+from embias.layout import arraycheck
+from embias.layout.arraycheck import CheckError, read_report
 
 CASES = Path(__file__).parent / "cases"
 

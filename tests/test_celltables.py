@@ -1,7 +1,7 @@
 import pytest
 
-from embias import celltables
-from embias.libertytables import LibertyError
+from embias.models import celltables
+from embias.models.libertytables import LibertyError
 
 
 def test_table_columns_fit_their_widest_entry():

@@ -4,9 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from embias import characterise, spiceraw
-from embias.characterise import CELLS, CharacteriseError, Corner
-from embias.spiceraw import RawError
+from embias.models import characterise, spiceraw
+from embias.models.characterise import CELLS, CharacteriseError, Corner
+from embias.models.spiceraw import RawError
 
 CASES = Path(__file__).resolve().parent / "cases"
 SUTHERLAND = CELLS["embias_c2sutherland_1"]

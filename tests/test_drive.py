@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from embias import drive, libertytables
+from embias.models import drive, libertytables
 
 CASE = Path(__file__).parent / "cases" / "drive_tt.lib"
 CELLS = ["embias_c2one_1", "embias_c2two_1", "embias_c2three_1"]

@@ -4,8 +4,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from embias import build, junctions
-from embias.junctions import JunctionError, measure
+from embias import build
+from embias.study import junctions
+from embias.study.junctions import JunctionError, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ROOT / "build" / "gds"

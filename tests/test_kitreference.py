@@ -2,9 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from embias import kitreference, libertytables
-from embias.kitreference import (ARCS, LIMIT, VARIABLES, HandArc, KitReferenceError, Row, Stage, StageFigure,
-                                 compare, hand_delays, kit_liberty, read_characterised)
+from embias.models import kitreference, libertytables
+from embias.models.kitreference import (ARCS, LIMIT, VARIABLES, HandArc, KitReferenceError, Row, Stage, StageFigure,
+                                        compare, hand_delays, kit_liberty, read_characterised)
 
 CASES = Path(__file__).resolve().parent / "cases"
 

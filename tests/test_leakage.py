@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from embias import leakage
-from embias.leakage import LEAVES, RAIL, REFERENCE, STANDBY, LeakageError
+from embias.study import leakage
+from embias.study.leakage import LEAVES, RAIL, REFERENCE, STANDBY, LeakageError
 
 CASES = Path(__file__).resolve().parent / "cases"
 KEEPER = LEAVES["embias_c2keeper_1"]

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from embias import leakagestudy
-from embias.leakage import RAIL, STANDBY, LeakageError
+from embias.study import leakagestudy
+from embias.study.leakage import RAIL, STANDBY, LeakageError
 
 CASES = Path(__file__).resolve().parent / "cases"
 LIBRARIES = {RAIL: CASES / "leakage_tt.lib", STANDBY: CASES / "leakage_tt_standby.lib"}
@@ -120,7 +120,8 @@ def test_sweep_with_no_allowed_point_fails():
 
 
 def test_sweep_grid_runs_from_the_rails_past_the_stress_limits():
-    from embias import characterise, leakage
+    from embias.models import characterise
+    from embias.study import leakage
 
     corner = characterise.corners()["ss"]
     leaves = [leakage.LEAVES["embias_c2keeper_1"]]
@@ -132,7 +133,8 @@ def test_sweep_grid_runs_from_the_rails_past_the_stress_limits():
 
 
 def test_deck_without_extracted_netlist_fails(tmp_path):
-    from embias import characterise, leakage
+    from embias.models import characterise
+    from embias.study import leakage
 
     corner = characterise.corners()["tt"]
     leaf = leakage.LEAVES["embias_c2keeper_1"]
@@ -144,7 +146,7 @@ def test_deck_without_extracted_netlist_fails(tmp_path):
 # STRESS MARGIN
 
 def stress_report(gate_v, bulk_v):
-    from embias.stress import Limits, Report, Worst
+    from embias.study.stress import Limits, Report, Worst
 
     worst = {"vgs_max_v": Worst("vgs_max_v", gate_v, "x1", "VGB", 0),
              "vdb_nmos_max_v": Worst("vdb_nmos_max_v", bulk_v, "x1", "VDB", 0),
@@ -163,7 +165,7 @@ def test_least_margin_is_the_figure_closest_to_its_limit(gate_v, bulk_v, figure,
 
 
 def test_least_margin_without_figures_fails():
-    from embias.stress import Limits, Report
+    from embias.study.stress import Limits, Report
 
     with pytest.raises(LeakageError, match="measured no figure"):
         leakagestudy.least_margin(Report(Limits(), 1, {"vgs_max_v": None}))

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from embias import leaves, template
+from embias.layout import c2, leaves, template
 
 SUPPLIES = {"VDD", "VSS", "VBN", "VBP"}
 
@@ -38,26 +38,26 @@ def test_ringend_carries_only_supplies(built):
     assert ringend.width == slice_.ringend_width
 
 
-@pytest.mark.parametrize("size", [leaves.SUTHERLAND, leaves.VANBERKEL, leaves.KEEPER])
+@pytest.mark.parametrize("size", [c2.SUTHERLAND, c2.VANBERKEL, c2.KEEPER])
 def test_levels_sit_between_the_strips(size):
     slice_ = template.build()
-    levels = leaves.levels(slice_, size.nmos)
+    levels = c2.levels(slice_, size.nmos)
     assert levels.low_pad < slice_.iso_bottom
     assert slice_.iso_bottom + size.nmos < levels.middle[0] < levels.middle[2] < slice_.pmos_bottom
-    assert slice_.pmos_bottom + leaves.PMOS_OUT < levels.high_pad < levels.high_strap < slice_.height
+    assert slice_.pmos_bottom + c2.PMOS_OUT < levels.high_pad < levels.high_strap < slice_.height
 
 
 def test_levels_never_drop_under_the_floor():
     slice_ = template.build()
-    assert leaves.levels(slice_, 150) == leaves.levels(slice_, leaves.LEVEL_FLOOR_NMOS)
-    assert leaves.levels(slice_, 620).middle[0] == leaves.levels(slice_).middle[0] + 120
+    assert c2.levels(slice_, 150) == c2.levels(slice_, c2.LEVEL_FLOOR_NMOS)
+    assert c2.levels(slice_, 620).middle[0] == c2.levels(slice_).middle[0] + 120
 
 
 def test_keeper_is_drawn_at_its_schematic_length(built):
     _, cells = built
     keeper = cells["embias_c2keeper_1"]
     lengths = sorted({gate[2] - gate[1] for gate in keeper.gates})
-    assert lengths == [130, leaves.KEEPER.hold_length]
+    assert lengths == [130, c2.KEEPER.hold_length]
 
 
 # NARROW GATES
@@ -86,22 +86,22 @@ def test_every_diffusion_contact_keeps_its_enclosure(built):
 
 def test_node_beside_a_narrow_gate_is_widened():
     slice_ = template.build()
-    wide = leaves.Slice(db.Layout(), "wide", 20, slice_)
-    narrow = leaves.Slice(db.Layout(), "narrow", 20, slice_)
+    wide = c2.Slice(db.Layout(), "wide", 20, slice_)
+    narrow = c2.Slice(db.Layout(), "narrow", 20, slice_)
     _, _, wide_end = wide.strip("n", 0, ["VSS", ("A", 300), "x", ("B", 300), "y", ("C", 300), "z"])
     _, _, narrow_end = narrow.strip("n", 0, ["VSS", ("A", 300), "x", ("B", 150), "y", ("C", 300), "z"])
     assert narrow_end - wide_end == 2 * slice_.rules.nm("activ_enclose_cont")
 
 
 def test_end_node_beside_a_narrow_gate_is_refused():
-    builder = leaves.Slice(db.Layout(), "end", 20, template.build())
+    builder = c2.Slice(db.Layout(), "end", 20, template.build())
     with pytest.raises(ValueError):
         builder.strip("n", 0, ["VSS", ("A", 300), "x", ("B", 150), "y"])
 
 
 def test_partner_strip_widens_the_same_node():
     slice_ = template.build()
-    builder = leaves.Slice(db.Layout(), "pair", 20, slice_)
+    builder = c2.Slice(db.Layout(), "pair", 20, slice_)
     tokens_n = ["VSS", ("A", 500), "x", ("B", 150), "y", ("C", 500), "z"]
     tokens_p = ["VDD", ("A", 700), "x", ("B", 700), "y", ("C", 700), "z"]
     _, gates_n, end_n = builder.strip("n", 0, tokens_n, tokens_p)
@@ -110,12 +110,12 @@ def test_partner_strip_widens_the_same_node():
 
 
 def test_node_between_two_narrow_gates_is_refused():
-    builder = leaves.Slice(db.Layout(), "refused", 20, template.build())
+    builder = c2.Slice(db.Layout(), "refused", 20, template.build())
     with pytest.raises(ValueError):
         builder.strip("n", 0, ["VSS", ("A", 150), "x", ("B", 150), "y"])
 
 
 def test_strips_of_unequal_length_are_refused():
-    builder = leaves.Slice(db.Layout(), "unequal", 20, template.build())
+    builder = c2.Slice(db.Layout(), "unequal", 20, template.build())
     with pytest.raises(ValueError):
         builder.strip("n", 0, ["VSS", ("A", 300), "x"], ["VDD", ("A", 300), "x", ("B", 300), "y"])

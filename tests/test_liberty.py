@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from embias import liberty, libertytables
-from embias.characterise import Corner
-from embias.liberty import LibertyError
+from embias.models import liberty, libertytables
+from embias.models.characterise import Corner
+from embias.models.liberty import LibertyError
 
 CASES = Path(__file__).resolve().parent / "cases"
 FIGURES = CASES / "figures"

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from embias.libertytables import LibertyError, make_table, read
+from embias.models.libertytables import LibertyError, make_table, read
 
 CASES = Path(__file__).resolve().parent / "cases"
 KIT_TYPICAL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from embias import paperstudy
-from embias.paperstudy import (EDGES, PAPER, PAPER_ORDER, PINS, BenchFigures, PaperStudyError, WiringRow,
-                               agrees, order)
+from embias.study import paperstudy
+from embias.study.paperstudy import (EDGES, PAPER, PAPER_ORDER, PINS, BenchFigures, PaperStudyError, WiringRow,
+                                     agrees, order)
 
 CASES = Path(__file__).resolve().parent / "cases"
 BASE = CASES / "paper_tt.json"

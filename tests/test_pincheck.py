@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from embias import pincheck, template
-from embias.pincheck import LefError, landings, read_lef
+from embias.layout import pincheck, template
+from embias.layout.pincheck import LefError, landings, read_lef
 
 CASES = Path(__file__).parent / "cases"
 

@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 import yaml
 
-from embias import rules
-from embias.rules import RULES_PATH, RuleError, load
+from embias.layout import rules
+from embias.layout.rules import RULES_PATH, RuleError, load
 
 CASES = Path(__file__).resolve().parent / "cases"
 SMALL_KIT = CASES / "kit_rules_small.json"

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from embias import specify
+from embias.models import specify
 
 CASES = Path(__file__).resolve().parent / "cases"
 LIBERTY = CASES / "specify_tt.lib"
@@ -13,7 +13,7 @@ LIBERTY = CASES / "specify_tt.lib"
 BLOCK = """
   assign Q = state;
 
-  // Path delays from the tt Liberty at 50 ps and 15 fF, written by embias/specify.py.
+  // Path delays from the tt Liberty at 50 ps and 15 fF, written by embias/models/specify.py.
   specify
     (A => Q) = (0.140, 0.150);
     (B => Q) = (0.160, 0.145);

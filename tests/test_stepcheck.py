@@ -1,7 +1,7 @@
 import pytest
 
-from embias import stepcheck
-from embias.stepcheck import StepCheckError
+from embias.models import stepcheck
+from embias.models.stepcheck import StepCheckError
 
 
 def figures_with(delays):

@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from embias import spiceraw, stress
-from embias.stress import Isolation, Limits, Mos, StressError
+from embias.models import spiceraw
+from embias.study import stress
+from embias.study.stress import Isolation, Limits, Mos, StressError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -303,7 +304,7 @@ def test_command_prints_figures_places_and_verdict(tmp_path, capsys, monkeypatch
 
 def test_command_exits_1_past_a_limit(tmp_path):
     raw = write_raw(tmp_path / "tran.raw", terminals(0.0, (0.0, 1.7), 0.0, 0.0), time=[0.0, 2e-9])
-    run = subprocess.run([sys.executable, "-m", "embias.stress", "--raw", str(raw), str(NMOS), "--corner", "ss"],
+    run = subprocess.run([sys.executable, "-m", "embias.study.stress", "--raw", str(raw), str(NMOS), "--corner", "ss"],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1, run.stderr
     printed = run.stdout.splitlines()

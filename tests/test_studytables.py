@@ -1,7 +1,7 @@
 import pytest
 
-from embias import studytables
-from embias.leakage import LeakageError
+from embias.study import studytables
+from embias.study.leakage import LeakageError
 
 
 def point(vrbn, vrbp, ratio, worse=(), holds=True):

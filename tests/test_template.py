@@ -2,8 +2,8 @@ from dataclasses import replace
 
 import pytest
 
-from embias.rules import load
-from embias.template import TemplateError, build, check
+from embias.layout.rules import load
+from embias.layout.template import TemplateError, build, check
 
 
 @pytest.fixture(scope="module")
@@ -70,14 +70,14 @@ def test_height_too_small_for_isolated_active(real_rules):
 
 
 def test_vbn_track_outside_the_isolated_region_fails(monkeypatch):
-    from embias import template
+    from embias.layout import template
     monkeypatch.setattr(template, "VBN_TRACK", 2)
     with pytest.raises(template.TemplateError, match="VBN track"):
         template.build()
 
 
 def test_vbp_track_outside_the_nwell_band_fails(monkeypatch):
-    from embias import template
+    from embias.layout import template
     monkeypatch.setattr(template, "VBP_TRACK", 6)
     with pytest.raises(template.TemplateError, match="VBP track"):
         template.build()

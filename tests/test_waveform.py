@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from embias import spiceraw, waveform
-from embias.spiceraw import RawError
-from embias.waveform import WaveformError
+from embias.models import spiceraw, waveform
+from embias.models.spiceraw import RawError
+from embias.models.waveform import WaveformError
 
 TIME = np.linspace(0.0, 10e-9, 1001)
 

@@ -13,7 +13,7 @@ module embias_c2case_1 (A, B, Q);
 
   assign Q = state;
 
-  // Path delays from the tt Liberty at 50 ps and 15 fF, written by embias/specify.py.
+  // Path delays from the tt Liberty at 50 ps and 15 fF, written by embias/models/specify.py.
   specify
     (A => Q) = (0.140, 0.150);
     (B => Q) = (0.160, 0.150);

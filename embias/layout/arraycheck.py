@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.rdb as rdb
 
-from embias import arrays
+from embias.layout import arrays
 
 TOP = "embias_arrays"
 DECK = "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"

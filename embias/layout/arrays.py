@@ -1,6 +1,7 @@
 import klayout.db as db
 
-from embias import leaves, template
+from embias.layout import leaves, template
+from embias.layout.ringend import ringend
 
 SPACING = 60000
 
@@ -37,7 +38,7 @@ def write(path, names=None):
     layout.dbu = 0.001
     slice_ = template.build()
     top = layout.create_cell("embias_arrays")
-    endcap = leaves.ringend(layout, slice_)
+    endcap = ringend(layout, slice_)
     names = names or [name for name in leaves.LEAVES if name != "embias_ringend"]
     for i, name in enumerate(names):
         builder = leaves.LEAVES[name](layout, slice_)

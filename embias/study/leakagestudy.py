@@ -5,11 +5,12 @@ import shutil
 import sys
 from pathlib import Path
 
-from embias import characterise, leakage, libertytables, spiceraw, stress
-from embias.liberty import condition
-from embias.leakage import LeakageError
+from embias.models import characterise, libertytables, spiceraw
+from embias.study import leakage, stress
+from embias.models.liberty import condition
+from embias.study.leakage import LeakageError
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build" / "leakage"
 EXTRACTED = ROOT / "build" / "extracted"
 
@@ -232,7 +233,7 @@ def compare_junctions(bench, isolbox_pw, leaf=COMPARISON_LEAF, share=COMPARISON_
 def load(path):
     path = Path(path)
     if not path.is_file():
-        raise LeakageError(f"no figures {path}; run python3 -m embias.leakagestudy first")
+        raise LeakageError(f"no figures {path}; run python3 -m embias.study.leakagestudy first")
     try:
         return json.loads(path.read_text())
     except json.JSONDecodeError as error:

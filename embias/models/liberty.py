@@ -3,10 +3,10 @@ import json
 import re
 from pathlib import Path
 
-from embias import characterise
-from embias.libertytables import LibertyError
+from embias.models import characterise
+from embias.models.libertytables import LibertyError
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 CELLS_WITHOUT_LOGIC = ("embias_ringend",)
 C_ELEMENT_TABLE = "L L : - : L, H H : - : H, L H : - : N, H L : - : N"
 
@@ -110,7 +110,7 @@ def library(corner, cells, figures_folder, lef_folder):
     slews, loads = characterise.KIT_SLEWS, characterise.KIT_LOADS
     vbn, vbp = corner.supply("VBN"), corner.supply("VBP")
     lines = [f"library (embias_{corner.name}) {{",
-             f'  comment : "EMBIAS cells at {corner.name}, written by embias/liberty.py from our own ngspice runs on the netlists of signoff extract";',
+             f'  comment : "EMBIAS cells at {corner.name}, written by embias/models/liberty.py from our own ngspice runs on the netlists of signoff extract";',
              "  delay_model : table_lookup;",
              "  capacitive_load_unit (1,pf);",
              '  current_unit : "1uA";',

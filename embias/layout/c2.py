@@ -2,8 +2,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from embias import template
-from embias.layout import Builder
+from embias.layout import template
+from embias.layout.builder import Builder
 
 # SIZES
 
@@ -95,18 +95,6 @@ def levels(s, nmos=LEVEL_FLOOR_NMOS):
         tap_width=tap_width,
         tap_height=tap_height,
     )
-
-
-def ringend(layout, slice_=None):
-    b = Builder(layout, "embias_ringend", template.RINGEND_SITES, slice_)
-    b.frame(ring=False)
-    s, lv = b.slice, levels(b.slice)
-    # VBP tap off the inner side, well inside the NWell, so that the ring is tied in every row.
-    xc = b.width // 2 - s.site // 4
-    b.ntap(xc - lv.tap_width // 2, xc + lv.tap_width // 2,
-           s.vbp_y - lv.tap_height // 2, s.vbp_y + lv.tap_height // 2)
-    b.body_stack(xc, s.vbp_y, s.vbp_y)
-    return b
 
 
 class Slice(Builder):
@@ -378,19 +366,3 @@ def c2keeper(layout, slice_=None):
     for i in (0, 1, 3):
         b.column(i)
     return b
-
-
-LEAVES = {
-    "embias_ringend": ringend,
-    "embias_c2sutherland_1": c2sutherland,
-    "embias_c2vanberkel_1": c2vanberkel,
-    "embias_c2keeper_1": c2keeper,
-}
-
-
-def write(name, path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    builder = LEAVES[name](layout)
-    layout.write(str(path))
-    return builder

@@ -14,12 +14,12 @@ from pathlib import Path
 import numpy as np
 from matplotlib.figure import Figure
 
-from embias import characterise, kitreference, libertytables
-from embias.celltables import rst_table
-from embias.kitreference import VARIABLES
-from embias.libertytables import LibertyError
+from embias.models import characterise, kitreference, libertytables
+from embias.models.celltables import rst_table
+from embias.models.kitreference import VARIABLES
+from embias.models.libertytables import LibertyError
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 FIGURES = ROOT / "build" / "characterise"
 REPORT = ROOT / "build" / "signoff" / "embias" / "report.json"
 EXTRACTED = ROOT / "build" / "extracted"

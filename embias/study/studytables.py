@@ -2,9 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from embias import leakagestudy
-from embias.celltables import rst_table
-from embias.leakage import LeakageError
+from embias.study import leakagestudy
+from embias.models.celltables import rst_table
+from embias.study.leakage import LeakageError
 
 OUT = leakagestudy.OUT
 STRESS_NAMES = {

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from embias import rules
+from embias.layout import rules
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 GDS = ROOT / "build" / "gds"
 LEAF_NAMES = ("embias_ringend", "embias_c2sutherland_1", "embias_c2vanberkel_1", "embias_c2keeper_1")
 

@@ -2,12 +2,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from embias import characterise, libertytables
-from embias.characterise import COMPARISON_LOAD_PF as LOAD_PF
-from embias.characterise import COMPARISON_TRANSITION_NS as TRANSITION_NS
-from embias.kitreference import read_characterised
+from embias.models import characterise, libertytables
+from embias.models.characterise import COMPARISON_LOAD_PF as LOAD_PF
+from embias.models.characterise import COMPARISON_TRANSITION_NS as TRANSITION_NS
+from embias.models.kitreference import read_characterised
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 
 
 def rst_table(header, rows):

@@ -6,10 +6,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from embias import libertytables
-from embias.characterise import COMPARISON_LOAD_PF as LOAD_PF
-from embias.characterise import COMPARISON_TRANSITION_NS as TRANSITION_NS
-from embias.libertytables import LibertyError
+from embias.models import libertytables
+from embias.models.characterise import COMPARISON_LOAD_PF as LOAD_PF
+from embias.models.characterise import COMPARISON_TRANSITION_NS as TRANSITION_NS
+from embias.models.libertytables import LibertyError
 
 CELL = "embias_kitref_c2"
 KIT_LIBERTY = {

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from embias import template
+from embias.layout import template
 
 
 class Builder:

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from embias.rules import Rules, load
+from embias.layout.rules import Rules, load
 
 # The platform's technology LEF pitches: Metal1 and Metal3 at 0.42 um, Metal2 and Metal4 at 0.48 um.
 SITE_WIDTH = 480

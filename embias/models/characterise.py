@@ -10,9 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from embias import spiceraw, waveform
+from embias.models import spiceraw, waveform
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "embias.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 OUT = ROOT / "build" / "characterise"

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from embias import spiceraw
-from embias.spiceraw import RawError
+from embias.models import spiceraw
+from embias.models.spiceraw import RawError
 
 MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 ISOLATION_PORTS = {                                     # the kit's subcircuits, ports in order

@@ -6,10 +6,11 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from embias import characterise, junctions, spiceraw, stress
-from embias.characterise import CELLS, KIT_REFERENCE, KIT_REFERENCE_PARTS
+from embias.models import characterise, spiceraw
+from embias.study import junctions, stress
+from embias.models.characterise import CELLS, KIT_REFERENCE, KIT_REFERENCE_PARTS
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 BUILT_BENCH = ROOT / "build" / "benches" / "leakage.sp"
 RAW = "leakage.raw"
 
@@ -143,7 +144,7 @@ def deck_body(leaves, figures, reference=True):
 
 def bench_deck(leaves, figures):
     title = "Static power of the leaves at the rails and in standby bias, isolation junctions added"
-    note = "* Written by python3 -m embias.leakage deck from the leaf GDS; make update-views refreshes the committed copy."
+    note = "* Written by python3 -m embias.study.leakage deck from the leaf GDS; make update-views refreshes the committed copy."
     return "\n".join([title, note] + deck_body(leaves, figures) + [".end"]) + "\n"
 
 

@@ -3,11 +3,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from embias import characterise, libertytables
-from embias.characterise import COMPARISON_LOAD_PF, COMPARISON_TRANSITION_NS
-from embias.libertytables import LibertyError
+from embias.models import characterise, libertytables
+from embias.models.characterise import COMPARISON_LOAD_PF, COMPARISON_TRANSITION_NS
+from embias.models.libertytables import LibertyError
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 # Output transitions of the C2 slices at one point may differ by at most this share of the least.
 SPREAD_LIMIT = 0.05
 EDGES = {"rise": "rise_transition", "fall": "fall_transition"}

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import yaml
 
-RULES_PATH = Path(__file__).resolve().parent.parent / "rules" / "sg13g2.yaml"
+RULES_PATH = Path(__file__).resolve().parents[2] / "rules" / "sg13g2.yaml"
 KIT_RULES_RELATIVE = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
 REQUIRED = (

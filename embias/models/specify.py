@@ -3,13 +3,13 @@ import re
 import sys
 from pathlib import Path
 
-from embias import libertytables
-from embias.characterise import COMPARISON_LOAD_PF as LOAD_PF
-from embias.characterise import COMPARISON_TRANSITION_NS as TRANSITION_NS
-from embias.libertytables import LibertyError
+from embias.models import libertytables
+from embias.models.characterise import COMPARISON_LOAD_PF as LOAD_PF
+from embias.models.characterise import COMPARISON_TRANSITION_NS as TRANSITION_NS
+from embias.models.libertytables import LibertyError
 
 MARKER = (f"// Path delays from the tt Liberty at {TRANSITION_NS * 1000:g} ps and {LOAD_PF * 1000:g} fF, "
-          "written by embias/specify.py.")
+          "written by embias/models/specify.py.")
 # The block claims the tt corner, so the Liberty must be at its supply and temperature.
 TT_VOLTAGE = 1.2
 TT_TEMPERATURE = 25.0
@@ -60,7 +60,7 @@ def strip_block(lines, source):
         del lines[start:ends[0] + 1]
     hand_written = [k for k, line in enumerate(lines, 1) if re.match(r"\s*specify\b", line)]
     if hand_written:
-        raise SpecifyError(f"{source}:{hand_written[0]}: a specify block not written by embias/specify.py")
+        raise SpecifyError(f"{source}:{hand_written[0]}: a specify block not written by embias/models/specify.py")
     return lines
 
 

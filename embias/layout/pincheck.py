@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from embias import template
+from embias.layout import template
 
 SUPPLIES = {"VDD", "VSS", "VBN", "VBP"}
 # Via1 with its Metal1 enclosure (0.01 um beside, 0.05 um endcap) and its Metal2 pad.

@@ -1,0 +1,19 @@
+import klayout.db as db
+
+from embias.layout.c2 import c2keeper, c2sutherland, c2vanberkel
+from embias.layout.ringend import ringend
+
+LEAVES = {
+    "embias_ringend": ringend,
+    "embias_c2sutherland_1": c2sutherland,
+    "embias_c2vanberkel_1": c2vanberkel,
+    "embias_c2keeper_1": c2keeper,
+}
+
+
+def write(name, path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    builder = LEAVES[name](layout)
+    layout.write(str(path))
+    return builder

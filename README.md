@@ -24,6 +24,17 @@ Ports are ordered inputs, outputs, VDD, VSS, VBN, VBP. The areas are those that 
 | Verilog | cells/CELL.v, with specify delays from the tt Liberty | |
 | leakage bench | benches/leakage.sp, every leaf in every state at the rails and in standby, with the isolation junctions from the GDS | tt, ss |
 
+## Source
+
+The package embias has one subpackage per stage of the data.
+
+| path | holds |
+|---|---|
+| embias/layout | the rule table reader, the slice template, the layout builder, the leaves (the C2 family with its sizes and wiring levels in c2.py, the ring-end), the LEF writer, the pin and array checks, and the slice note |
+| embias/models | the characteriser and its raw-file and waveform readers, the Liberty writer and reader, the specify writer, the step check, the cell tables, the drive check and the kit reference |
+| embias/study | the leakage bench and its runner, the stress check, the junction geometry, the comparison with the reference paper and the study tables |
+| embias/build.py | draws every leaf and writes its GDS and LEF, the arrays and the leakage bench |
+
 ## Set-up
 
 Two commands do the whole set-up on a fresh machine of the project's kind:
