@@ -122,6 +122,15 @@ def test_added_points_sit_beside_the_sharpest_bend():
     assert characterise.added_points(index, [table]) == [1.5, 2.5]
 
 
+@pytest.mark.parametrize("first, second", [("sharp at 2", "sharp at 6"), ("sharp at 6", "sharp at 2")])
+def test_added_points_rank_a_bend_by_its_best_place_in_any_table(monkeypatch, first, second):
+    # Points 2 and 6 are each the sharpest bend of one table and the last of the other, point 4 is second in both.
+    ranked = {"sharp at 2": [2, 4, 6], "sharp at 6": [6, 4, 2]}
+    monkeypatch.setattr(characterise, "bends", lambda index, table: ranked[table])
+    index = [float(i) for i in range(9)]
+    assert characterise.added_points(index, [first, second], limit=4) == [1.5, 2.5, 5.5, 6.5]
+
+
 # MEASUREMENT ERRORS
 
 def test_unsettled_output_fails():
@@ -183,3 +192,50 @@ def test_empty_raw_file_fails(tmp_path):
     (tmp_path / "empty.raw").write_bytes(b"")
     with pytest.raises(RawError, match="not an ngspice binary raw file"):
         spiceraw.read(tmp_path / "empty.raw")
+
+
+# INPUT CHARGE
+
+def walk_rows(cell, charge_pc):
+    """Transient and leakage rows of one table point along the cell's walk, every edge drawing charge_pc."""
+    rows, state = [], cell.next_state(cell.walk[0], 0)
+    for before, after in zip(cell.walk, cell.walk[1:]):
+        column = next(k for k in range(len(before)) if before[k] != after[k])
+        rising = bool(after[column])
+        end_state = cell.next_state(after, state)
+        rows.append({"load": 0, "pin": cell.inputs[column], "rising": rising, "before": list(before),
+                     "state": state, "switches": end_state != state, "delay_ns": 0.1, "transition_ns": 0.05,
+                     "input_charge_pc": charge_pc(cell.inputs[column], rising), "supply_energy_pj": 0.01,
+                     "window_ns": 2.0})
+        state = end_state
+    leakage = [{"inputs": list(vector), "state": q, "power_pw": 100.0, "input_power_pw": 0.0}
+               for vector, q in cell.legal_states()]
+    return [((0, {0: 0}), rows)], leakage
+
+
+def assembled(charge_pc):
+    transient, leakage = walk_rows(SUTHERLAND, charge_pc)
+    return characterise.assemble(SUTHERLAND, TT, [0.05], [0.015], transient, leakage)
+
+
+def test_input_charge_gives_the_pin_capacitance():
+    result = assembled(lambda pin, rising: 0.0036 if rising else -0.0024)
+    assert result["capacitance_pf"]["A"]["rise"]["mean"] == pytest.approx(0.003)
+    assert result["capacitance_pf"]["B"]["fall"]["mean"] == pytest.approx(0.002)
+
+
+@pytest.mark.parametrize("charge", [0.0, -1e-6])
+@pytest.mark.parametrize("pin, edge", [("A", True), ("B", False)])
+def test_a_pin_that_draws_no_charge_fails(pin, edge, charge):
+    def charge_pc(name, rising):
+        if (name, rising) == (pin, edge):
+            return charge if rising else -charge
+        return 0.0036 if rising else -0.0036
+
+    with pytest.raises(CharacteriseError, match=f"{pin} drew no charge"):
+        assembled(charge_pc)
+
+
+def test_a_pin_that_draws_a_little_charge_passes():
+    result = assembled(lambda pin, rising: 1e-6 if rising else -1e-6)
+    assert result["capacitance_pf"]["A"]["rise"]["mean"] > 0

@@ -92,6 +92,16 @@ def test_rows_are_per_slew():
     assert delays[("A", "rise")].at(0.5, 0.001) == pytest.approx(0.311845)
 
 
+def test_rows_read_numbers():
+    assert kitreference.rows([[1, 2.5], [3, 4]], "case") == [[1.0, 2.5], [3.0, 4.0]]
+
+
+@pytest.mark.parametrize("value", [[], [1.0, 2.0], [[1.0], 2.0], "rows", {"a": [1.0]}, None])
+def test_a_value_that_is_no_list_of_rows_fails(value):
+    with pytest.raises(KitReferenceError, match="not a list of rows"):
+        kitreference.rows(value, "case")
+
+
 def test_unknown_corner():
     with pytest.raises(KitReferenceError, match="no kit Liberty for corner 'ff'"):
         kit_liberty("ff")

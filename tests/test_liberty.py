@@ -1,4 +1,5 @@
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -36,6 +37,27 @@ def test_c_element_reads_back_with_its_tables(tmp_path, lef_folder):
     assert cell.pin("Q").table("B", "cell_fall").at(0.0186, 0.001) == pytest.approx(0.16)
     assert cell.pin("A").capacitance("rise") == pytest.approx(0.0022)
     assert "area : 21.7728;" in text
+
+
+def widened(value, loads):
+    """Every load table of value with one more column, twice its last."""
+    if isinstance(value, dict):
+        return {key: widened(item, loads) for key, item in value.items()}
+    if isinstance(value, list) and value and all(isinstance(row, list) and len(row) == loads for row in value):
+        return [row + [row[-1] * 2] for row in value]
+    return value
+
+
+def test_output_max_capacitance_is_the_largest_table_load(tmp_path, lef_folder):
+    data = json.loads((FIGURES / "embias_c2keeper_1" / "tt.json").read_text())
+    data = widened(data, len(data["loads_pf"]))
+    data["loads_pf"] = data["loads_pf"] + [0.3]
+    (tmp_path / "figures" / "embias_c2keeper_1").mkdir(parents=True)
+    (tmp_path / "figures" / "embias_c2keeper_1" / "tt.json").write_text(json.dumps(data))
+    text = liberty.library(TT, ["embias_c2keeper_1"], tmp_path / "figures", lef_folder)
+    # Three loads, so that the second is not the last; 0.3 pF is typed here, not read from the index.
+    assert re.findall(r"max_capacitance : (\S+);", text) == ["0.3"]
+    assert written(tmp_path, text).cell("embias_c2keeper_1").pin("Q").table("A", "cell_rise").at(0.0186, 0.3) > 0
 
 
 def test_leakage_states_carry_their_condition(lef_folder):

@@ -393,3 +393,10 @@ def test_bench_without_pdk_root_is_an_error(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(PaperStudyError, match="PDK_ROOT is not set"):
         paperstudy.run_bench(tmp_path, "* empty\n.end\n")
+
+
+@pytest.mark.parametrize("text, value", [("2.5n", 2.5e-9), ("3f", 3e-15), ("4.2p", 4.2e-12), ("1.5u", 1.5e-6),
+                                         ("6m", 6e-3), ("2meg", 2e6), ("7", 7.0), ("1.5e-15", 1.5e-15),
+                                         ("0.8FF", 8e-16)])
+def test_spice_numbers_scale_by_their_suffix(text, value):
+    assert paperstudy.spice_number(text, "case") == pytest.approx(value, rel=1e-12)
