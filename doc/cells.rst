@@ -60,9 +60,17 @@ embias_c2keeper_1       2 × 0.58      2 × 1.60      0.15, L = 0.6         0.15
 Sizing
 ------
 
-The slices are sized stage by stage for equal drive, as the reference paper
-did (section V): the three must drive the largest load of the tables with the
-same output transition. The sizes are the ``Sizes`` entries of
+The slices are sized stage by stage for equal drive in the reference paper's
+sense (section V there: every cell drives the same largest load in the same
+time). The architecture (section Leaves) binds three things:
+
+- at tt the output transitions, rise and fall, at the largest load of the
+  tables agree within 5 percent at every input transition;
+- every library gives Q the same max_capacitance;
+- each output inverter is within 10 percent of sg13g2_inv_1's widths.
+
+The spread at 15 fF is reported, not bound, because there the topologies
+differ in their own load on Q. The sizes are the ``Sizes`` entries of
 ``embias/layout/c2.py``, and the schematics carry the same numbers.
 
 - **Output stage.** Each slice ends in an inverter with the widths of
@@ -102,8 +110,8 @@ same output transition. The sizes are the ``Sizes`` entries of
   little in schematic trials at 2.5 ns, and their gates add to Q's own load.
   With a 0.74 um output NMOS the keeper slice still fell 4.2 to 5.3 percent
   slower than the others at 300 fF, the most at the longest input transition,
-  so its output NMOS is 0.78 um, the only departure from sg13g2_inv_1's
-  widths.
+  so its output NMOS is 0.78 um, 5 percent over sg13g2_inv_1's and the only
+  departure from its widths.
 
 The drive check (``python3 -m embias.models.drive``, in ``make test``) reads the tt
 library and fails when the output transitions of the three slices at the
@@ -124,12 +132,12 @@ embias_c2keeper_1       1231 / 892           87 / 67              0.3 pF
 
 - At 300 fF the three agree within 1.4 percent rising and 1.7 percent falling
   over every input transition from 18.6 ps to 2.51 ns.
-- At 15 fF they spread by 9.7 percent rising and 5.9 percent falling. There
-  the keeper slice's own load on Q (the keeper gates and the wider output
-  NMOS) is a tenth of the load, and it matters nowhere else. Widening the
-  keeper slice's output PMOS by the 9 percent needed would, to first order,
-  make it 8 percent faster than the others at 300 fF, so the two loads cannot
-  both be met with this keeper. The point stays open in the pending list.
+- At 15 fF they spread by 9.7 percent rising and 5.9 percent falling, a
+  reported figure. There the keeper slice's own load on Q (the keeper gates
+  and the wider output NMOS) is a tenth of the load, and it matters nowhere
+  else. Widening the keeper slice's output PMOS by the 9 percent needed to
+  close it would, to first order, make it 8 percent faster than the others at
+  300 fF, so the two loads cannot both be met with this keeper.
 
 A schematic run checks the sizing and our bench at one point: ``make sizing``
 runs ``benches/sizing`` on the hand-written schematics and on the kit's
@@ -186,8 +194,8 @@ ngspice runs on the netlists that ``signoff extract`` writes, with the kit's
 sg13_lv models of each corner of the specification. The standby corners run
 with VBN and VBP at VRBN and VRBP, and each library's voltage_map gives the
 bias it was run at. ``make lib`` extracts the cells, runs
-``embias/characterise.py`` and writes the libraries with
-``embias/liberty.py``.
+``embias/models/characterise.py`` and writes the libraries with
+``embias/models/liberty.py``.
 
 - The grid is the kit's: 7 input transitions from 18.6 ps to 2.51 ns by 7 loads
   from 1 fF to 300 fF. Where a delay or transition table bends so that a point
@@ -380,7 +388,7 @@ code at tt and ss. Its figures go into no library of ours.
 
 Signoff does not simulate it, so ``make test`` compares its delay at 50 ps and
 15 fF with a hand calculation from the kit's Liberty tables along each path
-(``embias/kitreference.py``). The rising Q is one a21o stage, and the falling Q
+(``embias/models/kitreference.py``). The rising Q is one a21o stage, and the falling Q
 is the o21ai, the inverter and the a21o's B1 arc, each stage loaded by the
 next one's pin capacitance and driven by the previous one's transition. The
 check fails past 25 percent. The fall paths are 1.54 to 1.65 times the rise

@@ -47,6 +47,13 @@ def test_levels_sit_between_the_strips(size):
     assert slice_.pmos_bottom + c2.PMOS_OUT < levels.high_pad < levels.high_strap < slice_.height
 
 
+@pytest.mark.parametrize("size", [c2.SUTHERLAND, c2.VANBERKEL, c2.KEEPER])
+def test_output_inverter_is_within_ten_percent_of_the_kit_inverter(size):
+    # sg13g2_inv_1 is 0.74 um NMOS and 1.12 um PMOS in the kit's netlist.
+    assert abs(size.output_nmos / 740 - 1) <= 0.10
+    assert abs(size.output_pmos / 1120 - 1) <= 0.10
+
+
 def test_levels_never_drop_under_the_floor():
     slice_ = template.build()
     assert c2.levels(slice_, 150) == c2.levels(slice_, c2.LEVEL_FLOOR_NMOS)
