@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from embias.layout import c2, leaves, template
+from embias.layout import c2, c2variants, leaves, template
 
 SUPPLIES = {"VDD", "VSS", "VBN", "VBP"}
 
@@ -31,6 +31,28 @@ def test_c2_pins_are_the_schematic_ports(built):
         assert set(cells[name].pins) == {"A", "B", "Q"} | SUPPLIES
 
 
+def test_reset_and_plus_pins_are_the_schematic_ports(built):
+    _, cells = built
+    assert set(cells["embias_c2reset_1"].pins) == {"A", "B", "RN", "Q"} | SUPPLIES
+    assert set(cells["embias_c2plus_1"].pins) == {"A", "B", "Q"} | SUPPLIES
+
+
+def test_reset_slice_fits_the_area_goal(built):
+    # 27.216 um2 is 11.25 sites of 0.48 um by 5.04 um.
+    slice_, cells = built
+    assert cells["embias_c2reset_1"].width * slice_.height <= 27.216e6
+
+
+def test_reset_and_plus_gates_are_the_schematic_widths(built):
+    _, cells = built
+    reset = [(g[0], g[3]) for g in cells["embias_c2reset_1"].gates]
+    assert reset == [("nQ", 780), ("Q", 150), ("A", 580), ("B", 580), ("RN", 580)]
+    assert cells["embias_c2reset_1"].p_widths == [1120, 150, 1600, 1600, 1120]
+    plus = [(g[0], g[3]) for g in cells["embias_c2plus_1"].gates]
+    assert plus == [("nQ", 740), ("A", 580), ("Q", 360), ("B", 580)]
+    assert cells["embias_c2plus_1"].p_widths == [1120, 1120, 400, 400]
+
+
 def test_ringend_carries_only_supplies(built):
     slice_, cells = built
     ringend = cells["embias_ringend"]
@@ -38,7 +60,7 @@ def test_ringend_carries_only_supplies(built):
     assert ringend.width == slice_.ringend_width
 
 
-@pytest.mark.parametrize("size", [c2.SUTHERLAND, c2.VANBERKEL, c2.KEEPER])
+@pytest.mark.parametrize("size", [c2.SUTHERLAND, c2.VANBERKEL, c2.KEEPER, c2variants.PLUS])
 def test_levels_sit_between_the_strips(size):
     slice_ = template.build()
     levels = c2.levels(slice_, size.nmos)
@@ -47,7 +69,7 @@ def test_levels_sit_between_the_strips(size):
     assert slice_.pmos_bottom + c2.PMOS_OUT < levels.high_pad < levels.high_strap < slice_.height
 
 
-@pytest.mark.parametrize("size", [c2.SUTHERLAND, c2.VANBERKEL, c2.KEEPER])
+@pytest.mark.parametrize("size", [c2.SUTHERLAND, c2.VANBERKEL, c2.KEEPER, c2variants.PLUS])
 def test_output_inverter_is_within_ten_percent_of_the_kit_inverter(size):
     # sg13g2_inv_1 is 0.74 um NMOS and 1.12 um PMOS in the kit's netlist.
     assert abs(size.output_nmos / 740 - 1) <= 0.10

@@ -1,6 +1,7 @@
 import klayout.db as db
 
 from embias.layout.c2 import c2keeper, c2sutherland, c2vanberkel
+from embias.layout.c2variants import c2plus, c2reset
 from embias.layout.ringend import ringend
 
 LEAVES = {
@@ -8,6 +9,8 @@ LEAVES = {
     "embias_c2sutherland_1": c2sutherland,
     "embias_c2vanberkel_1": c2vanberkel,
     "embias_c2keeper_1": c2keeper,
+    "embias_c2reset_1": c2reset,
+    "embias_c2plus_1": c2plus,
 }
 
 

@@ -1,0 +1,122 @@
+from dataclasses import dataclass
+
+from embias.layout import template
+from embias.layout.c2 import KEEPER, Sizes, drawn, levels, mid, shared_mid
+
+# SIZES
+
+
+@dataclass(frozen=True)
+class ResetSizes:
+    """The keeper slice's widths with the reset pair added, in nm."""
+
+    base: Sizes
+    reset_nmos: int
+    reset_pmos: int
+
+
+RESET = ResetSizes(KEEPER, reset_nmos=580, reset_pmos=1120)
+# The plus cell's hold devices are those gated by Q and the PMOS in series with it.
+PLUS = Sizes(nmos=580, pmos=1120, hold_nmos=360, hold_pmos=400)
+
+
+def bare_node(s, lv):
+    """A node with no contact that keeps the contacted pitch, for a node whose partner over it is contacted."""
+    return None, 2 * lv.gate_to_contact - lv.gate_length - s.rules.nm("poly_space")
+
+
+def c2reset(layout, slice_=None):
+    s = slice_ or template.build()
+    lv = levels(s, RESET.base.nmos)
+    n, p, hn, hp, o, q = RESET.base.widths
+    length = RESET.base.hold_length
+    gap, end = (None, lv.uncontacted_extra), ("Q", lv.end_extra(lv.reach))
+    nodes_n = [end, ("nQ", o), "VSS", ("Q", hn, length), "nQ", ("A", n), gap, ("B", n), bare_node(s, lv),
+               ("RN", RESET.reset_nmos), "VSS"]
+    nodes_p = [end, ("nQ", q), "VDD", ("Q", hp, length), "nQ", ("A", p), gap, ("B", p), "VDD",
+               ("RN", RESET.reset_pmos), "nQ"]
+    b = drawn(layout, "embias_c2reset_1", s, lambda b: b.row_pair(nodes_n, nodes_p))
+    n, p = b.n_nodes, b.p_nodes
+    t0, t1, t2 = lv.middle
+    w = lv.wire
+    # Rails
+    for node in (n[1], n[5]):
+        b.down_to_rail(node[1], node[2])
+    for node in (p[1], p[4]):
+        b.up_to_rail(node[1], node[2])
+    # Q: output straight up, back to the keeper gate
+    xq = n[0][1]
+    b.metal1(xq, mid(n[0][2]), xq, mid(p[0][2]))
+    b.pad(1, t2)
+    b.metal1(xq, t2, b.gate_x(1), t2)
+    b.pin("Q", b.rect("Metal1", xq - w, t0 - w, xq + w, t2 + w))
+    b.landing("Q", s.vertical_track_x(1), t0 + w, vertical=True, downward=True)
+    # nQ: straight up, over to the output gate; the reset PMOS's drain jumps back on Metal2
+    b.metal1(n[2][1], mid(n[2][2]), n[2][1], mid(p[2][2]))
+    b.pad(0, t1)
+    b.metal1(n[2][1], t1, b.gate_x(0), t1)
+    y = shared_mid(p[2][2], p[5][2])
+    b.jumper(p[2][1], y, p[5][1], y, compact=False)
+    # A under the row, B and RN on the middle levels
+    # The A pad sits one Metal1 space under the contacts of the keeper's narrow nodes.
+    strap_bottom = s.iso_bottom + b.nm("activ_enclose_cont") - b.nm("metal1_endcap_cont")
+    low = min(lv.low_pad, strap_bottom - lv.spacing - w)
+    b.column(2, low - lv.pad)
+    b.pad(2, low)
+    b.pin("A", b.metal1(b.gate_x(2) - 400, low, b.gate_x(2) + 50, low))
+    b.landing("A", s.vertical_track_x(4), low + w, downward=True)
+    b.pad(3, t1)
+    b.pin("B", b.metal1(b.gate_x(3) - 300, t1, b.gate_x(3) + 300, t1))
+    b.landing("B", s.vertical_track_x(6), t1 + w, downward=True)
+    b.pad(4, t2)
+    b.pin("RN", b.metal1(b.gate_x(4) - 300, t2, b.gate_x(4) + 300, t2))
+    b.landing("RN", s.vertical_track_x(7), t2 - w)
+    for i in (0, 1, 3, 4):
+        b.column(i)
+    return b
+
+
+def c2plus(layout, slice_=None):
+    s = slice_ or template.build()
+    lv = levels(s, PLUS.nmos)
+    n, p, hn, hp, o, q = PLUS.widths
+    end = ("Q", lv.end_extra(lv.reach))
+    nodes_n = [end, ("nQ", o), "VSS", ("A", n), "x", ("Q", hn), "nQ", ("B", n), "x"]
+    nodes_p = [end, ("nQ", q), "VDD", ("A", p), "nQ", ("Q", hp), bare_node(s, lv), ("B", hp), "VDD"]
+    b = drawn(layout, "embias_c2plus_1", s, lambda b: b.row_pair(nodes_n, nodes_p))
+    n, p = b.n_nodes, b.p_nodes
+    t0, t1, t2 = lv.middle
+    w = lv.wire
+    # Rails
+    b.down_to_rail(n[1][1], n[1][2])
+    for node in (p[1], p[4]):
+        b.up_to_rail(node[1], node[2])
+    # x: the two ends of the NMOS pair meet on Metal2
+    y = shared_mid(n[2][2], n[4][2])
+    b.jumper(n[2][1], y, n[4][1], y, compact=False)
+    # nQ: up from the NMOS drain to the middle level, over to the PMOS drain and the output gate
+    b.metal1(n[3][1], mid(n[3][2]), n[3][1], t1)
+    b.metal1(n[3][1], t1, b.gate_x(0), t1)
+    b.metal1(p[2][1], t1, p[2][1], mid(p[2][2]))
+    b.pad(0, t1)
+    # Q: output straight up, Metal2 jumper back to the feedback gate over the PMOS strip
+    xq = n[0][1]
+    b.metal1(xq, mid(n[0][2]), xq, lv.high_pad)
+    b.pad(2, lv.high_pad)
+    b.jumper(b.gate_x(2), lv.high_pad, xq, lv.high_pad, compact=False)
+    b.pin("Q", b.rect("Metal1", xq - w, t0 - w, xq + w, t2 + w))
+    b.landing("Q", s.vertical_track_x(1), t0 + w, vertical=True, downward=True)
+    # A and B pads on the middle levels
+    # The A pad sits 60 nm right of its gate, so that its contact keeps Cnt.e from the output NMOS's wider active.
+    xa = b.gate_x(1) + 60
+    b.poly_contact(xa, t0)
+    b.pin("A", b.metal1(xa - 50, t0, xa + 300, t0))
+    b.landing("A", s.vertical_track_x(3), t0 + w, downward=True)
+    b.pad(3, t2)
+    b.pin("B", b.metal1(b.gate_x(3) - 50, t2, b.gate_x(3) + 300, t2))
+    b.landing("B", s.vertical_track_x(5), t2 + w, downward=True)
+    b.column(0)
+    b.column(1)
+    b.column(2, None, lv.high_pad + lv.pad)
+    b.column(3)
+    return b
