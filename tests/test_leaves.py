@@ -46,7 +46,7 @@ def test_reset_slice_fits_the_area_goal(built):
 def test_reset_and_plus_gates_are_the_schematic_widths(built):
     _, cells = built
     reset = [(g[0], g[3]) for g in cells["embias_c2reset_1"].gates]
-    assert reset == [("nQ", 780), ("Q", 150), ("A", 580), ("B", 580), ("RN", 580)]
+    assert reset == [("nQ", 780), ("Q", 150), ("A", 870), ("B", 870), ("RN", 870)]
     assert cells["embias_c2reset_1"].p_widths == [1120, 150, 1600, 1600, 1120]
     plus = [(g[0], g[3]) for g in cells["embias_c2plus_1"].gates]
     assert plus == [("nQ", 740), ("A", 580), ("Q", 360), ("B", 580)]

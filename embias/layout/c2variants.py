@@ -1,21 +1,12 @@
-from dataclasses import dataclass
-
 from embias.layout import template
 from embias.layout.c2 import KEEPER, Sizes, drawn, levels, mid, shared_mid
 
 # SIZES
 
 
-@dataclass(frozen=True)
-class ResetSizes:
-    """The keeper slice's widths with the reset pair added, in nm."""
-
-    base: Sizes
-    reset_nmos: int
-    reset_pmos: int
-
-
-RESET = ResetSizes(KEEPER, reset_nmos=580, reset_pmos=1120)
+# The reset NMOS makes the stack three high, so the stack is 1.5 times the keeper slice's to keep its pull-down.
+RESET = Sizes(nmos=870, pmos=1600, hold_nmos=150, hold_pmos=150, hold_length=600, output_nmos=780)
+RESET_PMOS = 1120
 # The plus cell's hold devices are those gated by Q and the PMOS in series with it.
 PLUS = Sizes(nmos=580, pmos=1120, hold_nmos=360, hold_pmos=400)
 
@@ -27,14 +18,15 @@ def bare_node(s, lv):
 
 def c2reset(layout, slice_=None):
     s = slice_ or template.build()
-    lv = levels(s, RESET.base.nmos)
-    n, p, hn, hp, o, q = RESET.base.widths
-    length = RESET.base.hold_length
+    # The middle levels are the keeper slice's. Only t1 and t2 carry pads, and both keep Cnt.e from the wider stack.
+    lv = levels(s, KEEPER.nmos)
+    n, p, hn, hp, o, q = RESET.widths
+    length = RESET.hold_length
     gap, end = (None, lv.uncontacted_extra), ("Q", lv.end_extra(lv.reach))
     nodes_n = [end, ("nQ", o), "VSS", ("Q", hn, length), "nQ", ("A", n), gap, ("B", n), bare_node(s, lv),
-               ("RN", RESET.reset_nmos), "VSS"]
+               ("RN", n), "VSS"]
     nodes_p = [end, ("nQ", q), "VDD", ("Q", hp, length), "nQ", ("A", p), gap, ("B", p), "VDD",
-               ("RN", RESET.reset_pmos), "nQ"]
+               ("RN", RESET_PMOS), "nQ"]
     b = drawn(layout, "embias_c2reset_1", s, lambda b: b.row_pair(nodes_n, nodes_p))
     n, p = b.n_nodes, b.p_nodes
     t0, t1, t2 = lv.middle
