@@ -50,7 +50,7 @@ def test_reset_and_plus_gates_are_the_schematic_widths(built):
     assert cells["embias_c2reset_1"].p_widths == [1120, 150, 1600, 1600, 1120]
     plus = [(g[0], g[3]) for g in cells["embias_c2plus_1"].gates]
     assert plus == [("nQ", 740), ("A", 580), ("Q", 360), ("B", 580)]
-    assert cells["embias_c2plus_1"].p_widths == [1120, 560, 400, 400]
+    assert cells["embias_c2plus_1"].p_widths == [1120, 1120, 400, 400]
 
 
 def test_ringend_carries_only_supplies(built):

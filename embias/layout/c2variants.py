@@ -8,7 +8,7 @@ from embias.layout.c2 import KEEPER, Sizes, drawn, levels, mid, shared_mid
 RESET = Sizes(nmos=870, pmos=1600, hold_nmos=150, hold_pmos=150, hold_length=600, output_nmos=780)
 RESET_PMOS = 1120
 # The plus cell's hold devices are those gated by Q and the PMOS in series with it.
-PLUS = Sizes(nmos=580, pmos=560, hold_nmos=360, hold_pmos=400)
+PLUS = Sizes(nmos=580, pmos=1120, hold_nmos=360, hold_pmos=400)
 
 
 def bare_node(s, lv):
