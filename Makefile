@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/embias.toml
 
-KIT_REFERENCE_CELLS := sg13g2_o21ai_1 sg13g2_inv_1 sg13g2_a21o_1
+KIT_REFERENCE_CELLS := sg13g2_o21ai_1 sg13g2_inv_1 sg13g2_a21o_1 sg13g2_and2_1
 
 .PHONY: all deps views extract lib update-views test pytest pins arrays-drc kit-reference specify-check drive-check leakage-check signoff step-check leakage-sweep sizing study study-check clean
 
@@ -41,7 +41,10 @@ arrays-drc:
 	$(PYTHON) -m embias.layout.arraycheck --out build/arrays --cores 2
 
 kit-reference:
-	$(PYTHON) -m embias.models.kitreference build/characterise/embias_kitref_c2/tt.json build/characterise/embias_kitref_c2/ss.json
+	$(PYTHON) -m embias.models.kitreference \
+	  build/characterise/embias_kitref_c2/tt.json build/characterise/embias_kitref_c2/ss.json \
+	  build/characterise/embias_kitref_c2reset/tt.json build/characterise/embias_kitref_c2reset/ss.json \
+	  build/characterise/embias_kitref_c2plus/tt.json build/characterise/embias_kitref_c2plus/ss.json
 
 specify-check:
 	$(PYTHON) -m embias.models.specify --check lib/embias_tt.lib cells/*.v

@@ -5,11 +5,14 @@ import numpy as np
 import pytest
 
 from embias.models import characterise, spiceraw
-from embias.models.characterise import CELLS, CharacteriseError, Corner
+from embias.models.characterise import CELLS, KIT_REFERENCES, CharacteriseError, Corner
 from embias.models.spiceraw import RawError
 
 CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
 SUTHERLAND = CELLS["embias_c2sutherland_1"]
+RESET = CELLS["embias_c2reset_1"]
+PLUS = CELLS["embias_c2plus_1"]
 TT = Corner("tt", "tt", 1.2, 25, {"vbn": 0.0, "vbp": 1.2})
 
 
@@ -73,6 +76,110 @@ def test_ramp_is_the_slew_over_the_threshold_span():
 def test_c_element_legal_states():
     assert SUTHERLAND.legal_states() == [((0, 0), 0), ((0, 1), 0), ((0, 1), 1),
                                          ((1, 0), 0), ((1, 0), 1), ((1, 1), 1)]
+
+
+# FUNCTIONS AND THEIR ARCS
+
+def test_reset_low_clears_whatever_the_inputs():
+    for vector in characterise.vectors(2):
+        for state in (0, 1):
+            assert characterise.c_element_reset(vector + (0,), state) == 0
+            assert characterise.c_element_reset(vector + (1,), state) == characterise.c_element(vector, state)
+
+
+def test_plus_truth_table():
+    found = {(vector, state): characterise.c_element_plus(vector, state)
+             for vector in characterise.vectors(2) for state in (0, 1)}
+    assert found == {((0, 0), 0): 0, ((0, 0), 1): 0, ((0, 1), 0): 0, ((0, 1), 1): 0,
+                     ((1, 0), 0): 0, ((1, 0), 1): 1, ((1, 1), 0): 1, ((1, 1), 1): 1}
+
+
+def test_c_element_arcs_come_from_the_enabling_side_states():
+    assert SUTHERLAND.arcs() == {("A", "rise", ((0, 1), 0)), ("A", "fall", ((1, 0), 1)),
+                                 ("B", "rise", ((1, 0), 0)), ("B", "fall", ((0, 1), 1))}
+
+
+def test_reset_arcs():
+    assert RESET.arcs() == {
+        ("A", "rise", ((0, 1, 1), 0)), ("A", "fall", ((1, 0, 1), 1)),
+        ("B", "rise", ((1, 0, 1), 0)), ("B", "fall", ((0, 1, 1), 1)),
+        ("RN", "rise", ((1, 1, 0), 0)),
+        ("RN", "fall", ((1, 1, 1), 1)), ("RN", "fall", ((1, 0, 1), 1)), ("RN", "fall", ((0, 1, 1), 1))}
+    assert len(RESET.legal_states()) == 10
+
+
+def test_plus_input_b_has_a_rise_arc_only():
+    assert PLUS.arcs() == {("A", "rise", ((0, 1), 0)), ("A", "fall", ((1, 1), 1)), ("A", "fall", ((1, 0), 1)),
+                           ("B", "rise", ((1, 0), 0))}
+    assert characterise.hold_edges(PLUS.next_state, PLUS.inputs) == {
+        ("A", "rise"), ("A", "fall"), ("B", "rise"), ("B", "fall")}
+
+
+def test_arcs_of_a_pin_that_never_switches():
+    def follows_a(inputs, state):
+        return inputs[0]
+
+    assert characterise.function_arcs(follows_a, ("A", "B")) == {
+        ("A", "rise", ((0, 0), 0)), ("A", "rise", ((0, 1), 0)), ("A", "fall", ((1, 0), 1)), ("A", "fall", ((1, 1), 1))}
+    assert characterise.hold_edges(follows_a, ("A", "B")) == {("B", "rise"), ("B", "fall")}
+
+
+@pytest.mark.parametrize("name", sorted(CELLS) + sorted(KIT_REFERENCES))
+def test_every_walk_takes_every_arc_and_hold_edge(name):
+    cell = characterise.model(name)
+    assert characterise.walk_gaps(cell) == ([], [])
+    characterise.check_walk(cell)
+
+
+@pytest.mark.parametrize("name", sorted(KIT_REFERENCES))
+def test_each_kit_reference_has_the_function_of_its_cells(name):
+    cells = [cell for cell in CELLS.values() if cell.reference == name]
+    assert cells
+    for cell in cells:
+        reference = KIT_REFERENCES[name]
+        assert (reference.inputs, reference.output, reference.arcs()) == (cell.inputs, cell.output, cell.arcs())
+
+
+def test_walk_that_misses_an_arc_fails():
+    cell = replace(PLUS, walk=PLUS.walk[:-1])
+    with pytest.raises(CharacteriseError, match=r"misses A to Q fall from \[1, 1\] Q=1$"):
+        characterise.check_walk(cell)
+
+
+def test_walk_that_misses_a_hold_edge_fails():
+    cell = replace(PLUS, walk=PLUS.walk[2:])
+    with pytest.raises(CharacteriseError, match="misses A fall holding Q$"):
+        characterise.check_walk(cell)
+
+
+def test_walk_from_one_side_state_of_several_fails():
+    # Q is cleared by B from 01 where the full walk lowers RN, so RN falls from 11 and 10 only.
+    walk = RESET.walk[:8] + ((0, 0, 1), (0, 1, 1)) + RESET.walk[10:]
+    arcs, _ = characterise.walk_gaps(replace(RESET, walk=walk))
+    assert arcs == [("RN", "fall", ((0, 1, 1), 1))]
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(CharacteriseError, match="no cell model embias_nokit"):
+        characterise.model("embias_nokit")
+
+
+def test_kit_reference_wrapper_names_the_kit_cells_in_their_port_order():
+    assert KIT_REFERENCES["embias_kitref_c2"].wrapper == (
+        ".subckt embias_kitref_c2 A B Q VDD VSS\n"
+        "Xnh nh A B Q VDD VSS sg13g2_o21ai_1\n"
+        "Xh h nh VDD VSS sg13g2_inv_1\n"
+        "Xq Q A B h VDD VSS sg13g2_a21o_1\n"
+        ".ends\n")
+    assert KIT_REFERENCES["embias_kitref_c2reset"].includes == (
+        "sg13g2_o21ai_1", "sg13g2_inv_1", "sg13g2_a21o_1", "sg13g2_and2_1")
+    assert "Xnq nq B Q A VDD VSS sg13g2_o21ai_1\n" in KIT_REFERENCES["embias_kitref_c2plus"].wrapper
+
+
+def test_kit_reference_cells_are_extracted_by_the_makefile():
+    line = next(line for line in (ROOT / "Makefile").read_text().splitlines() if line.startswith("KIT_REFERENCE_CELLS"))
+    used = {cell for reference in KIT_REFERENCES.values() for cell in reference.includes}
+    assert set(line.split(":=")[1].split()) == used
 
 
 # SLOWEST SIDE STATE
@@ -239,3 +346,37 @@ def test_a_pin_that_draws_no_charge_fails(pin, edge, charge):
 def test_a_pin_that_draws_a_little_charge_passes():
     result = assembled(lambda pin, rising: 1e-6 if rising else -1e-6)
     assert result["capacitance_pf"]["A"]["rise"]["mean"] > 0
+
+
+# ARCS OF THE ASSEMBLED FIGURES
+
+def test_plus_figures_have_a_rise_arc_from_b_only():
+    transient, leakage = walk_rows(PLUS, lambda pin, rising: 0.0036 if rising else -0.0036)
+    result = characterise.assemble(PLUS, TT, [0.05], [0.015], transient, leakage)
+    assert {pin: sorted(edges) for pin, edges in result["arcs"].items()} == {"A": ["fall", "rise"], "B": ["rise"]}
+    assert sorted(result["energy_pj"]["B"]) == ["rise"]
+    assert result["arcs"]["A"]["fall"]["side_states"] == ["[1, 0] Q=1", "[1, 1] Q=1"]
+    assert sorted(result["passive_energy_pj"]["B"]) == ["fall", "rise"]
+
+
+def test_reset_figures_take_every_side_state_of_rn():
+    transient, leakage = walk_rows(RESET, lambda pin, rising: 0.0036 if rising else -0.0036)
+    result = characterise.assemble(RESET, TT, [0.05], [0.015], transient, leakage)
+    assert sorted(result["arcs"]["RN"]["fall"]["side_states"]) == ["[0, 1, 1] Q=1", "[1, 0, 1] Q=1", "[1, 1, 1] Q=1"]
+    assert len(result["leakage_pw"]) == 10
+
+
+def test_figures_missing_an_arc_of_the_function_fail():
+    transient, leakage = walk_rows(PLUS, lambda pin, rising: 0.0036 if rising else -0.0036)
+    rows = transient[0][1]
+    transient[0] = (transient[0][0], [row for row in rows if not (row["pin"] == "B" and row["switches"])])
+    with pytest.raises(CharacteriseError, match=r"missing: B to Q rise from \[1, 0\] Q=0; not in the function: none"):
+        characterise.assemble(PLUS, TT, [0.05], [0.015], transient, leakage)
+
+
+def test_figures_with_an_arc_outside_the_function_fail():
+    transient, leakage = walk_rows(PLUS, lambda pin, rising: 0.0036 if rising else -0.0036)
+    hold = next(row for row in transient[0][1] if row["pin"] == "B" and not row["switches"])
+    hold["switches"] = True
+    with pytest.raises(CharacteriseError, match=r"missing: none; not in the function: B to Q fall from \[0, 0\] Q=0"):
+        characterise.assemble(PLUS, TT, [0.05], [0.015], transient, leakage)

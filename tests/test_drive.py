@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from embias.models import drive, libertytables
+from embias.models import characterise, drive, libertytables
 
 CASE = Path(__file__).parent / "cases" / "drive_tt.lib"
 CELLS = ["embias_c2one_1", "embias_c2two_1", "embias_c2three_1"]
@@ -110,3 +110,36 @@ def test_missing_cell_is_an_error(tmp_path):
 def test_one_cell_is_no_spread():
     with pytest.raises(drive.DriveError):
         drive.spread(libertytables.read(CASE), CELLS[:1], "rise", 0.05, 0.3)
+
+
+# RESETTABLE AND PLUS CELLS
+
+VARIANTS = CASE.parent / "drive_variants_tt.lib"
+
+
+@pytest.mark.parametrize("slow_rise, rise", [("1.2200", 1.22), ("1.1800", 1.20)])
+def test_reset_input_is_taken_when_it_is_the_slowest(tmp_path, slow_rise, rise):
+    path = tmp_path / "variants.lib"
+    path.write_text(VARIANTS.read_text().replace('"0.070, 1.2200", "0.080, 1.2200"',
+                                                 f'"0.070, {slow_rise}", "0.080, {slow_rise}"'))
+    library = libertytables.read(path)
+    assert drive.output_transition(library, "embias_c2resetcase_1", "rise", 0.02, 0.3) == pytest.approx(rise)
+    assert drive.output_transition(library, "embias_c2resetcase_1", "fall", 0.02, 0.3) == pytest.approx(0.93)
+
+
+def test_input_with_a_rise_arc_only_counts_for_the_rise():
+    library = libertytables.read(VARIANTS)
+    assert drive.output_transition(library, "embias_c2pluscase_1", "rise", 0.02, 0.3) == pytest.approx(1.23)
+    assert drive.output_transition(library, "embias_c2pluscase_1", "fall", 0.02, 0.3) == pytest.approx(0.91)
+
+
+def test_cell_without_a_falling_output_is_an_error():
+    with pytest.raises(drive.DriveError, match="no input moves Q with a fall_transition table"):
+        drive.output_transition(libertytables.read(VARIANTS), "embias_c2risecase_1", "fall", 0.02, 0.3)
+
+
+def test_every_cell_is_held_to_the_spread_or_left_out_with_a_reason():
+    assert set(drive.DRIVE_CELLS) | set(drive.LEFT_OUT) == set(characterise.CELLS)
+    assert not set(drive.DRIVE_CELLS) & set(drive.LEFT_OUT)
+    assert all(reason.strip() for reason in drive.LEFT_OUT.values())
+    assert {"embias_c2reset_1", "embias_c2plus_1"} <= set(drive.DRIVE_CELLS)

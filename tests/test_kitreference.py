@@ -2,16 +2,23 @@ from pathlib import Path
 
 import pytest
 
-from embias.models import kitreference, libertytables
-from embias.models.kitreference import (ARCS, LIMIT, VARIABLES, HandArc, KitReferenceError, Row, Stage, StageFigure,
-                                        compare, hand_delays, kit_liberty, read_characterised)
+from embias.models import characterise, kitreference, libertytables
+from embias.models.kitreference import (LIMIT, REFERENCES, VARIABLES, HandArc, KitReferenceError, Row, Stage,
+                                        StageFigure, compare, hand_delays, kit_liberty, read_characterised)
 
 CASES = Path(__file__).resolve().parent / "cases"
+C2, RESET, PLUS = (REFERENCES[name] for name in ("embias_kitref_c2", "embias_kitref_c2reset", "embias_kitref_c2plus"))
+ARCS = C2.arcs
 
 
 @pytest.fixture(scope="module")
-def hand():
-    return {corner: hand_delays(libertytables.read(kit_liberty(corner))) for corner in ("tt", "ss")}
+def libraries():
+    return {corner: libertytables.read(kit_liberty(corner)) for corner in ("tt", "ss")}
+
+
+@pytest.fixture(scope="module")
+def hand(libraries):
+    return {corner: hand_delays(library, C2) for corner, library in libraries.items()}
 
 
 def run(capsys, *names):
@@ -65,8 +72,8 @@ def test_swapped_edges_miss_the_limit(hand):
     for corner in ("tt", "ss"):
         for pin in ("A", "B"):
             rise, fall = hand[corner][(pin, "rise")].delay, hand[corner][(pin, "fall")].delay
-            assert not Row(corner, pin, "rise", rise, fall).passed
-            assert not Row(corner, pin, "fall", fall, rise).passed
+            assert not Row(C2.cell, corner, pin, "rise", rise, fall).passed
+            assert not Row(C2.cell, corner, pin, "fall", fall, rise).passed
 
 
 # LIMIT
@@ -74,14 +81,14 @@ def test_swapped_edges_miss_the_limit(hand):
 @pytest.mark.parametrize("simulated, passed", [(1.24, True), (1.26, False), (0.76, True), (0.74, False)])
 def test_limit(simulated, passed):
     assert LIMIT == 0.25
-    assert Row("tt", "A", "rise", 1.0, simulated).passed is passed
+    assert Row(C2.cell, "tt", "A", "rise", 1.0, simulated).passed is passed
 
 
 @pytest.mark.parametrize("off", [("A", "rise"), ("B", "fall")])
 def test_one_arc_off_fails_alone(off):
     hand = {arc: hand_arc(*arc, 0.2) for arc in ARCS}
     simulated = {arc: flat(0.4 if arc == off else 0.2) for arc in ARCS}
-    rows = compare("tt", hand, simulated)
+    rows = compare(C2, "tt", hand, simulated)
     assert [(row.pin, row.edge) for row in rows if not row.passed] == [off]
 
 
@@ -119,19 +126,20 @@ def test_hand_figures_pass(capsys):
     status, out = run(capsys, "kitref_tt.json", "kitref_ss.json")
     assert status == 0, out
     assert "KITREF PASS" in out
-    assert ["tt", "A", "fall", "242.7", "242.7", "1.000"] in [line.split() for line in out.splitlines()]
+    assert ["embias_kitref_c2", "tt", "A", "fall", "242.7", "242.7", "1.000"] in [line.split() for line in out.splitlines()]
 
 
 def test_two_times_slower_fails(capsys):
     status, out = run(capsys, "kitref_tt_slow.json")
     assert status == 1
-    assert "KITREF FAIL" in out and "tt A rise, tt A fall, tt B rise, tt B fall" in out
+    assert "KITREF FAIL" in out
+    assert "embias_kitref_c2 tt A rise, embias_kitref_c2 tt A fall, embias_kitref_c2 tt B rise, embias_kitref_c2 tt B fall" in out
 
 
 def test_swapped_rise_and_fall_fail(capsys):
     status, out = run(capsys, "kitref_tt_swapped.json")
     assert status == 1
-    assert "tt A rise, tt A fall, tt B rise, tt B fall" in out
+    assert "embias_kitref_c2 tt A rise, embias_kitref_c2 tt A fall, embias_kitref_c2 tt B rise, embias_kitref_c2 tt B fall" in out
 
 
 @pytest.mark.parametrize("case, message", [
@@ -144,3 +152,121 @@ def test_unusable_figures_fail(capsys, case, message):
     status, out = run(capsys, case)
     assert status == 2
     assert out.startswith("KITREF ERROR") and message in out
+
+
+# RESETTABLE AND PLUS REFERENCES
+
+def test_paths_are_the_arcs_of_each_function():
+    for reference in REFERENCES.values():
+        model = characterise.KIT_REFERENCES[reference.cell]
+        assert set(reference.arcs) == {(pin, edge) for pin, edge, _ in model.arcs()}
+
+
+def test_reset_paths_at_tt(libraries):
+    # RN moves Q through the and2 B arc alone, on 15 fF + the o21ai B1 pin (3.30 fF rising, 3.12 fF falling).
+    # A rises through the a21o A1 arc onto the and2 A pin (2.54 fF), then the and2 A arc: 100.1 + 123.1 ps.
+    found = hand_delays(libraries["tt"], RESET)
+    (rise,), (fall,) = found[("RN", "rise")].stages, found[("RN", "fall")].stages
+    assert (rise.stage.cell, rise.stage.input, fall.stage.input) == ("sg13g2_and2_1", "B", "B")
+    assert [round(rise.load * 1000, 2), round(fall.load * 1000, 2)] == [18.30, 18.12]
+    assert [round(rise.delay * 1000, 1), round(fall.delay * 1000, 1)] == [136.7, 119.4]
+    assert [round(figure.delay * 1000, 1) for figure in found[("A", "rise")].stages] == [100.1, 123.1]
+    assert [figure.stage.cell for figure in found[("B", "fall")].stages] == [
+        "sg13g2_o21ai_1", "sg13g2_inv_1", "sg13g2_a21o_1", "sg13g2_and2_1"]
+    assert found[("A", "fall")].delay * 1000 == pytest.approx(302.1, abs=0.1)
+
+
+def test_plus_paths_at_tt(libraries):
+    # B rises through the o21ai A1 arc onto the inverter (2.82 fF falling) in 65.1 ps with 40.2 ps out, and the
+    # inverter drives 15 fF + the o21ai A2 pin (3.53 fF rising) in 81.3 ps, 146.4 ps in all.
+    found = hand_delays(libraries["tt"], PLUS)
+    assert set(found) == {("A", "rise"), ("A", "fall"), ("B", "rise")}
+    stages = found[("B", "rise")].stages
+    assert [round(figure.load * 1000, 2) for figure in stages] == [2.82, 18.53]
+    assert [round(figure.delay * 1000, 1) for figure in stages] == [65.1, 81.3]
+    assert stages[1].transition_in == stages[0].transition
+    assert found[("A", "rise")].delay * 1000 == pytest.approx(126.1, abs=0.1)
+    assert found[("A", "fall")].delay * 1000 == pytest.approx(109.9, abs=0.1)
+
+
+def test_every_reference_is_slower_at_ss(libraries):
+    for reference in REFERENCES.values():
+        typical, slow = (hand_delays(libraries[corner], reference) for corner in ("tt", "ss"))
+        for arc in reference.arcs:
+            assert 1.4 < slow[arc].delay / typical[arc].delay < 1.7
+
+
+@pytest.mark.parametrize("name", sorted(REFERENCES))
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("factor", [0.9, 1.0, 1.1])
+def test_every_swapped_pair_fails(libraries, name, corner, factor):
+    reference = REFERENCES[name]
+    hand = hand_delays(libraries[corner], reference)
+    exchanged = {"rise": "fall", "fall": "rise"}
+    for pin in sorted({pin for pin, _ in reference.arcs}):
+        if (pin, "rise") not in hand or (pin, "fall") not in hand:
+            continue
+        simulated = {}
+        for arc in reference.arcs:
+            source = (pin, exchanged[arc[1]]) if arc[0] == pin else arc
+            simulated[arc] = flat(factor * hand[source].delay)
+        failed = {(row.pin, row.edge) for row in compare(reference, corner, hand, simulated) if not row.passed}
+        assert failed & {(pin, "rise"), (pin, "fall")}, f"{name} {corner} {pin}"
+
+
+@pytest.mark.parametrize("share, asked", [(0.09, False), (0.11, True)])
+@pytest.mark.parametrize("rise_first", [True, False])
+def test_order_is_asked_only_past_its_share(share, asked, rise_first):
+    # The later hand edge is 1 + share times the earlier one, and the simulated edges come the other way round.
+    early, late = 0.2, 0.2 * (1 + share)
+    hand = {("RN", "rise"): early, ("RN", "fall"): late} if rise_first else {("RN", "rise"): late, ("RN", "fall"): early}
+    simulated = {("RN", "rise"): hand[("RN", "fall")], ("RN", "fall"): hand[("RN", "rise")]}
+    assert kitreference.out_of_order(hand, simulated) == ({"RN"} if asked else set())
+
+
+def test_edges_in_the_hand_order_pass_in_both_orders():
+    for rise, fall in ((0.2, 0.1), (0.1, 0.2)):
+        hand = {("A", "rise"): rise, ("A", "fall"): fall}
+        assert kitreference.out_of_order(hand, {("A", "rise"): rise * 0.95, ("A", "fall"): fall * 1.05}) == set()
+        assert kitreference.out_of_order(hand, {("A", "rise"): fall, ("A", "fall"): rise}) == {"A"}
+
+
+def test_reset_and_plus_figures_pass(capsys):
+    status, out = run(capsys, "kitref_c2reset_tt.json", "kitref_c2plus_tt.json")
+    assert status == 0, out
+    lines = [line.split() for line in out.splitlines()]
+    assert ["embias_kitref_c2reset", "tt", "RN", "rise", "136.7", "136.7", "1.000"] in lines
+    assert ["embias_kitref_c2plus", "tt", "B", "rise", "146.4", "146.4", "1.000"] in lines
+
+
+@pytest.mark.parametrize("case, failed", [
+    ("kitref_c2reset_tt_swapped.json", "embias_kitref_c2reset tt A rise, embias_kitref_c2reset tt A fall, "
+                                       "embias_kitref_c2reset tt B rise, embias_kitref_c2reset tt B fall, "
+                                       "embias_kitref_c2reset tt RN rise, embias_kitref_c2reset tt RN fall"),
+    ("kitref_c2plus_tt_swapped.json", "embias_kitref_c2plus tt A rise, embias_kitref_c2plus tt A fall"),
+    ("kitref_c2plus_tt_past.json", "embias_kitref_c2plus tt B rise"),
+])
+def test_swapped_or_slow_reset_and_plus_figures_fail(capsys, case, failed):
+    status, out = run(capsys, case)
+    assert status == 1
+    assert out.splitlines()[-1].endswith(f"out of order: {failed}")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("kitref_c2reset_tt_no_rn_fall.json", "has no RN fall arc"),
+    ("kitref_c2plus_tt_b_fall.json", "has B fall arcs, which embias_kitref_c2plus has no path for"),
+    ("kitref_not_a_reference.json", "holds cell 'embias_c2keeper_1', which is no kit reference"),
+    ("kitref_arcs_not_an_object.json", "arcs is not an object of pins holding edges"),
+])
+def test_unusable_reset_and_plus_figures_fail(capsys, case, message):
+    status, out = run(capsys, case)
+    assert status == 2
+    assert out.startswith("KITREF ERROR") and message in out
+
+
+def test_make_checks_every_reference_at_both_corners():
+    text = (Path(__file__).resolve().parents[1] / "Makefile").read_text()
+    recipe = text.split("\nkit-reference:")[1].split("\n\n")[0]
+    for name in REFERENCES:
+        for corner in characterise.KIT_REFERENCE_CORNERS:
+            assert f"build/characterise/{name}/{corner}.json" in recipe

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from embias.study import leakage
-from embias.study.leakage import LEAVES, RAIL, REFERENCE, STANDBY, LeakageError
+from embias.study.leakage import LEAVES, RAIL, REFERENCES, STANDBY, LeakageError
 
 CASES = Path(__file__).resolve().parent / "cases"
 KEEPER = LEAVES["embias_c2keeper_1"]
@@ -40,12 +40,14 @@ def operating_point(leaf, bias, vector, state, supplies_pa, inputs_pa=0.0, junct
 
 # DECK
 
-def test_deck_holds_every_state_at_both_biases_and_the_reference_at_the_rails():
+def test_deck_holds_every_state_at_both_biases_and_the_references_at_the_rails():
     text = leakage.bench_deck([KEEPER], {KEEPER.name: FIGURES})
     assert text.splitlines()[0].startswith("Static power")
     assert text.count(" embias_c2keeper_1\n") == 12
-    assert text.count(" sg13g2_a21o_1\n") == 6
-    assert "kitref_c2_standby" not in text
+    assert text.count(" sg13g2_a21o_1\n") == 6 + 10
+    assert text.count(" sg13g2_and2_1\n") == 10
+    assert text.count(" sg13g2_inv_1\n") == 6 + 10 + 5
+    assert "_standby_" not in "".join(line for line in text.splitlines() if "kitref" in line)
     assert "Xjw_c2keeper_1_standby_a1b0q1 vbn_c2keeper_1_standby_a1b0q1 jw_c2keeper_1_standby_a1b0q1 dpwdnw" in text
     assert "Vvbn_c2keeper_1_standby_a0b0q0 vbn_c2keeper_1_standby_a0b0q0 0 {vrbn}" in text
     assert "Vvbp_c2keeper_1_rail_a0b0q0 vbp_c2keeper_1_rail_a0b0q0 0 {vdd}" in text
@@ -58,6 +60,16 @@ def test_held_nodes_are_set_opposite_to_the_output():
     assert ".nodeset v(xc2keeper_1_rail_a1b0q1.nq)={0*vdd}" in text
     assert ".nodeset v(h_kitref_c2_rail_a0b1q1)={1*vdd}" in text
     assert ".nodeset v(nh_kitref_c2_rail_a0b1q1)={0*vdd}" in text
+    assert ".nodeset v(h_kitref_c2reset_rail_a1b1rn0q0)={0*vdd}" in text
+    assert ".nodeset v(nq_kitref_c2plus_rail_a1b0q1)={0*vdd}" in text
+
+
+def test_reset_reference_is_wired_through_the_and2():
+    text = leakage.bench_deck([], {})
+    label = "kitref_c2reset_rail_a1b1rn0q0"
+    assert (f"Xq_{label} q_{label} g_{label} rn_{label} vdd_{label} vss_{label} sg13g2_and2_1") in text
+    assert f"Vrn_{label} rn_{label} 0 0" in text
+    assert f"Xnq_kitref_c2plus_rail_a1b0q1 nq_kitref_c2plus_rail_a1b0q1 b_kitref_c2plus_rail_a1b0q1" in text
 
 
 def test_ring_end_gets_no_pwell_diode():
@@ -216,6 +228,7 @@ def test_post_command_without_run_folder_fails(monkeypatch, capsys):
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
-def test_reference_has_no_bodies_of_its_own():
-    assert REFERENCE.supplies == ("VDD", "VSS")
-    assert len(REFERENCE.states) == 6
+def test_references_have_no_bodies_of_their_own():
+    assert [kit.short for kit in REFERENCES] == ["kitref_c2", "kitref_c2reset", "kitref_c2plus"]
+    assert [kit.supplies for kit in REFERENCES] == [("VDD", "VSS")] * 3
+    assert [len(kit.states) for kit in REFERENCES] == [6, 10, 5]

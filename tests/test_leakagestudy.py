@@ -143,6 +143,29 @@ def test_deck_without_extracted_netlist_fails(tmp_path):
         leakagestudy.deck(corner, dict(corner.params), [leaf], figures, extracted=tmp_path)
 
 
+def test_netlists_name_every_kit_cell_of_the_references_once(tmp_path):
+    from embias.study import leakage
+
+    leaf = leakage.LEAVES["embias_c2reset_1"]
+    names = [path.name for path in leakagestudy.netlists([leaf], tmp_path)]
+    assert names == ["embias_c2reset_1.spice", "sg13g2_o21ai_1.spice", "sg13g2_inv_1.spice", "sg13g2_a21o_1.spice",
+                     "sg13g2_and2_1.spice"]
+    assert [path.name for path in leakagestudy.netlists([leaf], tmp_path, reference=False)] == ["embias_c2reset_1.spice"]
+
+
+def test_deck_without_the_and2_netlist_fails(tmp_path):
+    from embias.models import characterise
+    from embias.study import leakage
+
+    for name in ("embias_c2plus_1", "sg13g2_o21ai_1", "sg13g2_inv_1", "sg13g2_a21o_1"):
+        (tmp_path / f"{name}.spice").write_text("* empty\n")
+    corner = characterise.corners()["tt"]
+    leaf = leakage.LEAVES["embias_c2plus_1"]
+    figures = {leaf.name: {"aw": 1e-12, "pw": 1e-6, "ab": 1e-12, "pb": 1e-6}}
+    with pytest.raises(LeakageError, match="sg13g2_and2_1.spice"):
+        leakagestudy.deck(corner, dict(corner.params), [leaf], figures, extracted=tmp_path)
+
+
 # STRESS MARGIN
 
 def stress_report(gate_v, bulk_v):

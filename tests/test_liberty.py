@@ -1,12 +1,13 @@
 import json
 import re
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from embias.models import liberty, libertytables
-from embias.models.characterise import Corner
+from embias.models import characterise, liberty, libertytables
+from embias.models.characterise import CELLS, Corner
 from embias.models.liberty import LibertyError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -17,8 +18,8 @@ TT_STANDBY = Corner("tt_standby", "tt", 1.2, 25, {"vbn": -0.4, "vbp": 1.6})
 
 @pytest.fixture
 def lef_folder(tmp_path):
-    shutil.copy(CASES / "size_only.lef", tmp_path / "embias_c2keeper_1.lef")
-    shutil.copy(CASES / "size_only.lef", tmp_path / "embias_ringend.lef")
+    for name in ("embias_c2keeper_1", "embias_c2reset_1", "embias_c2plus_1", "embias_ringend"):
+        shutil.copy(CASES / "size_only.lef", tmp_path / f"{name}.lef")
     return tmp_path
 
 
@@ -117,3 +118,122 @@ def test_lef_without_size_fails(tmp_path):
 def test_missing_lef_fails(tmp_path):
     with pytest.raises(LibertyError, match="no LEF"):
         liberty.library(TT, ["embias_ringend"], FIGURES, tmp_path)
+
+
+# RESETTABLE AND PLUS CELLS
+
+def changed_figures(tmp_path, cell, change):
+    data = json.loads((FIGURES / cell / "tt.json").read_text())
+    change(data)
+    folder = tmp_path / "figures" / cell
+    folder.mkdir(parents=True)
+    (folder / "tt.json").write_text(json.dumps(data))
+    return tmp_path / "figures"
+
+
+def test_default_cells_include_the_resettable_and_plus_cells():
+    assert {"embias_ringend", "embias_c2reset_1", "embias_c2plus_1", "embias_c2keeper_1"} <= set(liberty.DEFAULT_CELLS)
+
+
+def test_reset_cell_has_three_inputs_and_reset_wins(tmp_path, lef_folder):
+    text = liberty.library(TT, ["embias_c2reset_1"], FIGURES, lef_folder)
+    cell = written(tmp_path, text).cell("embias_c2reset_1")
+    assert sorted(pin.name for pin in cell.inputs()) == ["A", "B", "RN"]
+    assert 'statetable ("A B RN", "IQ") {' in text
+    assert 'table : "- - L : - : L, L L H : - : L, H H H : - : H, L H H : - : N, H L H : - : N";' in text
+    output = cell.pin("Q")
+    assert set(output.timing("RN").tables) == {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}
+    assert output.timing("RN").timing_sense == "positive_unate"
+    data = json.loads((FIGURES / "embias_c2reset_1" / "tt.json").read_text())
+    assert output.table("RN", "cell_fall").at(0.0186, 0.001) == pytest.approx(data["arcs"]["RN"]["fall"]["delay_ns"][0][0])
+    assert text.count("leakage_power ()") == 10
+    assert 'when : "A&B&!RN&!Q";' in text and 'when : "!A&B&RN&Q";' in text
+
+
+def test_plus_input_b_has_rise_tables_only(tmp_path, lef_folder):
+    text = liberty.library(TT, ["embias_c2plus_1"], FIGURES, lef_folder)
+    cell = written(tmp_path, text).cell("embias_c2plus_1")
+    assert 'statetable ("A B", "IQ") {' in text and 'table : "L - : - : L, H H : - : H, H L : - : N";' in text
+    output = cell.pin("Q")
+    assert set(output.timing("B").tables) == {"cell_rise", "rise_transition"}
+    assert set(output.timing("A").tables) == {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}
+    assert [arc.timing_sense for arc in output.timings] == ["positive_unate", "positive_unate"]
+    (energy,) = [arc for arc in output.powers if arc.related_pins == ("B",)]
+    assert set(energy.tables) == {"rise_power"}
+    assert set(cell.pin("B").powers[0].tables) == {"rise_power", "fall_power"}
+    assert text.count("leakage_power ()") == 5
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_every_state_table_agrees_with_its_function(name):
+    assert liberty.state_table(CELLS[name]) in liberty.STATE_TABLES.values()
+
+
+@pytest.mark.parametrize("table, message", [
+    ("L - : - : L, H H : - : H", r"gives nothing for inputs \[1, 0\] and state 0"),
+    ("L - : - : L, H H : - : H, H L : - : H", r"gives \[1\] for inputs \[1, 0\] and state 0, the function 0"),
+    ("L - : - : L, H H : - : H, H L : - : N, - L : - : L", r"gives \[0, 1\] for inputs \[1, 0\] and state 1"),
+    ("L - : L, H H : - : H, H L : - : N", "cannot read statetable row 'L - : L'"),
+    ("L - - : - : L, H H : - : H, H L : - : N", "cannot read statetable row 'L - - : - : L'"),
+    ("L X : - : L, H H : - : H, H L : - : N", "cannot read statetable row 'L X : - : L'"),
+])
+def test_state_table_that_misses_or_contradicts_the_function_fails(monkeypatch, table, message):
+    monkeypatch.setitem(liberty.STATE_TABLES, characterise.c_element_plus, table)
+    with pytest.raises(LibertyError, match=message):
+        liberty.state_table(CELLS["embias_c2plus_1"])
+
+
+def test_function_without_a_state_table_fails():
+    cell = replace(CELLS["embias_c2plus_1"], next_state=lambda inputs, state: inputs[0])
+    with pytest.raises(LibertyError, match="no statetable"):
+        liberty.state_table(cell)
+
+
+@pytest.mark.parametrize("next_state, inputs, sense", [
+    (lambda inputs, state: 1 - inputs[0], ("A",), "negative_unate"),
+    (lambda inputs, state: inputs[0] ^ inputs[1], ("A", "B"), "non_unate"),
+    (lambda inputs, state: inputs[0], ("A",), "positive_unate"),
+])
+def test_timing_sense_follows_the_arcs(next_state, inputs, sense):
+    cell = replace(CELLS["embias_c2plus_1"], inputs=inputs, next_state=next_state)
+    assert liberty.timing_sense(cell, "A") == sense
+
+
+def test_pin_without_an_arc_has_no_sense():
+    cell = replace(CELLS["embias_c2plus_1"], next_state=lambda inputs, state: inputs[0])
+    with pytest.raises(LibertyError, match="B has no arc"):
+        liberty.timing_sense(cell, "B")
+
+
+def drop(*keys):
+    def change(data):
+        value = data
+        for key in keys[:-1]:
+            value = value[key]
+        del value[keys[-1]]
+    return change
+
+
+@pytest.mark.parametrize("cell, change, message", [
+    ("embias_c2plus_1", drop("arcs", "B", "rise"), r"missing: B rise; not in the function: none"),
+    ("embias_c2reset_1", drop("arcs", "RN"), r"missing: RN fall, RN rise; not in the function: none"),
+    ("embias_c2plus_1", lambda data: data["arcs"]["B"].update(fall=data["arcs"]["A"]["fall"]),
+     r"missing: none; not in the function: B fall"),
+    ("embias_c2plus_1", drop("energy_pj", "A", "fall"), r"has no energy_pj.A.fall"),
+    ("embias_c2plus_1", drop("arcs", "B", "rise", "transition_ns"), r"has no arcs.B.rise.transition_ns"),
+    ("embias_c2reset_1", drop("capacitance_pf", "RN"), r"has no capacitance_pf.RN.rise"),
+    ("embias_c2reset_1", drop("passive_energy_pj", "RN", "fall"), r"has no passive_energy_pj.RN.fall"),
+    ("embias_c2reset_1", lambda data: data["leakage_pw"].pop(), r"are not the legal states of embias_c2reset_1"),
+    ("embias_c2plus_1", lambda data: data["arcs"]["B"]["rise"]["delay_ns"].pop(),
+     r"arcs.B.rise.delay_ns holds a table of shape \(1, 2\), the grid is \(2, 2\)"),
+])
+def test_missing_arc_or_figure_fails(tmp_path, lef_folder, cell, change, message):
+    figures = changed_figures(tmp_path, cell, change)
+    with pytest.raises(LibertyError, match=message):
+        liberty.library(TT, [cell], figures, lef_folder)
+
+
+def test_cell_without_a_model_fails(lef_folder):
+    shutil.copy(CASES / "size_only.lef", lef_folder / "embias_nokit_1.lef")
+    with pytest.raises(LibertyError, match="embias_nokit_1 has no cell model"):
+        liberty.library(TT, ["embias_nokit_1"], FIGURES, lef_folder)

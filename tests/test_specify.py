@@ -68,6 +68,57 @@ def test_ring_end_gets_no_block(tmp_path, capsys):
     assert model.read_text() == (CASES / "specify_ringend.v").read_text()
 
 
+# VARIANTS
+
+VARIANTS = CASES / "specify_variants_tt.lib"
+
+
+def test_three_inputs_give_three_paths(tmp_path, capsys):
+    model = copy(tmp_path, "specify_reset.v")
+    status, _ = run(capsys, VARIANTS, model)
+    assert status == 0
+    assert model.read_text().endswith("""  specify
+    (A => Q) = (0.140, 0.150);
+    (B => Q) = (0.160, 0.145);
+    (RN => Q) = (0.120, 0.110);
+  endspecify
+endmodule
+""")
+
+
+def test_arc_with_one_edge_gets_one_figure(tmp_path, capsys):
+    model = copy(tmp_path, "specify_plus.v")
+    status, _ = run(capsys, VARIANTS, model)
+    assert status == 0
+    assert "    (A => Q) = (0.140, 0.150);\n    (B => Q) = 0.160;\n  endspecify" in model.read_text()
+
+
+def test_liberty_without_a_fall_table_gives_the_rise_alone(tmp_path, capsys):
+    model = copy(tmp_path, "specify_c2.v")
+    status, _ = run(capsys, CASES / "specify_no_fall.lib", model)
+    assert status == 0
+    assert "(B => Q) = 0.160;" in model.read_text()
+
+
+def test_check_passes_on_fresh_variant_blocks(tmp_path, capsys):
+    models = [copy(tmp_path, name) for name in ("specify_reset.v", "specify_plus.v")]
+    run(capsys, VARIANTS, *models)
+    status, out = run(capsys, "--check", VARIANTS, *models)
+    assert status == 0
+    assert "SPECIFY PASS 2 models" in out
+
+
+def test_check_fails_when_a_one_edge_arc_gains_a_fall_table(tmp_path, capsys):
+    model = copy(tmp_path, "specify_plus.v")
+    run(capsys, VARIANTS, model)
+    grown = tmp_path / "grown.lib"
+    grown.write_text(VARIANTS.read_text().replace(
+        "rise_transition (delay_template) {", "cell_fall (delay_template) {"))
+    status, out = run(capsys, "--check", grown, model)
+    assert status == 1
+    assert f"SPECIFY STALE {model}" in out
+
+
 # CHECK
 
 def test_check_passes_on_a_fresh_block(tmp_path, capsys):
@@ -91,7 +142,7 @@ def test_check_fails_on_a_stale_or_absent_block(capsys, name):
 
 @pytest.mark.parametrize("liberty, model, message", [
     ("specify_no_b.lib", "specify_c2.v", "no group related to B"),
-    ("specify_no_fall.lib", "specify_c2.v", "no cell_fall table related to B"),
+    ("specify_no_b_tables.lib", "specify_c2.v", "no cell_rise or cell_fall table related to B"),
     ("specify_tt.lib", "specify_absent.v", "no cell embias_c2absent_1"),
     ("specify_ss.lib", "specify_c2.v", "nom_voltage is 1.08, the tt corner is at 1.2"),
     ("specify_tt.lib", "specify_missing.v", "Verilog model not found"),

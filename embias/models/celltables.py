@@ -6,6 +6,7 @@ from embias.models import characterise, libertytables
 from embias.models.characterise import COMPARISON_LOAD_PF as LOAD_PF
 from embias.models.characterise import COMPARISON_TRANSITION_NS as TRANSITION_NS
 from embias.models.kitreference import read_characterised
+from embias.models.libertytables import LibertyError
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -19,8 +20,16 @@ def rst_table(header, rows):
     return "\n".join(lines + [rule])
 
 
+REFERENCE_LABELS = {"embias_kitref_c2": "kit reference", "embias_kitref_c2reset": "resettable kit reference",
+                    "embias_kitref_c2plus": "plus kit reference"}
+
+
 def ps(value):
     return f"{value * 1000:.0f}"
+
+
+def pair(values):
+    return " / ".join("-" if value is None else ps(value) for value in values)
 
 
 def arc_figures(output, pin, slew, load):
@@ -28,26 +37,41 @@ def arc_figures(output, pin, slew, load):
             for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
 
 
+def cell_delays(output, pin, slew, load):
+    """Rise and fall delay of one input's arc, None for an edge that the arc does not have."""
+    timing = output.timing(pin)
+    return [timing.table(name).at(slew, load) if name in timing.tables else None for name in ("cell_rise", "cell_fall")]
+
+
 def kit_delays(kit, pin, slew, load):
-    return [kit.delays[(pin, "rise")].at(slew, load), kit.delays[(pin, "fall")].at(slew, load)]
+    return [kit.delays[(pin, edge)].at(slew, load) if (pin, edge) in kit.delays else None for edge in ("rise", "fall")]
 
 
-def summary(library, kit, cells, corner):
-    header = ["cell", "A rise/fall (fF)", "B rise/fall (fF)", "delay A rise/fall", "delay B rise/fall",
-              "transition A rise/fall", "average delay / kit"]
-    kit_average = sum(kit_delays(kit, "A", TRANSITION_NS, LOAD_PF) + kit_delays(kit, "B", TRANSITION_NS, LOAD_PF)) / 4
+def mean(values):
+    found = [value for value in values if value is not None]
+    if not found:
+        raise LibertyError("no delay to average")
+    return sum(found) / len(found)
+
+
+def summary(library, kit, cells, corner, inputs=("A", "B")):
+    header = (["cell"] + [f"{pin} rise/fall (fF)" for pin in inputs] + [f"delay {pin} rise/fall" for pin in inputs]
+              + [f"transition {inputs[0]} rise/fall", "average delay / kit"])
+    kit_figures = {pin: kit_delays(kit, pin, TRANSITION_NS, LOAD_PF) for pin in inputs}
+    kit_average = mean(value for values in kit_figures.values() for value in values)
     rows = []
     for name in cells:
         cell = library.cell(name)
         output = cell.pin("Q")
-        a, b = (arc_figures(output, pin, TRANSITION_NS, LOAD_PF) for pin in ("A", "B"))
-        average = (a[0] + a[1] + b[0] + b[1]) / 4
+        delays = {pin: cell_delays(output, pin, TRANSITION_NS, LOAD_PF) for pin in inputs}
+        first = arc_figures(output, inputs[0], TRANSITION_NS, LOAD_PF)
+        average = mean(value for values in delays.values() for value in values)
         capacitance = [f"{cell.pin(pin).capacitance('rise') * 1000:.2f} / {cell.pin(pin).capacitance('fall') * 1000:.2f}"
-                       for pin in ("A", "B")]
-        rows.append([name] + capacitance + [f"{ps(a[0])} / {ps(a[1])}", f"{ps(b[0])} / {ps(b[1])}",
-                                            f"{ps(a[2])} / {ps(a[3])}", f"{average / kit_average:.2f}"])
-    a, b = kit_delays(kit, "A", TRANSITION_NS, LOAD_PF), kit_delays(kit, "B", TRANSITION_NS, LOAD_PF)
-    rows.append(["kit reference", "", "", f"{ps(a[0])} / {ps(a[1])}", f"{ps(b[0])} / {ps(b[1])}", "", "1.00"])
+                       for pin in inputs]
+        rows.append([name] + capacitance + [pair(delays[pin]) for pin in inputs]
+                    + [pair(first[2:]), f"{average / kit_average:.2f}"])
+    rows.append([REFERENCE_LABELS[kit.reference.cell]] + [""] * len(inputs)
+                + [pair(kit_figures[pin]) for pin in inputs] + ["", "1.00"])
     return f"{corner}, 50 ps input transition, 15 fF, delays and transitions in ps\n\n" + rst_table(header, rows)
 
 
@@ -69,20 +93,31 @@ def sweeps(library, kit, name):
             f"{name}, A to Q at tt, 50 ps input transition\n\n{rst_table(header, rows)}")
 
 
+def families():
+    """Each kit reference with the cells compared with it, in the order of the table of references."""
+    found = []
+    for reference in characterise.KIT_REFERENCES.values():
+        cells = sorted(name for name, cell in characterise.CELLS.items() if cell.reference == reference.name)
+        if cells:
+            found.append((reference, cells))
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the cell note's tables from the built Liberty.")
     parser.add_argument("--lib", default=str(ROOT / "build" / "lib"))
     parser.add_argument("--figures", default=str(characterise.OUT))
     args = parser.parse_args(argv)
-    cells = sorted(characterise.CELLS)
     for corner in characterise.KIT_REFERENCE_CORNERS:
         library = libertytables.read(Path(args.lib) / f"embias_{corner}.lib")
-        kit = read_characterised(Path(args.figures) / characterise.KIT_REFERENCE.name / f"{corner}.json")
-        print(summary(library, kit, cells, corner) + "\n")
+        for reference, cells in families():
+            kit = read_characterised(Path(args.figures) / reference.name / f"{corner}.json")
+            print(summary(library, kit, cells, corner, reference.inputs) + "\n")
     library = libertytables.read(Path(args.lib) / "embias_tt.lib")
-    kit = read_characterised(Path(args.figures) / characterise.KIT_REFERENCE.name / "tt.json")
-    for name in cells:
-        print(sweeps(library, kit, name) + "\n")
+    for reference, cells in families():
+        kit = read_characterised(Path(args.figures) / reference.name / "tt.json")
+        for name in cells:
+            print(sweeps(library, kit, name) + "\n")
     return 0
 
 

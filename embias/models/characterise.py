@@ -95,8 +95,67 @@ def c_element(inputs, state):
     return 1 if a and b else 0 if not (a or b) else state
 
 
-# Every edge of A and B in every state from which it can switch Q, and each hold edge once.
+def c_element_reset(inputs, state):
+    """Q = RN(AB + Q(A + B))."""
+    a, b, reset = inputs
+    return c_element((a, b), state) if reset else 0
+
+
+def c_element_plus(inputs, state):
+    """Q = A(B + Q)."""
+    a, b = inputs
+    return 1 if a and b else state if a else 0
+
+
+# Each walk takes every edge that switches Q from every side state that allows it, and every pin's hold edges both ways.
 C_ELEMENT_WALK = ((0, 0), (0, 1), (1, 1), (1, 0), (0, 0), (1, 0), (1, 1), (0, 1), (0, 0))
+RESET_WALK = ((1, 1, 1), (1, 1, 0), (1, 1, 1), (1, 0, 1), (1, 0, 0), (1, 0, 1), (1, 1, 1), (0, 1, 1), (0, 1, 0),
+              (0, 1, 1), (1, 1, 1), (0, 1, 1), (0, 0, 1), (1, 0, 1), (1, 1, 1), (1, 0, 1), (0, 0, 1), (0, 1, 1),
+              (0, 1, 0))
+PLUS_WALK = ((0, 0), (1, 0), (0, 0), (0, 1), (1, 1), (1, 0), (0, 0), (1, 0), (1, 1), (0, 1))
+
+
+def vectors(width):
+    return [tuple((code >> (width - 1 - bit)) & 1 for bit in range(width)) for code in range(2 ** width)]
+
+
+def flipped(vector, column):
+    return vector[:column] + (1 - vector[column],) + vector[column + 1:]
+
+
+def function_arcs(next_state, inputs):
+    """Every (pin, output edge, side state) of a function: one input edge from a held state that moves the output.
+
+    A side state is the input vector before the edge and the output it holds there.
+    """
+    arcs = set()
+    for vector in vectors(len(inputs)):
+        for state in (0, 1):
+            if next_state(vector, state) != state:
+                continue
+            for column, pin in enumerate(inputs):
+                end = next_state(flipped(vector, column), state)
+                if end != state:
+                    arcs.add((pin, "rise" if end else "fall", (vector, state)))
+    return arcs
+
+
+def hold_edges(next_state, inputs):
+    """Every (pin, input edge) that leaves the output where it is from some held state."""
+    edges = set()
+    for vector in vectors(len(inputs)):
+        for state in (0, 1):
+            if next_state(vector, state) != state:
+                continue
+            for column, pin in enumerate(inputs):
+                if next_state(flipped(vector, column), state) == state:
+                    edges.add((pin, "fall" if vector[column] else "rise"))
+    return edges
+
+
+def side_name(side):
+    vector, state = side
+    return f"{list(vector)} Q={state}"
 
 
 @dataclass(frozen=True)
@@ -107,13 +166,25 @@ class CellModel:
     supplies: tuple
     next_state: object
     walk: tuple
-    includes: tuple = ()
-    wrapper: str = ""
     held: tuple = (("nq", False),)   # inner nodes of the storage loop, and whether each follows the output
+    parts: tuple = ()               # (instance, kit cell, nets) of a reference made of kit cells
+    reference: str = ""             # the kit reference that the cell is compared with
 
     @property
     def ports(self):
         return self.inputs + (self.output,) + self.supplies
+
+    @property
+    def includes(self):
+        return tuple(dict.fromkeys(cell for _, cell, _ in self.parts))
+
+    @property
+    def wrapper(self):
+        if not self.parts:
+            return ""
+        return "".join([f".subckt {self.name} {' '.join(self.ports)}\n"]
+                       + [f"X{name} {' '.join(nets)} {cell}\n" for name, cell, nets in self.parts]
+                       + [".ends\n"])
 
     def netlists(self, extracted=EXTRACTED):
         names = self.includes or (self.name,)
@@ -121,35 +192,54 @@ class CellModel:
 
     def legal_states(self):
         """Input vectors with each output value that the cell can hold there."""
-        states = []
-        for code in range(2 ** len(self.inputs)):
-            vector = tuple((code >> (len(self.inputs) - 1 - bit)) & 1 for bit in range(len(self.inputs)))
-            for state in (0, 1):
-                if self.next_state(vector, state) == state:
-                    states.append((vector, state))
-        return states
+        return [(vector, state) for vector in vectors(len(self.inputs)) for state in (0, 1)
+                if self.next_state(vector, state) == state]
 
+    def arcs(self):
+        return function_arcs(self.next_state, self.inputs)
 
-# The kit reference C-element: instance, kit cell and its nets in the kit's port order.
-KIT_REFERENCE_PARTS = (
-    ("nh", "sg13g2_o21ai_1", ("nh", "A", "B", "Q", "VDD", "VSS")),
-    ("h", "sg13g2_inv_1", ("h", "nh", "VDD", "VSS")),
-    ("q", "sg13g2_a21o_1", ("Q", "A", "B", "h", "VDD", "VSS")),
-)
-KIT_REFERENCE_WRAPPER = "".join(
-    [".subckt embias_kitref_c2 A B Q VDD VSS\n"]
-    + [f"X{name} {' '.join(ports)} {cell}\n" for name, cell, ports in KIT_REFERENCE_PARTS]
-    + [".ends\n"])
 
 BODIES = ("VDD", "VSS", "VBN", "VBP")
+KIT_SUPPLIES = ("VDD", "VSS")
+
+# Kit references: C-elements of kit cells, each with its instances, kit cells and nets in the kit's port order.
+KIT_REFERENCES = {
+    "embias_kitref_c2": CellModel(
+        "embias_kitref_c2", ("A", "B"), "Q", KIT_SUPPLIES, c_element, C_ELEMENT_WALK,
+        held=(("nh", False), ("h", True)),
+        parts=(("nh", "sg13g2_o21ai_1", ("nh", "A", "B", "Q", "VDD", "VSS")),
+               ("h", "sg13g2_inv_1", ("h", "nh", "VDD", "VSS")),
+               ("q", "sg13g2_a21o_1", ("Q", "A", "B", "h", "VDD", "VSS")))),
+    "embias_kitref_c2reset": CellModel(
+        "embias_kitref_c2reset", ("A", "B", "RN"), "Q", KIT_SUPPLIES, c_element_reset, RESET_WALK,
+        held=(("nh", False), ("h", True)),
+        parts=(("nh", "sg13g2_o21ai_1", ("nh", "A", "B", "Q", "VDD", "VSS")),
+               ("h", "sg13g2_inv_1", ("h", "nh", "VDD", "VSS")),
+               ("g", "sg13g2_a21o_1", ("g", "A", "B", "h", "VDD", "VSS")),
+               ("q", "sg13g2_and2_1", ("Q", "g", "RN", "VDD", "VSS")))),
+    "embias_kitref_c2plus": CellModel(
+        "embias_kitref_c2plus", ("A", "B"), "Q", KIT_SUPPLIES, c_element_plus, PLUS_WALK,
+        parts=(("nq", "sg13g2_o21ai_1", ("nq", "B", "Q", "A", "VDD", "VSS")),
+               ("q", "sg13g2_inv_1", ("Q", "nq", "VDD", "VSS")))),
+}
+KIT_REFERENCE_CORNERS = ("tt", "ss")
+
 CELLS = {
-    name: CellModel(name, ("A", "B"), "Q", BODIES, c_element, C_ELEMENT_WALK)
+    name: CellModel(name, ("A", "B"), "Q", BODIES, c_element, C_ELEMENT_WALK, reference="embias_kitref_c2")
     for name in ("embias_c2sutherland_1", "embias_c2vanberkel_1", "embias_c2keeper_1")
 }
-KIT_REFERENCE = CellModel("embias_kitref_c2", ("A", "B"), "Q", ("VDD", "VSS"), c_element, C_ELEMENT_WALK,
-                          includes=tuple(cell for _, cell, _ in KIT_REFERENCE_PARTS),
-                          wrapper=KIT_REFERENCE_WRAPPER, held=(("nh", False), ("h", True)))
-KIT_REFERENCE_CORNERS = ("tt", "ss")
+CELLS["embias_c2reset_1"] = CellModel("embias_c2reset_1", ("A", "B", "RN"), "Q", BODIES, c_element_reset, RESET_WALK,
+                                      reference="embias_kitref_c2reset")
+CELLS["embias_c2plus_1"] = CellModel("embias_c2plus_1", ("A", "B"), "Q", BODIES, c_element_plus, PLUS_WALK,
+                                     reference="embias_kitref_c2plus")
+
+
+def model(name):
+    if name in CELLS:
+        return CELLS[name]
+    if name in KIT_REFERENCES:
+        return KIT_REFERENCES[name]
+    raise CharacteriseError(f"no cell model {name}")
 
 
 # STIMULUS
@@ -170,25 +260,57 @@ class Step:
         return self.state != self.after_state
 
 
-def plan(cell, slew_ns):
-    """Edges of the walk at one input transition, with the window each is judged in."""
+def walk_edges(cell):
+    """(input column, vector before, vector after, output before, output after) of each step of the walk."""
     walk = cell.walk
     first = cell.next_state(walk[0], 0)
     if cell.next_state(walk[0], 1) != first:
         raise CharacteriseError(f"{cell.name}: the walk starts in a state that holds either output")
-    ramp = slew_ns / (UPPER - LOWER) * 1e-9
-    steps, time, state = [], FIRST_EDGE_NS * 1e-9, first
+    edges, state = [], first
     for index in range(1, len(walk)):
-        before, after = walk[index - 1], walk[index]
+        before, after = tuple(walk[index - 1]), tuple(walk[index])
         changed = [k for k in range(len(before)) if before[k] != after[k]]
         if len(changed) != 1:
             raise CharacteriseError(f"{cell.name}: walk step {index} changes {len(changed)} inputs")
-        pin = changed[0]
-        next_state = cell.next_state(after, state)
-        settle = SWITCH_SETTLE_NS if next_state != state else HOLD_SETTLE_NS
+        end = cell.next_state(after, state)
+        edges.append((changed[0], before, after, state, end))
+        state = end
+    return edges
+
+
+def walk_gaps(cell):
+    """Arcs of the cell's function and hold edges of its pins that its walk never takes."""
+    arcs, holds = set(), set()
+    for column, before, after, state, end in walk_edges(cell):
+        pin = cell.inputs[column]
+        if end != state:
+            arcs.add((pin, "rise" if end else "fall", (before, state)))
+        else:
+            holds.add((pin, "rise" if after[column] else "fall"))
+    return sorted(cell.arcs() - arcs), sorted(hold_edges(cell.next_state, cell.inputs) - holds)
+
+
+def arc_names(cell, arcs):
+    return ", ".join(f"{pin} to {cell.output} {edge} from {side_name(side)}" for pin, edge, side in arcs)
+
+
+def check_walk(cell):
+    arcs, holds = walk_gaps(cell)
+    if arcs or holds:
+        missed = [arc_names(cell, arcs)] if arcs else []
+        missed += [f"{pin} {edge} holding {cell.output}" for pin, edge in holds]
+        raise CharacteriseError(f"{cell.name}: the walk misses {', '.join(missed)}")
+
+
+def plan(cell, slew_ns):
+    """Edges of the walk at one input transition, with the window each is judged in."""
+    ramp = slew_ns / (UPPER - LOWER) * 1e-9
+    steps, time = [], FIRST_EDGE_NS * 1e-9
+    for index, (column, before, after, state, end) in enumerate(walk_edges(cell), 1):
+        settle = SWITCH_SETTLE_NS if end != state else HOLD_SETTLE_NS
         stop = time + ramp + settle * 1e-9
-        steps.append(Step(index, time, stop, cell.inputs[pin], bool(after[pin]), before, state, next_state))
-        time, state = stop, next_state
+        steps.append(Step(index, time, stop, cell.inputs[column], bool(after[column]), before, state, end))
+        time = stop
     return steps, ramp, time
 
 
@@ -364,7 +486,7 @@ def measure_leakage(cell, corner, states, vectors):
 
 def run_task(task):
     kind, cell_name, corner, slew_ns, loads, extracted = task
-    cell = KIT_REFERENCE if cell_name == KIT_REFERENCE.name else CELLS[cell_name]
+    cell = model(cell_name)
     if kind == "leakage":
         deck, states, saved = leakage_deck(cell, corner, extracted)
         vectors = simulate(_worker_folder, deck, "leakage.raw", saved, least_points=1)
@@ -463,18 +585,24 @@ def assemble(cell, corner, slews, loads, transient_rows, leakage_rows):
               "bias": {"VBN": corner.supply("VBN"), "VBP": corner.supply("VBP")},
               "slews_ns": list(slews), "loads_pf": list(loads), "arcs": {}, "energy_pj": {},
               "passive_energy_pj": {}, "capacitance_pf": {}, "leakage_pw": []}
+    found = {(pin, out_edge, side) for pin, edges in arcs.items() for out_edge, sides in edges.items() for side in sides}
+    if found != cell.arcs():
+        missing, foreign = sorted(cell.arcs() - found), sorted(found - cell.arcs())
+        raise CharacteriseError(f"{cell.name} at {corner.name}: the arcs differ from those of the function "
+                                f"(missing: {arc_names(cell, missing) or 'none'}; "
+                                f"not in the function: {arc_names(cell, foreign) or 'none'})")
     for pin in cell.inputs:
         for out_edge in ("rise", "fall"):
             sides = arcs.get(pin, {}).get(out_edge)
             if not sides:
-                raise CharacteriseError(f"{cell.name} at {corner.name}: no {out_edge} arc from {pin}")
+                continue
             delay, transition = pick_slowest([(d, t) for d, t, _ in sides.values()])
             energies = np.array([e for _, _, e in sides.values()])
             if np.isnan(energies).any():
                 raise CharacteriseError(f"{cell.name} at {corner.name}: energy of {pin} {out_edge} has gaps")
             result["arcs"].setdefault(pin, {})[out_edge] = {
                 "delay_ns": delay.round(6).tolist(), "transition_ns": transition.round(6).tolist(),
-                "side_states": [f"{list(before)} Q={state}" for before, state in sides]}
+                "side_states": [side_name(side) for side in sides]}
             result["energy_pj"].setdefault(pin, {})[out_edge] = np.max(energies, axis=0).round(8).tolist()
         for edge in ("rise", "fall"):
             values = charges.get(pin, {}).get(edge)
@@ -514,6 +642,8 @@ def refinement(result):
 def characterise(pairs, workers=2, out=OUT, extracted=EXTRACTED, slews=KIT_SLEWS, loads=KIT_LOADS, refine=True):
     """Figures of each (cell, corner) pair, written as build/characterise/CELL/CORNER.json."""
     every_corner = corners()
+    for name in dict.fromkeys(name for name, _ in pairs):
+        check_walk(model(name))
     unknown = sorted({corner for _, corner in pairs if corner not in every_corner})
     if unknown:
         raise CharacteriseError(f"no corner {', '.join(unknown)} in the limits file")
@@ -534,7 +664,7 @@ def characterise(pairs, workers=2, out=OUT, extracted=EXTRACTED, slews=KIT_SLEWS
                 rows[key].append(((slew_list.index(task[3]), [load_list.index(l) for l in task[4]]), measured))
 
     def figures_of(key):
-        return assemble(_cell(key[0]), every_corner[key[1]], *grids[key], rows[key], leakage[key])
+        return assemble(model(key[0]), every_corner[key[1]], *grids[key], rows[key], leakage[key])
 
     tasks = [("leakage", key[0], every_corner[key[1]], None, (), str(extracted)) for key in grids]
     tasks += [transient(key, slew, loads) for key in grids for slew in slews]
@@ -571,10 +701,6 @@ def characterise(pairs, workers=2, out=OUT, extracted=EXTRACTED, slews=KIT_SLEWS
     return figures
 
 
-def _cell(name):
-    return KIT_REFERENCE if name == KIT_REFERENCE.name else CELLS[name]
-
-
 def main():
     # The pool forks after these are set, so every worker runs with them.
     global MAX_STEP_NS, SOLVER_OPTIONS
@@ -582,9 +708,10 @@ def main():
     parser.add_argument("--cells", nargs="*", default=sorted(CELLS))
     parser.add_argument("--corners", nargs="*", default=None)
     parser.add_argument("--kit-reference", action="store_true",
-                        help="also characterise the kit reference C-element at tt and ss")
+                        help="also characterise the kit references at tt and ss")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--extracted", default=str(EXTRACTED), help="folder holding CELL.spice")
     parser.add_argument("--no-refine", action="store_true", help="keep the kit's 7 by 7 grid")
     parser.add_argument("--max-step-ns", type=float, default=MAX_STEP_NS)
     parser.add_argument("--solver-options", default=SOLVER_OPTIONS)
@@ -593,8 +720,8 @@ def main():
     corner_names = args.corners or list(corners())
     pairs = [(cell, corner) for cell in args.cells for corner in corner_names]
     if args.kit_reference:
-        pairs += [(KIT_REFERENCE.name, corner) for corner in KIT_REFERENCE_CORNERS]
-    characterise(pairs, args.workers, args.out, refine=not args.no_refine)
+        pairs += [(name, corner) for name in KIT_REFERENCES for corner in KIT_REFERENCE_CORNERS]
+    characterise(pairs, args.workers, args.out, args.extracted, refine=not args.no_refine)
     print(f"characterised {len(pairs)} cells and corners under {args.out}")
 
 

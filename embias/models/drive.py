@@ -3,14 +3,20 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from embias.models import characterise, libertytables
+from embias.models import libertytables
 from embias.models.characterise import COMPARISON_LOAD_PF, COMPARISON_TRANSITION_NS
 from embias.models.libertytables import LibertyError
 
 ROOT = Path(__file__).resolve().parents[2]
-# Output transitions of the C2 slices at one point may differ by at most this share of the least.
+# Output transitions of the cells at one point may differ by at most this share of the least.
 SPREAD_LIMIT = 0.05
 EDGES = {"rise": "rise_transition", "fall": "fall_transition"}
+
+# The architecture binds the three C2 slices. The resettable cell ends in the keeper slice's output stage and
+# keeper, and the plus cell in sg13g2_inv_1's widths, so both are held to the same spread.
+DRIVE_CELLS = ("embias_c2keeper_1", "embias_c2sutherland_1", "embias_c2vanberkel_1", "embias_c2reset_1",
+               "embias_c2plus_1")
+LEFT_OUT = {}     # cell: the reason it is not held to the spread
 
 
 class DriveError(Exception):
@@ -41,8 +47,12 @@ class Spread:
 
 
 def output_transition(library, cell, edge, transition_ns, load_pf):
+    """The slowest output transition of one edge over every input that has that edge."""
     output = library.cell(cell).pin("Q")
-    return max(output.table(pin, EDGES[edge]).at(transition_ns, load_pf) for pin in ("A", "B"))
+    found = [arc.table(EDGES[edge]).at(transition_ns, load_pf) for arc in output.timings if EDGES[edge] in arc.tables]
+    if not found:
+        raise DriveError(f"{cell}: no input moves Q with a {EDGES[edge]} table")
+    return max(found)
 
 
 def spread(library, cells, edge, transition_ns, load_pf):
@@ -111,10 +121,10 @@ def report(library, paths, cells, limit=SPREAD_LIMIT):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Compare the output drive of the C2 slices in the built Liberty.")
+    parser = argparse.ArgumentParser(description="Compare the output drive of the C-element cells in the built Liberty.")
     parser.add_argument("--lib", default=str(ROOT / "build" / "lib"))
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--cells", nargs="*", default=sorted(characterise.CELLS))
+    parser.add_argument("--cells", nargs="*", default=list(DRIVE_CELLS))
     args = parser.parse_args(argv)
     paths = sorted(Path(args.lib).glob("embias_*.lib"))
     try:

@@ -3,12 +3,22 @@ import json
 import re
 from pathlib import Path
 
+import numpy as np
+
 from embias.models import characterise
 from embias.models.libertytables import LibertyError
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS_WITHOUT_LOGIC = ("embias_ringend",)
-C_ELEMENT_TABLE = "L L : - : L, H H : - : H, L H : - : N, H L : - : N"
+DEFAULT_CELLS = list(CELLS_WITHOUT_LOGIC) + sorted(characterise.CELLS)
+
+# Rows take the inputs in the model's order. RN low wins in the resettable table.
+STATE_TABLES = {
+    characterise.c_element: "L L : - : L, H H : - : H, L H : - : N, H L : - : N",
+    characterise.c_element_reset: "- - L : - : L, L L H : - : L, H H H : - : H, L H H : - : N, H L H : - : N",
+    characterise.c_element_plus: "L - : - : L, H H : - : H, H L : - : N",
+}
+LEVELS = {"L": (0,), "H": (1,), "-": (0, 1)}
 
 
 def numbers(values, digits=6):
@@ -53,21 +63,88 @@ def pg_pins():
     return lines
 
 
-def c_element(name, area, figures):
-    slews, loads = figures["slews_ns"], figures["loads_pf"]
-    leakage = figures["leakage_pw"]
-    lines = [f"  cell ({name}) {{", f"    area : {area:.4f};",
+# STATE TABLE
+
+def state_table(cell):
+    """The statetable rows of a cell, checked against its next-state function on every input vector and state."""
+    if cell.next_state not in STATE_TABLES:
+        raise LibertyError(f"{cell.name}: no statetable for its function")
+    text = STATE_TABLES[cell.next_state]
+    rows = []
+    for row in text.split(","):
+        fields = [field.split() for field in row.split(":")]
+        if len(fields) != 3 or len(fields[0]) != len(cell.inputs) or len(fields[1]) != 1 or len(fields[2]) != 1 \
+                or any(level not in LEVELS for level in fields[0] + fields[1]) or fields[2][0] not in ("L", "H", "N"):
+            raise LibertyError(f"{cell.name}: cannot read statetable row {row.strip()!r}")
+        rows.append(fields)
+    for vector in characterise.vectors(len(cell.inputs)):
+        for state in (0, 1):
+            outcomes = {state if after == "N" else int(after == "H") for levels, (now,), (after,) in rows
+                        if all(bit in LEVELS[level] for bit, level in zip(vector, levels)) and state in LEVELS[now]}
+            expected = cell.next_state(vector, state)
+            if outcomes != {expected}:
+                raise LibertyError(f"{cell.name}: statetable gives {sorted(outcomes) or 'nothing'} for inputs "
+                                   f"{list(vector)} and state {state}, the function {expected}")
+    return text
+
+
+def timing_sense(cell, pin):
+    """Positive where every arc of the pin moves Q the way the pin moved, negative where every arc turns it."""
+    column = cell.inputs.index(pin)
+    same = {(side[0][column] == 0) == (edge == "rise") for name, edge, side in cell.arcs() if name == pin}
+    if not same:
+        raise LibertyError(f"{cell.name}: {pin} has no arc")
+    return "non_unate" if len(same) == 2 else "positive_unate" if same == {True} else "negative_unate"
+
+
+# CELLS
+
+def figure(figures, where, *keys):
+    value = figures
+    for key in keys:
+        if not isinstance(value, dict) or key not in value:
+            raise LibertyError(f"{where} has no {'.'.join(keys)}")
+        value = value[key]
+    return value
+
+
+def checked_table(values, shape, where):
+    if np.shape(values) != shape:
+        raise LibertyError(f"{where} holds a table of shape {np.shape(values)}, the grid is {shape}")
+    return values
+
+
+def c_element(cell, area, figures, where):
+    slews, loads = figure(figures, where, "slews_ns"), figure(figures, where, "loads_pf")
+    grid = (len(slews), len(loads))
+
+    # ARCS AND STATES
+    expected = {(pin, edge) for pin, edge, _ in cell.arcs()}
+    found = {(pin, edge) for pin, edges in figure(figures, where, "arcs").items() for edge in edges}
+    if found != expected:
+        missing = ", ".join(f"{pin} {edge}" for pin, edge in sorted(expected - found)) or "none"
+        foreign = ", ".join(f"{pin} {edge}" for pin, edge in sorted(found - expected)) or "none"
+        raise LibertyError(f"{where}: arcs differ from the function of {cell.name} "
+                           f"(missing: {missing}; not in the function: {foreign})")
+    leakage = figure(figures, where, "leakage_pw")
+    states = sorted((tuple(row["inputs"]), row["state"]) for row in leakage)
+    if states != sorted(cell.legal_states()):
+        raise LibertyError(f"{where}: leakage states {states} are not the legal states of {cell.name}")
+
+    lines = [f"  cell ({cell.name}) {{", f"    area : {area:.4f};",
              f"    cell_leakage_power : {sum(r['power_pw'] for r in leakage) / len(leakage):.4f};"]
     lines += pg_pins()
     for row in leakage:
         lines += ["    leakage_power () {",
-                  f'      when : "{condition(("A", "B"), row["inputs"], "Q", row["state"])}";',
+                  f'      when : "{condition(cell.inputs, row["inputs"], cell.output, row["state"])}";',
                   f"      value : {row['power_pw']:.4f};", "    }"]
-    lines += ['    statetable ("A B", "IQ") {', f'      table : "{C_ELEMENT_TABLE}";', "    }",
+    lines += [f'    statetable ("{" ".join(cell.inputs)}", "IQ") {{', f'      table : "{state_table(cell)}";', "    }",
               "    pin (IQ) {", '      direction : "internal";', '      internal_node : "IQ";', "    }"]
-    for pin in ("A", "B"):
-        capacitance = figures["capacitance_pf"][pin]
-        rise, fall = capacitance["rise"], capacitance["fall"]
+
+    # INPUTS
+    for pin in cell.inputs:
+        rise = figure(figures, where, "capacitance_pf", pin, "rise")
+        fall = figure(figures, where, "capacitance_pf", pin, "fall")
         lines += [f"    pin ({pin}) {{", '      direction : "input";',
                   '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
                   f"      max_transition : {slews[-1]:g};",
@@ -77,25 +154,30 @@ def c_element(name, area, figures):
                   f"      fall_capacitance : {fall['mean']:.6f};",
                   f"      fall_capacitance_range ({fall['range'][0]:.6f}, {fall['range'][1]:.6f});",
                   "      internal_power () {"]
-        passive = figures["passive_energy_pj"][pin]
-        lines += table("rise_power", "embias_passive", slews, None, passive["rise"], 8)
-        lines += table("fall_power", "embias_passive", slews, None, passive["fall"], 8)
+        for edge in ("rise", "fall"):
+            passive = figure(figures, where, "passive_energy_pj", pin, edge)
+            lines += table(f"{edge}_power", "embias_passive", slews, None,
+                           checked_table(passive, (len(slews),), f"{where} passive_energy_pj.{pin}.{edge}"), 8)
         lines += ["      }", "    }"]
-    lines += ["    pin (Q) {", '      direction : "output";', '      function : "IQ";',
+
+    # OUTPUT
+    lines += [f"    pin ({cell.output}) {{", '      direction : "output";', '      function : "IQ";',
               '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
               f"      max_capacitance : {loads[-1]:g};"]
-    for pin in ("A", "B"):
-        arcs = figures["arcs"][pin]
+    for pin in cell.inputs:
+        edges = [edge for edge in ("rise", "fall") if (pin, edge) in expected]
         lines += ["      timing () {", f'        related_pin : "{pin}";',
-                  "        timing_sense : positive_unate;", "        timing_type : combinational;"]
-        lines += table("cell_rise", "embias_delay", slews, loads, arcs["rise"]["delay_ns"], 8)
-        lines += table("rise_transition", "embias_delay", slews, loads, arcs["rise"]["transition_ns"], 8)
-        lines += table("cell_fall", "embias_delay", slews, loads, arcs["fall"]["delay_ns"], 8)
-        lines += table("fall_transition", "embias_delay", slews, loads, arcs["fall"]["transition_ns"], 8)
+                  f"        timing_sense : {timing_sense(cell, pin)};", "        timing_type : combinational;"]
+        for edge in edges:
+            for kind, name in (("delay_ns", f"cell_{edge}"), ("transition_ns", f"{edge}_transition")):
+                values = figure(figures, where, "arcs", pin, edge, kind)
+                lines += table(name, "embias_delay", slews, loads,
+                               checked_table(values, grid, f"{where} arcs.{pin}.{edge}.{kind}"), 8)
         lines += ["      }", "      internal_power () {", f'        related_pin : "{pin}";']
-        energy = figures["energy_pj"][pin]
-        lines += table("rise_power", "embias_energy", slews, loads, energy["rise"], 8)
-        lines += table("fall_power", "embias_energy", slews, loads, energy["fall"], 8)
+        for edge in edges:
+            values = figure(figures, where, "energy_pj", pin, edge)
+            lines += table(f"{edge}_power", "embias_energy", slews, loads,
+                           checked_table(values, grid, f"{where} energy_pj.{pin}.{edge}"), 8)
         lines += ["      }"]
     lines += ["    }", "  }"]
     return lines
@@ -143,6 +225,8 @@ def library(corner, cells, figures_folder, lef_folder):
         if name in CELLS_WITHOUT_LOGIC:
             lines += physical(name, area)
             continue
+        if name not in characterise.CELLS:
+            raise LibertyError(f"{name} has no cell model")
         path = Path(figures_folder) / name / f"{corner.name}.json"
         if not path.is_file():
             raise LibertyError(f"no characterisation of {name} at {corner.name} ({path})")
@@ -155,14 +239,14 @@ def library(corner, cells, figures_folder, lef_folder):
         if abs(figures["vdd"] - corner.vdd) > 1e-9 or abs(figures["bias"]["VBN"] - vbn) > 1e-9 \
                 or abs(figures["bias"]["VBP"] - vbp) > 1e-9:
             raise LibertyError(f"{path} was run at other supplies than corner {corner.name} now sets")
-        lines += c_element(name, area, figures)
+        lines += c_element(characterise.CELLS[name], area, figures, path)
     lines += ["}", ""]
     return "\n".join(lines)
 
 
 def main():
     parser = argparse.ArgumentParser(description="Write one Liberty library per corner from the characterisation.")
-    parser.add_argument("--cells", nargs="*", default=["embias_ringend"] + sorted(characterise.CELLS))
+    parser.add_argument("--cells", nargs="*", default=DEFAULT_CELLS)
     parser.add_argument("--figures", default=str(characterise.OUT))
     parser.add_argument("--lef", default=str(ROOT / "build" / "lef"))
     parser.add_argument("--out", default=str(ROOT / "build" / "lib"))

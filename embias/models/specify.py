@@ -65,7 +65,7 @@ def strip_block(lines, source):
 
 
 def delays(library, module, inputs, outputs, source):
-    """Rise and fall delay per input and Liberty output pin, in ns."""
+    """Delays per input and Liberty output pin in ns: (rise, fall), or the one edge that the arc has."""
     cell = library.cell(module)
     found = []
     for output in cell.outputs():
@@ -74,10 +74,20 @@ def delays(library, module, inputs, outputs, source):
         if not inputs:
             raise SpecifyError(f"{source}: {module} has an output but the model declares no input")
         for pin in inputs:
-            rise = output.table(pin, "cell_rise").at(TRANSITION_NS, LOAD_PF)
-            fall = output.table(pin, "cell_fall").at(TRANSITION_NS, LOAD_PF)
-            found.append((pin, output.name, rise, fall))
+            timing = output.timing(pin)
+            edges = tuple(timing.table(name).at(TRANSITION_NS, LOAD_PF)
+                          for name in ("cell_rise", "cell_fall") if name in timing.tables)
+            if not edges:
+                raise SpecifyError(f"{source}: {module} has no cell_rise or cell_fall table related to {pin}")
+            found.append((pin, output.name, edges))
     return found
+
+
+def path_line(pin, output, edges):
+    # One figure stands for every edge. An arc with one edge only, such as the plus input of embias_c2plus_1,
+    # never moves the output the other way, so the figure is never taken for that edge.
+    figures = ", ".join(f"{edge:.3f}" for edge in edges)
+    return f"    ({pin} => {output}) = " + (f"({figures});" if len(edges) > 1 else f"{figures};")
 
 
 def rewrite(text, library, source):
@@ -88,7 +98,7 @@ def rewrite(text, library, source):
     if paths:
         (end,) = [k for k, line in enumerate(lines) if re.match(r"\s*endmodule\b", line)]
         block = ["", f"  {MARKER}", "  specify"]
-        block += [f"    ({pin} => {output}) = ({rise:.3f}, {fall:.3f});" for pin, output, rise, fall in paths]
+        block += [path_line(pin, output, edges) for pin, output, edges in paths]
         block += ["  endspecify"]
         lines[end:end] = block
     return "\n".join(lines)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from embias.models import characterise, spiceraw
 from embias.study import junctions, stress
-from embias.models.characterise import CELLS, KIT_REFERENCE, KIT_REFERENCE_PARTS
+from embias.models.characterise import CELLS, KIT_REFERENCES
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILT_BENCH = ROOT / "build" / "benches" / "leakage.sp"
@@ -62,13 +62,13 @@ def state_name(leaf, vector, state):
 
 
 def _from_model(model):
-    return Leaf(model.name, model.ports, model.inputs, model.output, model.held, tuple(model.legal_states()))
+    return Leaf(model.name, model.ports, model.inputs, model.output, model.held, tuple(model.legal_states()),
+                bodies=not model.parts, parts=model.parts)
 
 
 LEAVES = {model.name: _from_model(model) for model in CELLS.values()}
 LEAVES["embias_ringend"] = Leaf("embias_ringend", SUPPLIES)
-REFERENCE = Leaf(KIT_REFERENCE.name, ("A", "B", "Q", "VDD", "VSS"), KIT_REFERENCE.inputs, KIT_REFERENCE.output,
-                 KIT_REFERENCE.held, tuple(KIT_REFERENCE.legal_states()), bodies=False, parts=KIT_REFERENCE_PARTS)
+REFERENCES = [_from_model(model) for model in KIT_REFERENCES.values()]
 
 
 # DECK
@@ -122,14 +122,15 @@ def instances(leaf, bias_names, junction=None):
 
 
 def deck_body(leaves, figures, reference=True):
-    """Every leaf in every state at the rails and in standby, and the kit reference at the rails."""
+    """Every leaf in every state at the rails and in standby, and the kit references at the rails."""
     lines = []
     for leaf in leaves:
         if leaf.name not in figures:
             raise LeakageError(f"no junction figures for {leaf.name}")
         lines += instances(leaf, (RAIL, STANDBY), figures[leaf.name])
     if reference:
-        lines += instances(REFERENCE, (RAIL,))
+        for kit in REFERENCES:
+            lines += instances(kit, (RAIL,))
     lines += [
         ".control",
         "set num_threads=1",
@@ -231,8 +232,9 @@ def measure(vectors, leaves, figures, reference=True):
                 for vector, state in leaf.states for bias in (RAIL, STANDBY)]
         results[leaf.short] = summary(rows)
     if reference:
-        rows = [measure_instance(vectors, REFERENCE, RAIL, vector, state) for vector, state in REFERENCE.states]
-        results[REFERENCE.short] = summary(rows)
+        for kit in REFERENCES:
+            rows = [measure_instance(vectors, kit, RAIL, vector, state) for vector, state in kit.states]
+            results[kit.short] = summary(rows)
     return results
 
 

@@ -46,7 +46,7 @@ def header(corner, params, netlists):
 def netlists(leaves, extracted=EXTRACTED, reference=True):
     names = [leaf.name for leaf in leaves]
     if reference:
-        names += [cell for _, cell, _ in leakage.REFERENCE.parts]
+        names += list(dict.fromkeys(cell for kit in leakage.REFERENCES for _, cell, _ in kit.parts))
     return [Path(extracted) / f"{name}.spice" for name in names]
 
 

@@ -31,8 +31,8 @@ PINS = ("A", "B")
 EDGES = ("rise", "fall")
 TOPOLOGIES = {"embias_c2sutherland_1": "Sutherland", "embias_c2vanberkel_1": "van Berkel",
               "embias_c2keeper_1": "keeper"}
-KIT = characterise.KIT_REFERENCE.name
-KIT_PARTS = tuple(cell for _, cell, _ in characterise.KIT_REFERENCE_PARTS)
+KIT = "embias_kitref_c2"
+KIT_PARTS = characterise.KIT_REFERENCES[KIT].includes
 LEAKAGE_STATES = 6
 
 TABLE_LOAD_PF = 0.015

@@ -2,8 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
+from embias.models import characterise
 from embias.study import leakagestudy
-from embias.models.celltables import rst_table
+from embias.models.celltables import REFERENCE_LABELS, rst_table
 from embias.study.leakage import LeakageError
 
 OUT = leakagestudy.OUT
@@ -28,21 +29,38 @@ def margin(least):
     return f"{least['margin_v']:.2f} ({SHORT_NAMES[least['figure']]})"
 
 
+def short(name):
+    return name.removeprefix("embias_")
+
+
+def reference_groups(results):
+    """Each kit reference with the leaves compared with it. Leaves without a reference go with the first."""
+    compared = {short(cell.name): short(cell.reference) for cell in characterise.CELLS.values()}
+    groups = []
+    for number, reference in enumerate(characterise.KIT_REFERENCES):
+        if short(reference) not in results:
+            raise LeakageError(f"the figures hold no {short(reference)}")
+        leaves = [name for name, result in results.items() if "ratio" in result
+                  and (compared.get(name) == short(reference) or (number == 0 and name not in compared))]
+        groups.append((reference, leaves))
+    return groups
+
+
 def leakage_table(runs):
     rows = []
     for corner, run in runs.items():
-        reference = run["results"]["kitref_c2"]["rail_pw"]
-        for name, result in run["results"].items():
-            if "ratio" not in result:
-                continue
-            devices = "" if result["ratio_devices"] is None else f"{result['ratio_devices']:.3f}"
-            share = result["standby_junction_pw"] / result["standby_pw"]
-            rows.append([name, corner, power(result["rail_pw"]), power(result["standby_pw"]),
-                         f"{result['ratio']:.3f}", devices,
-                         f"{result['worst_state']} ({result['worst_state_ratio']:.2f})", f"{share:.1%}",
-                         margin(result.get("stress_margin")),
-                         f"{result['rail_pw'] / reference:.2f}" if result["ratio_devices"] is not None else ""])
-        rows.append(["kit reference", corner, power(reference), "", "", "", "", "", "", "1"])
+        for reference, leaves in reference_groups(run["results"]):
+            kit_pw = run["results"][short(reference)]["rail_pw"]
+            for name in leaves:
+                result = run["results"][name]
+                devices = "" if result["ratio_devices"] is None else f"{result['ratio_devices']:.3f}"
+                share = result["standby_junction_pw"] / result["standby_pw"]
+                rows.append([name, corner, power(result["rail_pw"]), power(result["standby_pw"]),
+                             f"{result['ratio']:.3f}", devices,
+                             f"{result['worst_state']} ({result['worst_state_ratio']:.2f})", f"{share:.1%}",
+                             margin(result.get("stress_margin")),
+                             f"{result['rail_pw'] / kit_pw:.2f}" if result["ratio_devices"] is not None else ""])
+            rows.append([REFERENCE_LABELS[reference], corner, power(kit_pw), "", "", "", "", "", "", "1"])
     header = ["leaf", "corner", "rails (pW)", "standby (pW)", "ratio", "without junctions", "worst state",
               "junction share", "stress margin (V)", "rails over kit"]
     return rst_table(header, rows)
