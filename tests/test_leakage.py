@@ -64,6 +64,18 @@ def test_held_nodes_are_set_opposite_to_the_output():
     assert ".nodeset v(nq_kitref_c2plus_rail_a1b0q1)={0*vdd}" in text
 
 
+def test_every_loop_node_of_the_reset_reference_is_set():
+    # Without a node set on the a21o output, the whole bench needed gmin stepping at tt, and a keeper
+    # hold state fell into the other one on the way.
+    text = leakage.bench_deck([], {})
+    for state, levels in (("a1b1rn0q0", (1, 0, 1)), ("a1b0rn1q1", (0, 1, 1)), ("a0b1rn1q0", (1, 0, 0))):
+        label = f"kitref_c2reset_rail_{state}"
+        nh, h, g = levels
+        assert f".nodeset v(nh_{label})={{{nh}*vdd}}" in text
+        assert f".nodeset v(h_{label})={{{h}*vdd}}" in text
+        assert f".nodeset v(g_{label})={{{g}*vdd}}" in text
+
+
 def test_reset_reference_is_wired_through_the_and2():
     text = leakage.bench_deck([], {})
     label = "kitref_c2reset_rail_a1b1rn0q0"

@@ -153,6 +153,19 @@ def hold_edges(next_state, inputs):
     return edges
 
 
+def inverted(vector, state):
+    return 1 - state
+
+
+def following(vector, state):
+    return state
+
+
+def c_element_node(vector, state):
+    """A node that holds AB + Q(A + B) of the first two inputs."""
+    return c_element(vector[:2], state)
+
+
 def side_name(side):
     vector, state = side
     return f"{list(vector)} Q={state}"
@@ -166,7 +179,7 @@ class CellModel:
     supplies: tuple
     next_state: object
     walk: tuple
-    held: tuple = (("nq", False),)   # inner nodes of the storage loop, and whether each follows the output
+    held: tuple = (("nq", inverted),)   # inner nodes of the storage loop, and the level of each in a held state
     parts: tuple = ()               # (instance, kit cell, nets) of a reference made of kit cells
     reference: str = ""             # the kit reference that the cell is compared with
 
@@ -206,13 +219,13 @@ KIT_SUPPLIES = ("VDD", "VSS")
 KIT_REFERENCES = {
     "embias_kitref_c2": CellModel(
         "embias_kitref_c2", ("A", "B"), "Q", KIT_SUPPLIES, c_element, C_ELEMENT_WALK,
-        held=(("nh", False), ("h", True)),
+        held=(("nh", inverted), ("h", following)),
         parts=(("nh", "sg13g2_o21ai_1", ("nh", "A", "B", "Q", "VDD", "VSS")),
                ("h", "sg13g2_inv_1", ("h", "nh", "VDD", "VSS")),
                ("q", "sg13g2_a21o_1", ("Q", "A", "B", "h", "VDD", "VSS")))),
     "embias_kitref_c2reset": CellModel(
         "embias_kitref_c2reset", ("A", "B", "RN"), "Q", KIT_SUPPLIES, c_element_reset, RESET_WALK,
-        held=(("nh", False), ("h", True)),
+        held=(("nh", inverted), ("h", following), ("g", c_element_node)),
         parts=(("nh", "sg13g2_o21ai_1", ("nh", "A", "B", "Q", "VDD", "VSS")),
                ("h", "sg13g2_inv_1", ("h", "nh", "VDD", "VSS")),
                ("g", "sg13g2_a21o_1", ("g", "A", "B", "h", "VDD", "VSS")),
@@ -387,8 +400,8 @@ def leakage_deck(cell, corner, extracted=EXTRACTED):
         lines += instance(cell, corner, k, drives)
         # A node set on the output alone let a hold state fall into the other one, so the loop's inner nodes get one too.
         lines.append(f".nodeset v({cell.output.lower()}_{k})={state * corner.vdd:g}")
-        for node, follows in cell.held:
-            lines.append(f".nodeset v(x{k}.{node})={(state if follows else 1 - state) * corner.vdd:g}")
+        for node, level in cell.held:
+            lines.append(f".nodeset v(x{k}.{node})={level(vector, state) * corner.vdd:g}")
         saved += [f"v({cell.output.lower()}_{k})"]
         saved += [f"i(v{port.lower()}_{k})" for port in cell.inputs + cell.supplies if port != "VSS"]
     lines += [".control", "set num_threads=1", "set filetype=binary", "op",

@@ -41,7 +41,7 @@ class Leaf:
     ports: tuple
     inputs: tuple = ()
     output: str = ""
-    held: tuple = ()            # inner nodes of the storage loop, and whether each follows the output
+    held: tuple = ()            # inner nodes of the storage loop, and the level of each in a held state
     states: tuple = (((), None),)
     bodies: bool = True         # kit cells tie their bodies to VDD and VSS inside
     parts: tuple = ()           # (instance, cell, ports) of a leaf made of kit cells
@@ -94,15 +94,15 @@ def instance(leaf, bias, vector, state, junction=None):
     if leaf.parts:
         for name, cell, ports in leaf.parts:
             lines.append(f"X{name}_{label} {' '.join(_node(port, label) for port in ports)} {cell}")
-        held = [(f"{node}_{label}", follows) for node, follows in leaf.held]
+        held = [(f"{node}_{label}", level) for node, level in leaf.held]
     else:
         lines.append(f"X{label} {' '.join(_node(port, label) for port in leaf.ports)} {leaf.name}")
-        held = [(f"x{label}.{node}", follows) for node, follows in leaf.held]
+        held = [(f"x{label}.{node}", level) for node, level in leaf.held]
     if state is not None:
         # A node set on the output alone let a hold state fall into the other one, so the loop's inner nodes get one too.
         lines.append(f".nodeset v({_node(leaf.output, label)})={{{state}*vdd}}")
-        for node, follows in held:
-            lines.append(f".nodeset v({node})={{{state if follows else 1 - state}*vdd}}")
+        for node, level in held:
+            lines.append(f".nodeset v({node})={{{level(vector, state)}*vdd}}")
     if junction is not None:
         vbn, vbp = _node("VBN", label), _node("VBP", label)
         if junction["aw"] > 0:
