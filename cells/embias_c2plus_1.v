@@ -21,4 +21,10 @@ module embias_c2plus_1 (A, B, Q);
       state = 1'bx;
 
   assign Q = state;
+
+  // Path delays from the tt Liberty at 50 ps and 15 fF, written by embias/models/specify.py.
+  specify
+    (A => Q) = (0.135, 0.101);
+    (B => Q) = 0.126;
+  endspecify
 endmodule

@@ -26,4 +26,11 @@ module embias_c2reset_1 (A, B, RN, Q);
   end
 
   assign Q = state;
+
+  // Path delays from the tt Liberty at 50 ps and 15 fF, written by embias/models/specify.py.
+  specify
+    (A => Q) = (0.154, 0.138);
+    (B => Q) = (0.149, 0.135);
+    (RN => Q) = (0.154, 0.124);
+  endspecify
 endmodule
