@@ -49,7 +49,7 @@ kit-reference:
 specify-check:
 	$(PYTHON) -m embias.models.specify --check lib/embias_tt.lib cells/*.v
 
-# Output transitions of the C2 slices at the largest load within 5 percent, and one max_capacitance on Q.
+# Output transitions of the C-element slices at the largest load within 5 percent, and one max_capacitance on Q.
 drive-check:
 	$(PYTHON) -m embias.models.drive
 
@@ -61,7 +61,7 @@ leakage-check:
 signoff:
 	signoff run $(CONFIG)
 
-# Standby power of the C2 leaves against VRBN and VRBP at tt and ss, for doc/study.rst.
+# Standby power of every leaf against VRBN and VRBP at tt and ss, for doc/study.rst.
 leakage-sweep: extract
 	$(PYTHON) -m embias.study.leakagestudy run
 	$(PYTHON) -m embias.study.leakagestudy sweep

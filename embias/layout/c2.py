@@ -336,11 +336,24 @@ def c2keeper(layout, slice_=None):
     nodes_p = [end, ("nQ", q), "VDD", ("Q", hp, length), "nQ", ("A", p), gap, ("B", p), "VDD"]
     b = drawn(layout, "embias_c2keeper_1", s, lambda b: b.row_pair(nodes_n, nodes_p))
     n, p = b.n_nodes, b.p_nodes
-    t0, t1, t2 = lv.middle
-    w = lv.wire
+    t1, w = lv.middle[1], lv.wire
     for i in (1, 4):
         b.down_to_rail(n[i][1], n[i][2])
         b.up_to_rail(p[i][1], p[i][2])
+    keeper_wiring(b, lv)
+    b.pad(3, t1)
+    b.pin("B", b.metal1(b.gate_x(3) - 300, t1, b.gate_x(3) + 300, t1))
+    b.landing("B", s.vertical_track_x(6), t1 - w)
+    for i in (0, 1, 3):
+        b.column(i)
+    return b
+
+
+def keeper_wiring(b, lv):
+    """Q, nQ and A of a slice that starts with the keeper slice's output inverter, keeper and A column."""
+    s, n, p = b.slice, b.n_nodes, b.p_nodes
+    t0, t1, t2 = lv.middle
+    w = lv.wire
     # Q: output straight up, back to the keeper gate
     xq = n[0][1]
     b.metal1(xq, mid(n[0][2]), xq, mid(p[0][2]))
@@ -352,7 +365,7 @@ def c2keeper(layout, slice_=None):
     b.metal1(n[2][1], mid(n[2][2]), n[2][1], mid(p[2][2]))
     b.pad(0, t1)
     b.metal1(n[2][1], t1, b.gate_x(0), t1)
-    # A under the row, B on the middle level
+    # A under the row
     # The A pad sits one Metal1 space under the contacts of the keeper's narrow nodes.
     strap_bottom = s.iso_bottom + b.nm("activ_enclose_cont") - b.nm("metal1_endcap_cont")
     low = min(lv.low_pad, strap_bottom - lv.spacing - w)
@@ -360,9 +373,3 @@ def c2keeper(layout, slice_=None):
     b.pad(2, low)
     b.pin("A", b.metal1(b.gate_x(2) - 400, low, b.gate_x(2) + 50, low))
     b.landing("A", s.vertical_track_x(4), low + w, downward=True)
-    b.pad(3, t1)
-    b.pin("B", b.metal1(b.gate_x(3) - 300, t1, b.gate_x(3) + 300, t1))
-    b.landing("B", s.vertical_track_x(6), t1 - w)
-    for i in (0, 1, 3):
-        b.column(i)
-    return b

@@ -1,5 +1,5 @@
 from embias.layout import template
-from embias.layout.c2 import KEEPER, Sizes, drawn, levels, mid, shared_mid
+from embias.layout.c2 import KEEPER, Sizes, drawn, keeper_wiring, levels, mid, shared_mid
 
 # SIZES
 
@@ -29,34 +29,18 @@ def c2reset(layout, slice_=None):
                ("RN", RESET_PMOS), "nQ"]
     b = drawn(layout, "embias_c2reset_1", s, lambda b: b.row_pair(nodes_n, nodes_p))
     n, p = b.n_nodes, b.p_nodes
-    t0, t1, t2 = lv.middle
+    _, t1, t2 = lv.middle
     w = lv.wire
     # Rails
     for node in (n[1], n[5]):
         b.down_to_rail(node[1], node[2])
     for node in (p[1], p[4]):
         b.up_to_rail(node[1], node[2])
-    # Q: output straight up, back to the keeper gate
-    xq = n[0][1]
-    b.metal1(xq, mid(n[0][2]), xq, mid(p[0][2]))
-    b.pad(1, t2)
-    b.metal1(xq, t2, b.gate_x(1), t2)
-    b.pin("Q", b.rect("Metal1", xq - w, t0 - w, xq + w, t2 + w))
-    b.landing("Q", s.vertical_track_x(1), t0 + w, vertical=True, downward=True)
-    # nQ: straight up, over to the output gate; the reset PMOS's drain jumps back on Metal2
-    b.metal1(n[2][1], mid(n[2][2]), n[2][1], mid(p[2][2]))
-    b.pad(0, t1)
-    b.metal1(n[2][1], t1, b.gate_x(0), t1)
+    keeper_wiring(b, lv)
+    # The reset PMOS's drain jumps back to nQ on Metal2.
     y = shared_mid(p[2][2], p[5][2])
     b.jumper(p[2][1], y, p[5][1], y, compact=False)
-    # A under the row, B and RN on the middle levels
-    # The A pad sits one Metal1 space under the contacts of the keeper's narrow nodes.
-    strap_bottom = s.iso_bottom + b.nm("activ_enclose_cont") - b.nm("metal1_endcap_cont")
-    low = min(lv.low_pad, strap_bottom - lv.spacing - w)
-    b.column(2, low - lv.pad)
-    b.pad(2, low)
-    b.pin("A", b.metal1(b.gate_x(2) - 400, low, b.gate_x(2) + 50, low))
-    b.landing("A", s.vertical_track_x(4), low + w, downward=True)
+    # B and RN on the middle levels
     b.pad(3, t1)
     b.pin("B", b.metal1(b.gate_x(3) - 300, t1, b.gate_x(3) + 300, t1))
     b.landing("B", s.vertical_track_x(6), t1 + w, downward=True)

@@ -123,34 +123,29 @@ def flipped(vector, column):
     return vector[:column] + (1 - vector[column],) + vector[column + 1:]
 
 
+def single_edges(next_state, inputs):
+    """(pin, column, vector before, output before, output after) of every one-input edge from a held state."""
+    for vector in vectors(len(inputs)):
+        for state in (0, 1):
+            if next_state(vector, state) != state:
+                continue
+            for column, pin in enumerate(inputs):
+                yield pin, column, vector, state, next_state(flipped(vector, column), state)
+
+
 def function_arcs(next_state, inputs):
     """Every (pin, output edge, side state) of a function: one input edge from a held state that moves the output.
 
     A side state is the input vector before the edge and the output it holds there.
     """
-    arcs = set()
-    for vector in vectors(len(inputs)):
-        for state in (0, 1):
-            if next_state(vector, state) != state:
-                continue
-            for column, pin in enumerate(inputs):
-                end = next_state(flipped(vector, column), state)
-                if end != state:
-                    arcs.add((pin, "rise" if end else "fall", (vector, state)))
-    return arcs
+    return {(pin, "rise" if end else "fall", (vector, state))
+            for pin, _, vector, state, end in single_edges(next_state, inputs) if end != state}
 
 
 def hold_edges(next_state, inputs):
     """Every (pin, input edge) that leaves the output where it is from some held state."""
-    edges = set()
-    for vector in vectors(len(inputs)):
-        for state in (0, 1):
-            if next_state(vector, state) != state:
-                continue
-            for column, pin in enumerate(inputs):
-                if next_state(flipped(vector, column), state) == state:
-                    edges.add((pin, "fall" if vector[column] else "rise"))
-    return edges
+    return {(pin, "fall" if vector[column] else "rise")
+            for pin, column, vector, state, end in single_edges(next_state, inputs) if end == state}
 
 
 def inverted(vector, state):
