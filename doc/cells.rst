@@ -1,11 +1,13 @@
-The C2 slices and the ring-end
-==============================
+The C-element slices and the ring-end
+====================================
 
 The first leaves are the three static C2 topologies compared in "Impact of
-C-Elements in Asynchronous Circuits" (section IV, Figure 2) and the ring-end
-slice that closes the isolation ring of a row. All four are drawn on
-EmbiasSite (see the slice template note), the C2 slices by
-``embias/layout/c2.py`` and the ring-end by ``embias/layout/ringend.py``. Every
+C-Elements in Asynchronous Circuits" (section IV, Figure 2), a resettable C2,
+an asymmetric C-element with one plus input, and the ring-end slice that
+closes the isolation ring of a row. All six are drawn on EmbiasSite (see the
+slice template note), the C2 slices by ``embias/layout/c2.py``, the resettable
+and plus cells by ``embias/layout/c2variants.py`` and the ring-end by
+``embias/layout/ringend.py``. Every
 NMOS sits in the isolated PWell on VBN and every PMOS in the NWell on VBP, and each
 C2 slice carries its own p+ tap on VBN and n+ tap on VBP, stacked to the
 Metal3 body tracks.
@@ -13,9 +15,11 @@ Metal3 body tracks.
 Cells
 -----
 
-All three C2 slices compute Q = AB + Q(A + B) and end in an output inverter
-of sg13g2_inv_1's size, and their stages are sized for equal drive (see
-Sizing).
+The three C2 slices compute Q = AB + Q(A + B). The resettable C2 computes
+the same while RN is high, and RN low forces Q low. The plus cell computes
+Q = A(B + Q), so B takes part in the rising transition only. Every cell ends
+in an output inverter of sg13g2_inv_1's size, and their stages are sized for
+equal drive (see Sizing).
 
 ======================  =========================================  =======  =====  ==========  ==========
 cell                    topology                                   devices  sites  area (um²)  wiring (fF)
@@ -27,6 +31,11 @@ embias_c2vanberkel_1    two crossed series stacks (A over B, B         12     11
                         device bridges
 embias_c2keeper_1       A-B series stacks on nQ held by a weak          8      9      21.77        4.00
                         inverter from Q (long channel)
+embias_c2reset_1        the keeper slice with RN in series at the      10     10      24.19        4.72
+                        foot of the NMOS stack and an RN PMOS
+                        from VDD to nQ
+embias_c2plus_1         nQ = !(A(B + Q)) as one complementary           8      8      19.35        3.95
+                        gate with Q fed back
 embias_ringend          closes the ring, ties the ring NWell            0      3       7.26        0.58
 ======================  =========================================  =======  =====  ==========  ==========
 
@@ -37,8 +46,8 @@ C-element (sg13g2_o21ai_1, sg13g2_inv_1 and sg13g2_a21o_1). The order of the
 wiring capacitances, van Berkel over Sutherland over keeper, is the order of
 the reference paper (section V, Table I).
 
-Ports are A, B, Q, VDD, VSS, VBN, VBP. The ring-end has VDD, VSS, VBN and VBP
-only. It carries the rails and both body tracks through and ties its NWell to
+Ports are A, B, Q, VDD, VSS, VBN, VBP, with RN after B in the resettable C2.
+The ring-end has VDD, VSS, VBN and VBP only. It carries the rails and both body tracks through and ties its NWell to
 VBP with an n+ tap.
 
 Transistor sizes
@@ -55,7 +64,14 @@ cell                    NMOS stack    PMOS stack    hold NMOS             hold P
 embias_c2sutherland_1   2 × 0.58      2 × 1.12      3 × 0.36              3 × 0.40              0.74 / 1.12
 embias_c2vanberkel_1    4 × 0.30      4 × 0.56      0.30                  0.30                  0.74 / 1.12
 embias_c2keeper_1       2 × 0.58      2 × 1.60      0.15, L = 0.6         0.15, L = 0.6         0.78 / 1.12
+embias_c2reset_1        3 × 0.87      2 × 1.60      0.15, L = 0.6         0.15, L = 0.6         0.78 / 1.12
+embias_c2plus_1         2 × 0.58      1.12          0.36                  2 × 0.40              0.74 / 1.12
 ======================  ============  ============  ====================  ====================  ===============
+
+The resettable C2's reset PMOS is 1.12 um and its reset NMOS is the third
+device of the NMOS stack. In the plus cell the PMOS stack is the single A
+device, and the hold devices are the Q-gated NMOS beside B and the B and Q
+PMOS in series.
 
 Sizing
 ------
@@ -89,9 +105,13 @@ differ in their own load on Q. The sizes are the ``Sizes`` entries of
   embias_c2sutherland_1   0.58 / 2 = 0.29        1.12 / 2 = 0.56        2.46
   embias_c2vanberkel_1    2 × 0.30 / 2 = 0.30    2 × 0.56 / 2 = 0.56    1.72
   embias_c2keeper_1       0.58 / 2 = 0.29        1.60 / 2 = 0.80        2.48
+  embias_c2reset_1        0.87 / 3 = 0.29        1.60 / 2 = 0.80        3.89
+  embias_c2plus_1         0.58 / 2 = 0.29        1.12                   2.46
   ======================  =====================  =====================  ==================
 
-  The NMOS stacks cannot be wider than 0.58 um, because the three Metal1
+  The resettable C2's drains include its 1.12 um reset PMOS, and the plus
+  cell's PMOS is a single device (see The resettable C2 and the plus cell).
+  In the C2 slices the NMOS stacks cannot be wider than 0.58 um, because the three Metal1
   levels and their poly pads lie between the strips and the middle levels
   move up with the NMOS. At 0.58 um a pad on the top level is 0.15 um from
   the PMOS active (Cnt.e asks 0.14 um). Two parallel stacks let the van Berkel
@@ -114,13 +134,13 @@ differ in their own load on Q. The sizes are the ``Sizes`` entries of
   departure from its widths.
 
 The drive check (``python3 -m embias.models.drive``, in ``make test``) reads the tt
-library and fails when the output transitions of the three slices at the
+library and fails when the output transitions of the five C-element slices at the
 largest load differ by more than 5 percent at any input transition of the
 table, or when max_capacitance on Q differs between cells or libraries. It
 also prints the spread at 15 fF and 50 ps.
 
-Result of the ``make lib`` run for this note, at tt (output transitions in ps,
-the slower of the A and B arcs):
+Result of the ``make lib`` run for this note, at tt and 50 ps (output
+transitions in ps, the slowest arc of each cell):
 
 ======================  ===================  ===================  ==================
 cell                    300 fF, rise / fall  15 fF, rise / fall   max_capacitance
@@ -128,14 +148,18 @@ cell                    300 fF, rise / fall  15 fF, rise / fall   max_capacitanc
 embias_c2sutherland_1   1218 / 907           80 / 64              0.3 pF
 embias_c2vanberkel_1    1217 / 906           79 / 63              0.3 pF
 embias_c2keeper_1       1231 / 892           87 / 67              0.3 pF
+embias_c2reset_1        1231 / 892           88 / 68              0.3 pF
+embias_c2plus_1         1218 / 906           80 / 60              0.3 pF
 ======================  ===================  ===================  ==================
 
-- At 300 fF the three agree within 1.4 percent rising and 1.7 percent falling
+- At 300 fF the five agree within 1.4 percent rising and 1.7 percent falling
   over every input transition from 18.6 ps to 2.51 ns.
-- At 15 fF they spread by 9.7 percent rising and 5.9 percent falling, a
+- At 15 fF they spread by 10.9 percent rising and 13.7 percent falling, a
   reported figure. There the keeper slice's own load on Q (the keeper gates
   and the wider output NMOS) is a tenth of the load, and it matters nowhere
-  else. Widening the keeper slice's output PMOS by the 9 percent needed to
+  else. The resettable C2 has the keeper slice's output stage and keeper,
+  and the plus cell falls quickest (60 ps) because its nQ rises through a
+  single 1.12 um PMOS. Widening the keeper slice's output PMOS by the 9 percent needed to
   close it would, to first order, make it 8 percent faster than the others at
   300 fF, so the two loads cannot both be met with this keeper.
 
@@ -168,6 +192,60 @@ The kit inverter on our bench is within 3 and 5 percent of its Liberty delays
 and 8 and 13 percent under its Liberty transitions, which are characterised on
 the kit's layout. That is close enough to show that the bench's edges,
 thresholds and ramp are the kit's.
+
+The resettable C2 and the plus cell
+-----------------------------------
+
+**Resettable C2.** embias_c2reset_1 is the keeper slice with an active-low
+reset. RN drives a third NMOS at the foot of the A-B stack and a 1.12 um PMOS
+from VDD to nQ. With RN low the stack is cut and nQ is pulled high, so Q is
+low whatever A and B are. The only device left to pull nQ down is the keeper
+NMOS (0.15 um by 0.6 um), which gives way to the reset PMOS as it gives way
+to the PMOS stack in normal operation. With RN high the reset PMOS is off and
+the series NMOS is on, so the cell switches and holds as the keeper slice
+does. RN rising while A and B are both high sets Q, so RN has a rising arc
+as well as the falling one.
+
+The standby study (section Ranking) puts the van Berkel slice first in
+leakage at the rails, internal energy, delay at 15 fF and both
+sensitivities, and the keeper slice first in area and wiring only. The reset adds a gate column, and the area goal of
+27.216 um² (11 sites) decides the base:
+
+- The van Berkel slice already takes 11 sites, so any column takes it to 12.
+- On the Sutherland slice the reset PMOS from VDD to nQ leaves the PMOS
+  network with four nodes of odd degree (VDD, nQ, zp and Q). One unbroken
+  strip cannot then follow the NMOS strip's gate order, and a diffusion break
+  or two single-strip columns cost at least 1 um more than the one column,
+  which takes the slice to at least 12 sites.
+- On the keeper slice both strips stay unbroken. The reset NMOS ends the NMOS
+  strip at VSS and the reset PMOS ends the PMOS strip at nQ, which a Metal2
+  jumper joins back to the nQ drain. The slice grows by one column, from 9
+  to 10 sites (24.19 um²).
+
+We therefore build the resettable C2 on the keeper slice, the only base that
+fits the goal. With three NMOS in series the stack is 0.87 um, 1.5 times the
+keeper slice's, so that its pull-down on nQ is the same. The stack can be
+wider than the C2 slices' 0.58 um because only the two upper middle levels
+carry poly pads here (B and the output gate on one, RN and the keeper gate
+on the other), and both keep Cnt.e from the wider NMOS active.
+
+**Plus cell.** embias_c2plus_1 computes nQ = !(A(B + Q)) in one
+complementary gate, an NMOS for A in series with the B and Q NMOS in parallel
+and a PMOS for A in parallel with the B and Q PMOS in series, followed by the
+output inverter. This is the Sutherland slice's network with B taken out of
+the hold branch: the Sutherland pull-down AB + Q(A + B) becomes AB + QA,
+which factors to A(B + Q). The networks stay complementary, so no device
+fights another on any edge, and the cell holds with full-strength devices in
+both states. The van Berkel slice's crossed stacks and bridge serve a
+function that is symmetric in A and B, and the keeper form would add a fight
+on every edge where the study ranks the keeper slice last (energy, leakage
+and slope sensitivity), so the plus cell takes the Sutherland form. It needs
+8 devices and 8 sites (19.35 um²). The NMOS stack (A and B) is 0.58 um as in
+the Sutherland slice. The A PMOS is 1.12 um, the width of sg13g2_o21ai_1's B1
+PMOS, twice the effective width of the Sutherland PMOS stack. At 0.56 um a
+schematic run at tt, 50 ps and 15 fF gave a falling Q of 135 ps, against
+107 ps for the plus kit reference, which is the same network built from
+sg13g2_o21ai_1 and sg13g2_inv_1.
 
 Layout
 ------
@@ -205,11 +283,14 @@ bias it was run at. ``make lib`` extracts the cells, runs
 - Inputs are straight ramps, and the thresholds are the kit's (delay at 50
   percent, transition from 20 to 80 percent).
 - Each run holds one input transition and all seven loads, each load on its
-  own copy of the cell with its own sources. The inputs walk the C-element
-  through every switching edge of A and B from the state in which it switches
-  (the other input at the new level) and through every edge that only holds
-  Q. Where an arc can start from more than one side state the table keeps the
-  slowest per point, which the plus C-element will need.
+  own copy of the cell with its own sources. The inputs walk the cell through
+  every edge that switches Q from every side state that allows it, and
+  through a rising and a falling edge of every pin that only holds Q. The
+  arcs are derived from each cell's function, and the characteriser refuses a
+  walk that misses one and a table set that differs from them. Where an arc
+  can start from more than one side state the table keeps the slowest per
+  point. In the plus cell the falling A starts from A B = 11 and 10, and in
+  the resettable C2 the falling RN from A B = 11, 10 and 01.
 - Pin capacitance is the charge drawn from the input's source over its edge,
   divided by VDD, averaged over the edges at 1 fF and every input transition,
   with the range in ``rise_capacitance_range`` and ``fall_capacitance_range``.
@@ -219,9 +300,11 @@ bias it was run at. ``make lib`` extracts the cells, runs
   ``internal_power``. A rising input that does not switch Q returns charge to
   VDD through the gate and wiring capacitance, so those values are negative
   (−1.3 to −2.6 fJ at tt), while such falling edges draw 0.6 to 3.0 fJ.
-- Leakage of each of the six legal states (A B Q of 000, 010, 011, 100, 101 and
-  111) is a DC operating point with node sets on Q and nQ, from VDD, VBN and
-  VBP. Input gate current is not included.
+- Leakage of each legal state is a DC operating point with node sets on Q
+  and every inner node of the storage loop, from VDD, VBN and VBP. The C2
+  slices have six legal states (A B Q of 000, 010, 011, 100, 101 and 111),
+  the resettable C2 ten and the plus cell five. Input gate current is not
+  included.
 - Runs use one ngspice thread, a fixed seed, a step ceiling of 0.1 ns and the
   options ``trtol=1 reltol=1e-5``. A plain 20 ps ceiling put 1 fF transitions
   up to 3 ps high, past signoff's 2 ps. ``make step-check`` compares our
@@ -229,15 +312,13 @@ bias it was run at. ``make lib`` extracts the cells, runs
   note found every delay and transition within 0.19 of signoff's allowance (5
   percent or 2 ps), the worst being the B fall transition at 1.263 ns and 1 fF
   (54.55 ps against 55.06 ps).
-- Two workers run the 114 ngspice runs of the three C2 slices at four corners
-  and the kit reference at two (one leakage run and one run per input
-  transition for each, and two for the added points). ``make lib`` took 2 min
-  50 s on 2 cores, with at most 110 MB resident, in the run of the previous
-  sizing. The run for this note shared its cores with other jobs and was not
-  timed.
+- Two workers run the 210 ngspice runs of the five C-element slices at four
+  corners and the three kit references at two (one leakage run and one run
+  per input transition for each, and two for the added points). ``make lib``
+  took 9 min 39 s on 2 cores in the run for this note, extraction included.
 
-signoff's liberty, logic and arcs checks pass for the three C2 slices at all
-four corners. The ring-end has no output, so its Liberty cell has area and
+signoff's liberty, logic and arcs checks pass for the five C-element slices
+at all four corners. The ring-end has no output, so its Liberty cell has area and
 supply pins only, and signoff notes it as a cell with no logic.
 
 Results
@@ -377,35 +458,127 @@ because the PMOS stack turns on as slowly as its input moves while the keeper
 still holds nQ down. The other two stay under the kit reference over the
 whole table.
 
-Kit reference
-~~~~~~~~~~~~~
+Resettable C2 and plus cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The kit reference C-element is sg13g2_o21ai_1 (A1 = A, A2 = B, B1 = Q),
-sg13g2_inv_1 and sg13g2_a21o_1 (A1 = A, A2 = B, B1 = the inverter's output).
-It is extracted from the kit's own layouts with ``signoff extract``, wired with
-no wiring capacitance between the three gates, and characterised by the same
-code at tt and ss. Its figures go into no library of ours.
+Each is compared with a kit reference of its own function (see Kit
+references), from the same ``celltables`` run.
 
-Signoff does not simulate it, so ``make test`` compares its delay at 50 ps and
-15 fF with a hand calculation from the kit's Liberty tables along each path
-(``embias/models/kitreference.py``). The rising Q is one a21o stage, and the falling Q
-is the o21ai, the inverter and the a21o's B1 arc, each stage loaded by the
-next one's pin capacitance and driven by the previous one's transition. The
-check fails past 25 percent. The fall paths are 1.54 to 1.65 times the rise
-paths, so an exchanged edge is at least 35 percent off.
+tt, 50 ps input transition, 15 fF, delays and transitions in ps:
 
-======  ======  =======  ============  =====
-corner  arc     hand ps  simulated ps  ratio
-======  ======  =======  ============  =====
-tt      A rise  149.8    136.8         0.913
-tt      A fall  242.7    227.5         0.937
-tt      B rise  152.7    138.6         0.907
-tt      B fall  235.6    222.8         0.946
-ss      A rise  226.3    209.5         0.925
-ss      A fall  372.9    352.4         0.945
-ss      B rise  231.9    213.3         0.920
-ss      B fall  361.6    344.1         0.952
-======  ======  =======  ============  =====
+========================  ================  ================  =================  =================  =================  ==================  ======================  ===================
+cell                      A rise/fall (fF)  B rise/fall (fF)  RN rise/fall (fF)  delay A rise/fall  delay B rise/fall  delay RN rise/fall  transition A rise/fall  average delay / kit
+========================  ================  ================  =================  =================  =================  ==================  ======================  ===================
+embias_c2reset_1          3.13 / 2.77       3.19 / 3.12       2.75 / 2.90        154 / 138          149 / 135          154 / 124           88 / 68                 0.71
+resettable kit reference                                                         205 / 283          207 / 278          127 / 110                                   1.00
+========================  ================  ================  =================  =================  =================  ==================  ======================  ===================
 
-Our simulated delays are 5 to 9 percent under the kit's tables, the same
-direction as the inverter's on the sizing bench.
+==================  ================  ================  =================  =================  ======================  ===================
+cell                A rise/fall (fF)  B rise/fall (fF)  delay A rise/fall  delay B rise/fall  transition A rise/fall  average delay / kit
+==================  ================  ================  =================  =================  ======================  ===================
+embias_c2plus_1     2.51 / 2.67       1.35 / 1.45       135 / 101          126 / -            80 / 60                 0.97
+plus kit reference                                      131 / 107          136 / -                                    1.00
+==================  ================  ================  =================  =================  ======================  ===================
+
+ss, 50 ps input transition, 15 fF, delays and transitions in ps:
+
+========================  ================  ================  =================  =================  =================  ==================  ======================  ===================
+cell                      A rise/fall (fF)  B rise/fall (fF)  RN rise/fall (fF)  delay A rise/fall  delay B rise/fall  delay RN rise/fall  transition A rise/fall  average delay / kit
+========================  ================  ================  =================  =================  =================  ==================  ======================  ===================
+embias_c2reset_1          3.02 / 2.67       3.06 / 2.99       2.63 / 2.78        237 / 208          231 / 205          241 / 185           136 / 109               0.69
+resettable kit reference                                                         321 / 441          325 / 433          195 / 165                                   1.00
+========================  ================  ================  =================  =================  =================  ==================  ======================  ===================
+
+==================  ================  ================  =================  =================  ======================  ===================
+cell                A rise/fall (fF)  B rise/fall (fF)  delay A rise/fall  delay B rise/fall  transition A rise/fall  average delay / kit
+==================  ================  ================  =================  =================  ======================  ===================
+embias_c2plus_1     2.42 / 2.57       1.31 / 1.39       208 / 152          192 / -            125 / 99                0.97
+plus kit reference                                      200 / 160          210 / -                                    1.00
+==================  ================  ================  =================  =================  ======================  ===================
+
+- The resettable C2 switches on A and B 5 to 10 percent slower than the
+  keeper slice (154 / 138 ps against 146 / 126 ps for A at tt), because the
+  reset PMOS adds its drain to nQ and the stack is three high. At 0.71 of
+  its reference it is faster than the kit's gates by about as much as the C2
+  slices are. Its reference pays an and2 stage on every edge of A and B.
+- RN is the one arc on which the reference is faster (127 / 110 ps against
+  154 / 124 ps at tt), because the reference resets through its last stage
+  alone, while our reset PMOS must first raise nQ through the output
+  inverter.
+- The plus cell is the same network as its reference, one complementary gate
+  and an inverter, so the two are close (0.97 of it at both corners). Our B
+  input is a 0.58 um NMOS and a 0.40 um PMOS, so it loads its driver with
+  1.35 fF against 2.5 fF on A.
+
+Kit references
+~~~~~~~~~~~~~~
+
+Each cell is compared with a reference of the same function built from
+sg13g2_stdcell gates:
+
+==========================  ======================================================================
+reference                   gates
+==========================  ======================================================================
+C2 (embias_kitref_c2)       sg13g2_o21ai_1 (A1 = A, A2 = B, B1 = Q), sg13g2_inv_1 and
+                            sg13g2_a21o_1 (A1 = A, A2 = B, B1 = the inverter's output)
+resettable C2               the C2 reference with sg13g2_and2_1 after the a21o (A = the a21o
+(embias_kitref_c2reset)     output, B = RN)
+plus (embias_kitref_c2plus) sg13g2_o21ai_1 (A1 = B, A2 = Q, B1 = A) and sg13g2_inv_1
+==========================  ======================================================================
+
+They are extracted from the kit's own layouts with ``signoff extract``,
+wired with no wiring capacitance between the gates, and characterised by the
+same code at tt and ss. Their figures go into no library of ours.
+
+Signoff does not simulate them, so ``make test`` compares each delay at 50 ps
+and 15 fF with a hand calculation from the kit's Liberty tables along each
+path (``embias/models/kitreference.py``), each stage loaded by the next one's
+pin capacitance and driven by the previous one's transition.
+
+- In the C2 reference the rising Q is one a21o stage, and the falling Q is
+  the o21ai, the inverter and the a21o's B1 arc.
+- The resettable reference adds the and2's A arc to every C2 path, and RN
+  takes the and2's B arc alone.
+- In the plus reference A takes the o21ai's B1 arc and B its A1 arc, each
+  followed by the inverter.
+
+The check fails past 25 percent. In the C2 reference the fall paths are 1.54
+to 1.65 times the rise paths, so an exchanged edge is at least 35 percent
+off. The plus reference's A and the resettable reference's RN are closer
+(1.15 times), so where a pin's hand rise and fall differ by more than 10
+percent the check also asks that the simulated edges come in the same order.
+
+=====================  ======  =======  =======  ============  =====
+reference              corner  arc      hand ps  simulated ps  ratio
+=====================  ======  =======  =======  ============  =====
+embias_kitref_c2       tt      A rise   149.8    136.8         0.913
+embias_kitref_c2       tt      A fall   242.7    227.5         0.937
+embias_kitref_c2       tt      B rise   152.7    138.6         0.907
+embias_kitref_c2       tt      B fall   235.6    222.8         0.946
+embias_kitref_c2       ss      A rise   226.3    209.5         0.925
+embias_kitref_c2       ss      A fall   372.9    352.4         0.945
+embias_kitref_c2       ss      B rise   231.9    213.3         0.920
+embias_kitref_c2       ss      B fall   361.6    344.1         0.952
+embias_kitref_c2reset  tt      A rise   223.2    205.2         0.920
+embias_kitref_c2reset  tt      A fall   302.1    282.6         0.936
+embias_kitref_c2reset  tt      B rise   225.9    207.0         0.916
+embias_kitref_c2reset  tt      B fall   295.0    278.0         0.942
+embias_kitref_c2reset  tt      RN rise  136.7    127.3         0.931
+embias_kitref_c2reset  tt      RN fall  119.4    109.5         0.917
+embias_kitref_c2reset  ss      A rise   344.6    320.9         0.931
+embias_kitref_c2reset  ss      A fall   467.3    441.3         0.944
+embias_kitref_c2reset  ss      B rise   350.2    324.8         0.927
+embias_kitref_c2reset  ss      B fall   456.1    433.0         0.949
+embias_kitref_c2reset  ss      RN rise  206.9    195.1         0.943
+embias_kitref_c2reset  ss      RN fall  177.8    164.9         0.927
+embias_kitref_c2plus   tt      A rise   126.1    130.8         1.038
+embias_kitref_c2plus   tt      A fall   109.9    106.6         0.969
+embias_kitref_c2plus   tt      B rise   146.4    136.2         0.931
+embias_kitref_c2plus   ss      A rise   191.0    200.4         1.049
+embias_kitref_c2plus   ss      A fall   164.3    159.9         0.973
+embias_kitref_c2plus   ss      B rise   223.4    210.2         0.941
+=====================  ======  =======  =======  ============  =====
+
+Our simulated delays are 3 to 9 percent under the kit's tables, the same
+direction as the inverter's on the sizing bench, except the plus reference's
+rising A, which is 4 and 5 percent over.

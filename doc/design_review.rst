@@ -229,7 +229,9 @@ change and where it stands:
    * - 17
      - The resettable C2 must fit the area goal, so its base must leave a
        site free within 11 sites.
-     - Open with the cell, ``project:cell:embias_c2reset_1``.
+     - embias_c2reset_1 is built on the keeper slice, which a reset takes
+       from 9 to 10 sites (24.19 um²). The area goal passes in signoff's
+       goals check.
    * - 18
      - The isolation junction has a limit of 8.7 V.
      - Open as ``embias:spec:stress_isolation_junction`` until the stress

@@ -18,14 +18,16 @@ The leakage bench (``benches/leakage.sp``, written by ``python3 -m
 embias.study.leakage deck`` from the leaf GDS) holds one copy of every leaf in
 every legal state, once with VBN at VSS and VBP at VDD and once with VBN at
 VRBN and VBP at VRBP. Each copy has sources of its own, so the power of each
-supply (VDD, VSS, VBN, VBP) is read apart. The kit reference C-element
-(sg13g2_o21ai_1, sg13g2_inv_1 and sg13g2_a21o_1, extracted from the kit's
-layouts) sits beside them at the rails only, because kit cells tie their
-bodies to VDD and VSS. It carries no well junction, because the kit's diode
+supply (VDD, VSS, VBN, VBP) is read apart. The three kit references (the C2,
+resettable and plus C-elements built from sg13g2_stdcell gates, see the cell
+note, section Kit references, extracted from the kit's layouts) sit beside
+them at the rails only, because kit cells tie their bodies to VDD and VSS. It carries no well junction, because the kit's diode
 models hold none for an NWell on the substrate.
 
-- Every state is a DC operating point, held by node sets on Q and on the
-  inner nodes of the storage loop. A transient average reads high for
+- Every state is a DC operating point, held by node sets on Q and on every
+  inner node of the storage loop. With the resettable reference's a21o
+  output left out, the whole deck needed gmin stepping at tt and a keeper
+  hold state fell into the other one. A transient average reads high for
   hundreds of nanoseconds, because internal nodes settle slowly.
 - gmin is 1e-18 S. The default of 1e-12 S sits across every diode and reads
   more than the isolation junctions themselves.
@@ -62,6 +64,8 @@ leaf                   isolated PWell area (um²)  isolated PWell perimeter (um)
 embias_c2sutherland_1  8.592                      9.60                           24.19                          9.60                               1.79 W, 2 W, 5.04 W, 2 W (W = 4.80 um)
 embias_c2vanberkel_1   9.451                      10.56                          26.61                          10.56                              same, W = 5.28 um
 embias_c2keeper_1      7.733                      8.64                           21.77                          8.64                               same, W = 4.32 um
+embias_c2reset_1       8.592                      9.60                           24.19                          9.60                               same, W = 4.80 um
+embias_c2plus_1        6.874                      7.68                           19.35                          7.68                               same, W = 3.84 um
 embias_ringend         0                          0                              7.258                          7.92                               no isolated PWell, 1.44 × 5.04, 2 × 1.44 + 5.04
 =====================  =========================  =============================  =============================  =================================  ===============================================
 
@@ -81,36 +85,52 @@ worst state is the one with the greatest standby-over-rails power, given in
 brackets. The junction share is the power of the isolation junctions over the
 whole standby power. The stress margin is that of the figure closest to its
 limit over all states of the leaf at both biases (section Device stress).
-The last column is the rail power over that of the kit reference.
+The last column is the rail power over that of the cell's own kit reference.
 
-==============  ======  ==========  ============  =====  =================  =============  ==============  =================  ==============
-leaf            corner  rails (pW)  standby (pW)  ratio  without junctions  worst state    junction share  stress margin (V)  rails over kit
-==============  ======  ==========  ============  =====  =================  =============  ==============  =================  ==============
-c2keeper_1      tt      181.7       108.6         0.598  0.598              a1b1q1 (0.79)  0.0%            0.05 (gate)        0.68
-c2sutherland_1  tt      121.5       63.1          0.519  0.519              a0b0q0 (0.64)  0.0%            0.05 (gate)        0.45
-c2vanberkel_1   tt      108.6       53.1          0.489  0.489              a0b0q0 (0.60)  0.0%            0.05 (gate)        0.41
-ringend         tt      0.00115     0.00164       1.427                     static (1.43)  100.0%
-kit reference   tt      267.4                                                                                                 1
-c2keeper_1      ss      887.3       621.9         0.701  0.672              a1b1q1 (0.94)  9.4%            0.17 (gate)        0.62
-c2sutherland_1  ss      708.4       545.7         0.770  0.735              a1b1q1 (0.92)  11.9%           0.17 (gate)        0.50
-c2vanberkel_1   ss      654.7       503.6         0.769  0.727              a1b1q1 (0.91)  14.2%           0.17 (gate)        0.46
-ringend         ss      36.5        43.3          1.186                     static (1.19)  100.0%
-kit reference   ss      1423.6                                                                                                1
-==============  ======  ==========  ============  =====  =================  =============  ==============  =================  ==============
+========================  ======  ==========  ============  =====  =================  ================  ==============  =================  ==============
+leaf                      corner  rails (pW)  standby (pW)  ratio  without junctions  worst state       junction share  stress margin (V)  rails over kit
+========================  ======  ==========  ============  =====  =================  ================  ==============  =================  ==============
+c2keeper_1                tt      181.7       108.6         0.598  0.598              a1b1q1 (0.79)     0.0%            0.05 (gate)        0.68
+c2sutherland_1            tt      121.5       63.1          0.519  0.519              a0b0q0 (0.64)     0.0%            0.05 (gate)        0.45
+c2vanberkel_1             tt      108.6       53.1          0.489  0.489              a0b0q0 (0.60)     0.0%            0.05 (gate)        0.41
+ringend                   tt      0.00115     0.00164       1.427                     static (1.43)     100.0%
+kit reference             tt      267.4                                                                                                    1
+c2reset_1                 tt      200.4       107.1         0.535  0.535              a1b1rn1q1 (0.62)  0.0%            0.05 (gate)        0.51
+resettable kit reference  tt      390.4                                                                                                    1
+c2plus_1                  tt      114.3       53.9          0.472  0.472              a0b0q0 (0.58)     0.0%            0.05 (gate)        0.78
+plus kit reference        tt      147.0                                                                                                    1
+c2keeper_1                ss      887.3       621.9         0.701  0.672              a1b1q1 (0.94)     9.4%            0.17 (gate)        0.62
+c2sutherland_1            ss      708.4       545.7         0.770  0.735              a1b1q1 (0.92)     11.9%           0.17 (gate)        0.50
+c2vanberkel_1             ss      654.7       503.6         0.769  0.727              a1b1q1 (0.91)     14.2%           0.17 (gate)        0.46
+ringend                   ss      36.5        43.3          1.186                     static (1.19)     100.0%
+kit reference             ss      1423.6                                                                                                   1
+c2reset_1                 ss      1054.2      696.3         0.661  0.632              a0b1rn1q1 (0.83)  9.3%            0.17 (gate)        0.51
+resettable kit reference  ss      2065.1                                                                                                   1
+c2plus_1                  ss      671.4       470.4         0.701  0.666              a0b0q0 (0.75)     11.1%           0.17 (gate)        0.84
+plus kit reference        ss      803.6                                                                                                    1
+========================  ======  ==========  ============  =====  =================  ================  ==============  =================  ==============
 
-- Every C2 meets the specification's bound of 0.9 at both corners. At tt
-  the junctions are negligible. At ss they are 6 to 9 percent of the rail
-  power and 9 to 14 percent of the standby power, which raises the ratio by
-  0.03 to 0.04.
-- No state of a C2 leaks more in standby than at the rails at the locked
-  bias. State 111 is the worst at ss for all three. In standby nearly all of
+- Every C-element slice meets the specification's bound of 0.9 at both
+  corners. At tt the junctions are negligible. At ss they are 5 to 9 percent
+  of the rail power and 9 to 14 percent of the standby power, which raises
+  the ratio by 0.03 to 0.04.
+- No state of a C-element slice leaks more in standby than at the rails at
+  the locked bias. State 111 is the worst at ss for the three C2 slices. In standby nearly all of
   its power comes from VBP, through the junctions of the PMOS devices to the
   raised NWell, and the keeper slice, with the widest PMOS stack, saves only 6
   percent of it.
 - The ring-end has no transistors, so bias can only raise its junction
   leakage. Its row is printed and gates nothing.
+- The resettable C2 saves a little more than the keeper slice it is built
+  on (0.535 against 0.598 at tt, 0.661 against 0.701 at ss). Its worst state
+  at ss is A B RN = 011 with Q high (0.83).
+- The plus cell saves the most at tt (0.472) and as much as the keeper slice
+  at ss (0.701). Its worst state at ss is 00 with Q low (0.75).
 - Input gate power is at most 52 pW per C2 at tt and 9 pW at ss, in state
   111 with both inputs high, against 115 pW and 20 pW for the kit reference.
+  The resettable C2 draws at most 89 pW and 15 pW (A, B and RN high, against
+  135 pW and 24 pW for its reference), and the plus cell 35 pW and 6 pW
+  (against 75 pW and 14 pW).
   The bench prints it as CELL_BIAS_STATE_input_pw.
 
 Device stress
@@ -127,8 +147,8 @@ tt      abs VDB, VSB, NMOS        1.60       1.80       0.20        VDB of xc2va
 tt      abs VDB, VSB, PMOS        1.60       2.00       0.40        VDB of xc2vanberkel_1_standby_a0b0q0.x8
 tt      forward junction          0.00       0.30       0.30        drain to body of xc2keeper_1_rail_a0b0q0.x0
 tt      isolated PWell to nBuLay  2.00       8.70       6.70        NWell to isolated PWell of xjw_c2keeper_1_standby_a0b0q0
-ss      abs VGS, VGD, VGB         1.48       1.65       0.17        VGB of xc2sutherland_1_standby_a1b0q0.x11
-ss      abs VDB, VSB, NMOS        1.48       1.80       0.32        VDB of xc2sutherland_1_standby_a1b0q0.x8
+ss      abs VGS, VGD, VGB         1.48       1.65       0.17        VGB of xc2reset_1_standby_a0b1rn1q0.x1
+ss      abs VDB, VSB, NMOS        1.48       1.80       0.32        VDB of xc2reset_1_standby_a0b1rn1q0.x4
 ss      abs VDB, VSB, PMOS        1.28       2.00       0.72        VSB of xc2keeper_1_standby_a0b0q0.x0
 ss      forward junction          0.00       0.30       0.30        drain to body of xc2keeper_1_rail_a0b0q0.x0
 ss      isolated PWell to nBuLay  1.68       8.70       7.02        NWell to isolated PWell of xjw_c2keeper_1_standby_a0b0q0
@@ -141,7 +161,7 @@ Bias sweep
 ~~~~~~~~~~
 
 ``make leakage-sweep`` (``python3 -m embias.study.leakagestudy sweep``) runs the
-three C2 slices at tt and ss with VRBN from 0 to -0.6 V and VRBP from VDD to
+five C-element slices at tt and ss with VRBN from 0 to -0.6 V and VRBP from VDD to
 VDD + 0.6 V in steps of 0.1 V, and runs the stress check at every point. A
 point past a stress limit reads "stress". A star marks a point where at least
 one state leaks more in standby than at the rails. The entries are the
@@ -231,12 +251,68 @@ VRBN (V) / VRBP (V)  1.08    1.18    1.28    1.38    1.48    1.58    1.68
 -0.6                 stress  stress  stress  stress  stress  stress  stress
 ===================  ======  ======  ======  ======  ======  ======  ======
 
+embias_c2reset_1 at tt (1.20 V, 25 °C). Lowest ratio 0.535 at VRBN -0.4 V and VRBP 1.6 V.
+
+===================  ======  ======  ======  ======  ======  ======  ======
+VRBN (V) / VRBP (V)  1.2     1.3     1.4     1.5     1.6     1.7     1.8
+===================  ======  ======  ======  ======  ======  ======  ======
+0                    1.00    0.87    0.79    0.75    0.72    stress  stress
+-0.1                 0.92    0.79    0.71    0.66    0.63    stress  stress
+-0.2                 0.87    0.74    0.66    0.61    0.59    stress  stress
+-0.3                 0.84    0.71    0.63    0.58    0.55    stress  stress
+-0.4                 0.82    0.69    0.61    0.56    0.53    stress  stress
+-0.5                 stress  stress  stress  stress  stress  stress  stress
+-0.6                 stress  stress  stress  stress  stress  stress  stress
+===================  ======  ======  ======  ======  ======  ======  ======
+
+embias_c2plus_1 at tt (1.20 V, 25 °C). Lowest ratio 0.472 at VRBN -0.4 V and VRBP 1.6 V.
+
+===================  ======  ======  ======  ======  ======  ======  ======
+VRBN (V) / VRBP (V)  1.2     1.3     1.4     1.5     1.6     1.7     1.8
+===================  ======  ======  ======  ======  ======  ======  ======
+0                    1.00    0.80    0.69    0.62    0.57    stress  stress
+-0.1                 0.96    0.76    0.64    0.57    0.53    stress  stress
+-0.2                 0.93    0.73    0.62    0.55    0.50    stress  stress
+-0.3                 0.91    0.72    0.60    0.53    0.48    stress  stress
+-0.4                 0.90    0.70    0.59    0.52    0.47    stress  stress
+-0.5                 stress  stress  stress  stress  stress  stress  stress
+-0.6                 stress  stress  stress  stress  stress  stress  stress
+===================  ======  ======  ======  ======  ======  ======  ======
+
+embias_c2reset_1 at ss (1.08 V, 125 °C). Lowest ratio 0.642 at VRBN -0.5 V and VRBP 1.28 V.
+
+===================  ======  ======  ======  ======  ======  ======  ======
+VRBN (V) / VRBP (V)  1.08    1.18    1.28    1.38    1.48    1.58    1.68
+===================  ======  ======  ======  ======  ======  ======  ======
+0                    1.00    0.90    0.88    0.92    0.99*   1.09*   stress
+-0.1                 0.90    0.81    0.79    0.82    0.89*   1.00*   stress
+-0.2                 0.84    0.75    0.73    0.76    0.83*   0.94*   stress
+-0.3                 0.80    0.71    0.69    0.72    0.79*   0.90*   stress
+-0.4                 0.78    0.68    0.66    0.69    0.77    0.87*   stress
+-0.5                 0.76    0.66    0.64    0.68    0.75    0.85*   stress
+-0.6                 stress  stress  stress  stress  stress  stress  stress
+===================  ======  ======  ======  ======  ======  ======  ======
+
+embias_c2plus_1 at ss (1.08 V, 125 °C). Lowest ratio 0.692 at VRBN -0.5 V and VRBP 1.28 V.
+
+===================  ======  ======  ======  ======  ======  ======  ======
+VRBN (V) / VRBP (V)  1.08    1.18    1.28    1.38    1.48    1.58    1.68
+===================  ======  ======  ======  ======  ======  ======  ======
+0                    1.00    0.86    0.81    0.82    0.87    0.96*   stress
+-0.1                 0.95    0.81    0.76    0.77    0.82    0.91    stress
+-0.2                 0.92    0.78    0.73    0.74    0.80    0.88    stress
+-0.3                 0.90    0.76    0.71    0.72    0.78    0.86    stress
+-0.4                 0.89    0.75    0.70    0.71    0.76    0.85    stress
+-0.5                 0.88    0.74    0.69    0.70    0.75    0.84    stress
+-0.6                 stress  stress  stress  stress  stress  stress  stress
+===================  ======  ======  ======  ======  ======  ======  ======
+
 - At tt the ratio falls steadily with both biases, and the lowest point is
   the corner that the gate limit allows, which is the locked bias.
 - At ss VRBP past VDD + 0.2 V raises the ratio again and marks states, because
   the source and drain junctions of the PMOS devices to a raised VBP leak
   more than the bias saves. VRBP = VDD + 0.2 V, the locked value, is the
-  lowest column for all three slices.
+  lowest column for all five slices.
 - At ss the gate limit allows VRBN down to -0.5 V, which lowers the ratios
   by 0.01 to 0.02 against the locked -0.4 V. The rows are met at the locked
   bias, so the specification's bias stands.

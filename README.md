@@ -9,9 +9,11 @@ EMBIAS generates body-biased asynchronous cells for the IHP SG13G2 kit, and will
 | embias_c2sutherland_1 | Q = AB + Q(A + B), Sutherland pull-up/pull-down | 10 | 24.19 um² |
 | embias_c2vanberkel_1 | Q = AB + Q(A + B), van Berkel | 11 | 26.61 um² |
 | embias_c2keeper_1 | Q = AB + Q(A + B), weak feedback (keeper) | 9 | 21.77 um² |
+| embias_c2reset_1 | Q = RN(AB + Q(A + B)), the keeper slice with an active-low reset | 10 | 24.19 um² |
+| embias_c2plus_1 | Q = A(B + Q), B the plus input | 8 | 19.35 um² |
 | embias_ringend | closes the isolation ring, ties the ring NWell to VBP | 3 | 7.26 um² |
 
-Ports are ordered inputs, outputs, VDD, VSS, VBN, VBP. The areas are those that `signoff run` measured on the built layouts. The slice template, with its site, rails, tracks and wells, is described in doc/slice.rst, and the cells, their sizes, their characterisation and the kit reference C-element in doc/cells.rst. doc/study.rst gives the leakage of each leaf at the rails and in standby bias, its device stress and a sweep of the bias, and compares the three C2 slices with the reference paper and the kit. The cells, corners, macros and benches still to come are listed in signoff/pending.
+Ports are ordered inputs, outputs, VDD, VSS, VBN, VBP. The areas are those that `signoff run` measured on the built layouts. The slice template, with its site, rails, tracks and wells, is described in doc/slice.rst, and the cells, their sizes, their characterisation and the kit references in doc/cells.rst. doc/study.rst gives the leakage of each leaf at the rails and in standby bias, its device stress and a sweep of the bias, and compares the three C2 slices with the reference paper and the kit. The cells, corners, macros and benches still to come are listed in signoff/pending.
 
 ## Views
 
@@ -30,7 +32,7 @@ The package embias has one subpackage per stage of the data.
 
 | path | holds |
 |---|---|
-| embias/layout | the rule table reader, the slice template, the layout builder, the leaves (the C2 family with its sizes and wiring levels in c2.py, the ring-end), the LEF writer, the pin and array checks, and the slice note |
+| embias/layout | the rule table reader, the slice template, the layout builder, the leaves (the C2 family with its sizes and wiring levels in c2.py, the resettable and plus cells in c2variants.py, the ring-end), the LEF writer, the pin and array checks, and the slice note |
 | embias/models | the characteriser and its raw-file and waveform readers, the Liberty writer and reader, the specify writer, the step check, the cell tables, the drive check and the kit reference |
 | embias/study | the leakage bench and its runner, the stress check, the junction geometry, the comparison with the reference paper and the study tables |
 | embias/build.py | draws every leaf and writes its GDS and LEF, the arrays and the leakage bench |
