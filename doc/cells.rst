@@ -208,15 +208,16 @@ as well as the falling one.
 
 The standby study (section Ranking) puts the van Berkel slice first in
 leakage at the rails, internal energy, delay at 15 fF and both
-sensitivities, and the keeper slice first in area and wiring only. The reset adds a gate column, and the area goal of
-27.216 um² (11 sites) decides the base:
+sensitivities, and the keeper slice first in area and wiring only. The reset
+adds a gate column, and the area goal of 27.216 um² (11 sites) decides the
+base:
 
 - The van Berkel slice already takes 11 sites, so any column takes it to 12.
 - On the Sutherland slice the reset PMOS from VDD to nQ leaves the PMOS
-  network with four nodes of odd degree (VDD, nQ, zp and Q). One unbroken
-  strip cannot then follow the NMOS strip's gate order, and a diffusion break
-  or two single-strip columns cost at least 1 um more than the one column,
-  which takes the slice to at least 12 sites.
+  network with four nodes of odd degree (VDD, nQ, zp and Q), so no single
+  unbroken strip holds it. By our count of columns, either a diffusion break
+  (1.02 um) or separate reset columns for the NMOS and the PMOS strip take
+  the slice past the 0.58 um that it has spare within 11 sites.
 - On the keeper slice both strips stay unbroken. The reset NMOS ends the NMOS
   strip at VSS and the reset PMOS ends the PMOS strip at nQ, which a Metal2
   jumper joins back to the nQ drain. The slice grows by one column, from 9
@@ -237,9 +238,10 @@ the hold branch: the Sutherland pull-down AB + Q(A + B) becomes AB + QA,
 which factors to A(B + Q). The networks stay complementary, so no device
 fights another on any edge, and the cell holds with full-strength devices in
 both states. The van Berkel slice's crossed stacks and bridge serve a
-function that is symmetric in A and B, and the keeper form would add a fight
-on every edge where the study ranks the keeper slice last (energy, leakage
-and slope sensitivity), so the plus cell takes the Sutherland form. It needs
+function that is symmetric in A and B. A keeper form would save a device but
+fight on every edge, and the study ranks the keeper slice last in internal
+energy, leakage at the rails and slope sensitivity. The plus cell therefore
+takes the Sutherland form. It needs
 8 devices and 8 sites (19.35 um²). The NMOS stack (A and B) is 0.58 um as in
 the Sutherland slice. The A PMOS is 1.12 um, the width of sg13g2_o21ai_1's B1
 PMOS, twice the effective width of the Sutherland PMOS stack. At 0.56 um a
