@@ -18,11 +18,19 @@ The leakage bench (``benches/leakage.sp``, written by ``python3 -m
 embias.study.leakage deck`` from the leaf GDS) holds one copy of every leaf in
 every legal state, once with VBN at VSS and VBP at VDD and once with VBN at
 VRBN and VBP at VRBP. Each copy has sources of its own, so the power of each
-supply (VDD, VSS, VBN, VBP) is read apart. The three kit references (the C2,
-resettable and plus C-elements built from sg13g2_stdcell gates, see the cell
-note, section Kit references, extracted from the kit's layouts) sit beside
-them at the rails only, because kit cells tie their bodies to VDD and VSS. It carries no well junction, because the kit's diode
-models hold none for an NWell on the substrate.
+supply (VDD, VSS, VBN, VBP) is read apart. Three kit references, extracted
+from the kit's layouts, sit beside them at the rails only, because kit cells
+tie their bodies to VDD and VSS:
+
+- the C2 reference, sg13g2_o21ai_1, sg13g2_inv_1 and sg13g2_a21o_1;
+- the resettable reference, the same gates with sg13g2_and2_1 gating the
+  a21o output with RN;
+- the plus reference, sg13g2_o21ai_1 (A1 = B, A2 = Q, B1 = A) and
+  sg13g2_inv_1.
+
+The cell note (section Kit references) gives their wiring. They carry no
+well junction, because the kit's diode models hold none for an NWell on the
+substrate.
 
 - Every state is a DC operating point, held by node sets on Q and on every
   inner node of the storage loop. With the resettable reference's a21o
