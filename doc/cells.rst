@@ -87,7 +87,8 @@ time). The architecture (section Leaves) binds three things:
 
 The spread at 15 fF is reported, not bound, because there the topologies
 differ in their own load on Q. The sizes are the ``Sizes`` entries of
-``embias/layout/c2.py``, and the schematics carry the same numbers.
+``embias/layout/c2.py`` and ``embias/layout/c2variants.py``, and the
+schematics carry the same numbers.
 
 - **Output stage.** Each slice ends in an inverter with the widths of
   sg13g2_inv_1 (NMOS 0.74 um, PMOS 1.12 um), so drive X1 is the kit's X1.

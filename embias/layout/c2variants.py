@@ -1,11 +1,12 @@
+from dataclasses import replace
+
 from embias.layout import template
 from embias.layout.c2 import KEEPER, Sizes, drawn, keeper_wiring, levels, mid, shared_mid
 
 # SIZES
 
-
 # The reset NMOS makes the stack three high, so the stack is 1.5 times the keeper slice's to keep its pull-down.
-RESET = Sizes(nmos=870, pmos=1600, hold_nmos=150, hold_pmos=150, hold_length=600, output_nmos=780)
+RESET = replace(KEEPER, nmos=870)
 RESET_PMOS = 1120
 # The plus cell's hold devices are those gated by Q and the PMOS in series with it.
 PLUS = Sizes(nmos=580, pmos=1120, hold_nmos=360, hold_pmos=400)
