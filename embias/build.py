@@ -20,7 +20,7 @@ def build(out):
         layout.dbu = 0.001
         builder = draw(layout, slice_)
         layout.write(str(gds / f"{name}.gds"))
-        (lefs / f"{name}.lef").write_text(lef.macro(builder, endcap=name == "embias_ringend"))
+        (lefs / f"{name}.lef").write_text(lef.macro(builder))
     (lefs / "embias_site.lef").write_text(lef.site(slice_))
     arrays.write(gds / "embias_arrays.gds")
     leakage.write_bench(out / "benches" / "leakage.sp", gds)

@@ -72,6 +72,15 @@ def test_ringend_has_no_pwell_and_an_outer_left_side(built):
     assert found["pb"] == pytest.approx((2 * width + HEIGHT_UM) * 1e-6, rel=1e-6)
 
 
+def test_fill_continues_the_pwell_band_with_both_sides_shared(built):
+    # One site of 0.48 um: only the top and bottom edges of each junction remain.
+    found = built["embias_fill_1"].spice_parameters()
+    assert found["aw"] == pytest.approx(0.48 * PWELL_HEIGHT_UM * 1e-12, rel=1e-6)
+    assert found["pw"] == pytest.approx(2 * 0.48 * 1e-6, rel=1e-6)
+    assert found["ab"] == pytest.approx(0.48 * HEIGHT_UM * 1e-12, rel=1e-6)
+    assert found["pb"] == pytest.approx(2 * 0.48 * 1e-6, rel=1e-6)
+
+
 def test_ringend_inside_a_row_loses_its_side():
     found = measure(BUILT / "embias_ringend.gds", outer_side="neither")
     assert found.substrate_perimeter_um == pytest.approx(2 * lef_width("embias_ringend"))

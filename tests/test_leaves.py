@@ -53,6 +53,15 @@ def test_reset_and_plus_gates_are_the_schematic_widths(built):
     assert cells["embias_c2plus_1"].p_widths == [1120, 1120, 400, 400]
 
 
+def test_fill_is_one_site_of_supplies_and_wells_only(built):
+    slice_, cells = built
+    fill = cells["embias_fill_1"]
+    assert set(fill.pins) == SUPPLIES
+    assert fill.width == slice_.site
+    for layer in ("Activ", "GatPoly", "Cont", "Via1", "Metal2"):
+        assert fill.cell.shapes(fill.index(layer)).is_empty(), layer
+
+
 def test_ringend_carries_only_supplies(built):
     slice_, cells = built
     ringend = cells["embias_ringend"]

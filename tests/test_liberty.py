@@ -18,7 +18,7 @@ TT_STANDBY = Corner("tt_standby", "tt", 1.2, 25, {"vbn": -0.4, "vbp": 1.6})
 
 @pytest.fixture
 def lef_folder(tmp_path):
-    for name in ("embias_c2keeper_1", "embias_c2reset_1", "embias_c2plus_1", "embias_ringend"):
+    for name in ("embias_c2keeper_1", "embias_c2reset_1", "embias_c2plus_1", "embias_ringend", "embias_fill_1"):
         shutil.copy(CASES / "size_only.lef", tmp_path / f"{name}.lef")
     return tmp_path
 
@@ -107,6 +107,13 @@ def test_ring_end_has_area_and_supplies_only(tmp_path, lef_folder):
     cell = written(tmp_path, text).cell("embias_ringend")
     assert cell.outputs() == [] and cell.inputs() == []
     assert "pg_pin (VBN)" in text and "pg_type : pwell;" in text
+
+
+def test_fill_has_area_and_supplies_only(tmp_path, lef_folder):
+    text = liberty.library(TT, ["embias_fill_1"], FIGURES, lef_folder)
+    cell = written(tmp_path, text).cell("embias_fill_1")
+    assert cell.outputs() == [] and cell.inputs() == []
+    assert "pg_pin (VBP)" in text and "pg_type : nwell;" in text
 
 
 def test_lef_without_size_fails(tmp_path):

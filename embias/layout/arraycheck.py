@@ -74,7 +74,7 @@ def main():
     if counts or code != 0:
         print(f"ARRAYS DRC FAIL {sum(counts.values())} markers in the arrays of {', '.join(names)} (deck exit {code})")
         return 1
-    print(f"ARRAYS DRC PASS two-row arrays of {', '.join(names)}")
+    print(f"ARRAYS DRC PASS two-row arrays of {', '.join(names)}, each also with fill beside the ring-ends and between slices")
     return 0
 
 

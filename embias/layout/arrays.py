@@ -1,9 +1,12 @@
 import klayout.db as db
 
 from embias.layout import leaves, template
+from embias.layout.fill import fill
 from embias.layout.ringend import ringend
 
 SPACING = 60000
+# Cells without devices, which never stand in a row alone.
+PADDING = ("embias_ringend", "embias_fill_1")
 
 
 def place(top, cell, x, y, mirror_x=False, mirror_y=False):
@@ -18,19 +21,14 @@ def place(top, cell, x, y, mirror_x=False, mirror_y=False):
     top.insert(db.CellInstArray(cell.cell_index(), trans))
 
 
-def two_rows(layout, top, leaf, endcap, x0, y0, height):
-    """Ring-end, leaf, mirrored leaf, mirrored ring-end; an FS row above shares VDD."""
-    w_leaf = leaf.bbox().width()
-    w_end = endcap.bbox().width()
+def two_rows(top, entries, x0, y0, height):
+    """The entries (cell, mirrored) left to right, and again in an FS row above that shares VDD."""
     for flipped, y in ((False, y0), (True, y0 + 2 * height)):
         x = x0
-        place(top, endcap, x, y, False, flipped)
-        x += w_end
-        place(top, leaf, x, y, False, flipped)
-        x += w_leaf
-        place(top, leaf, x + w_leaf, y, True, flipped)
-        x += w_leaf
-        place(top, endcap, x + w_end, y, True, flipped)
+        for cell, mirrored in entries:
+            width = cell.bbox().width()
+            place(top, cell, x + width if mirrored else x, y, mirrored, flipped)
+            x += width
 
 
 def write(path, names=None):
@@ -38,11 +36,16 @@ def write(path, names=None):
     layout.dbu = 0.001
     slice_ = template.build()
     top = layout.create_cell("embias_arrays")
-    endcap = ringend(layout, slice_)
-    names = names or [name for name in leaves.LEAVES if name != "embias_ringend"]
+    end = ringend(layout, slice_).cell
+    pad = fill(layout, slice_).cell
+    names = names or [name for name in leaves.LEAVES if name not in PADDING]
     for i, name in enumerate(names):
-        builder = leaves.LEAVES[name](layout, slice_)
-        cell = builder.cell
-        two_rows(layout, top, cell, endcap.cell, 0, i * SPACING, slice_.height)
+        leaf = leaves.LEAVES[name](layout, slice_).cell
+        y = i * SPACING
+        two_rows(top, [(end, False), (leaf, False), (leaf, True), (end, True)], 0, y, slice_.height)
+        # Fill beside each ring-end and in gaps of one and three sites between slices.
+        padded = [(end, False), (pad, False), (leaf, False), (pad, False), (pad, True), (pad, False),
+                  (leaf, True), (pad, False), (leaf, False), (pad, True), (end, True)]
+        two_rows(top, padded, SPACING, y, slice_.height)
     layout.write(str(path))
     return names

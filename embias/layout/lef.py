@@ -48,11 +48,15 @@ def _boxes(region):
     return sorted(boxes, key=lambda b: (b.bottom, b.left))
 
 
-def macro(builder, endcap=False):
+# Classes of the cells that are not plain core cells.
+CLASSES = {"embias_ringend": "ENDCAP PRE", "embias_fill_1": "CORE SPACER"}
+
+
+def macro(builder):
     name, width, height = builder.name, builder.width, builder.height
     lines = HEADER + [
         f"MACRO {name}",
-        f"  CLASS {'ENDCAP PRE' if endcap else 'CORE'} ;",
+        f"  CLASS {CLASSES.get(name, 'CORE')} ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {name} 0 0 ;",
         f"  SIZE {um(width)} BY {um(height)} ;",

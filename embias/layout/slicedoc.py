@@ -39,6 +39,8 @@ def render(s=None):
                  "one column at the right side, each stacked to its Metal3 track", ""),
         ("ring-end slice", f"{um(s.ringend_width)} um, NWell and nBuLay over the full height, "
                            "n+ tap on VBP", "nmosi.b, at least 1.135 um"),
+        ("fill slice", f"{um(s.site)} um, the rails, wells, nBuLay and body tracks of the template, no device",
+         "a gap in a row opens the isolated PWell (NBL.b, NBL.c, NBL.d, NW.b1)"),
     ]
     widths = [max(len(row[i]) for row in rows + [("item", "value", "source")]) for i in range(3)]
     rule = "  ".join("=" * w for w in widths)

@@ -9,7 +9,7 @@ from embias.models import characterise
 from embias.models.libertytables import LibertyError
 
 ROOT = Path(__file__).resolve().parents[2]
-CELLS_WITHOUT_LOGIC = ("embias_ringend",)
+CELLS_WITHOUT_LOGIC = ("embias_ringend", "embias_fill_1")
 DEFAULT_CELLS = list(CELLS_WITHOUT_LOGIC) + sorted(characterise.CELLS)
 
 # Rows take the inputs in the model's order. RN low wins in the resettable table.

@@ -68,6 +68,7 @@ def _from_model(model):
 
 LEAVES = {model.name: _from_model(model) for model in CELLS.values()}
 LEAVES["embias_ringend"] = Leaf("embias_ringend", SUPPLIES)
+LEAVES["embias_fill_1"] = Leaf("embias_fill_1", SUPPLIES)
 REFERENCES = [_from_model(model) for model in KIT_REFERENCES.values()]
 
 
