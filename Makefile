@@ -3,9 +3,9 @@ CONFIG := signoff/embias.toml
 
 KIT_REFERENCE_CELLS := sg13g2_o21ai_1 sg13g2_inv_1 sg13g2_a21o_1 sg13g2_and2_1
 
-.PHONY: all deps views extract lib update-views test pytest pins arrays-drc kit-reference specify-check drive-check leakage-check signoff step-check leakage-sweep sizing study study-check clean
+.PHONY: all deps views extract lib block update-views test pytest pins arrays-drc kit-reference specify-check drive-check leakage-check signoff step-check leakage-sweep sizing study study-check clean
 
-all: deps views lib
+all: deps views lib block
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -22,14 +22,25 @@ lib: extract
 	$(PYTHON) -m embias.models.characterise --kit-reference
 	$(PYTHON) -m embias.models.liberty
 
-# Refresh the committed LEF, Liberty, bench decks, specify blocks and doc/slice.rst after a change to the generators.
+# The routed block of the row cells, from its netlist to the merged GDS, with the report of its figures.
+block:
+	rm -rf build/block
+	mkdir -p build/block
+	BLOCK_OUT=build/block LEF_DIR=build/lef GDS_DIR=build/gds LIBERTY=build/lib/embias_tt.lib PYTHON=$(PYTHON) \
+	  openroad -no_init -exit flow/block.tcl > build/block/openroad.log 2>&1 || { tail -20 build/block/openroad.log; exit 1; }
+	$(PYTHON) -m embias.block.report --def build/block/routed.def --lef build/lef/*.lef --log build/block/openroad.log \
+	  --drc build/block/drt.rpt --steps build/block/steps.txt --out build/block/report.txt
+
+# Refresh the committed LEF, Liberty, bench decks, specify blocks, block netlist and doc/slice.rst after a change to the generators.
 update-views:
 	$(PYTHON) -m embias.build --update
 	mkdir -p lib
 	cp build/lib/embias_*.lib lib/
 	$(PYTHON) -m embias.models.specify lib/embias_tt.lib cells/*.v
+	mkdir -p blocks
+	cp build/block/embias_block.v blocks/
 
-test: views pytest pins arrays-drc kit-reference specify-check drive-check leakage-check study-check signoff
+test: views block pytest pins arrays-drc kit-reference specify-check drive-check leakage-check study-check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

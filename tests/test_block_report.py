@@ -1,0 +1,159 @@
+from pathlib import Path
+
+import pytest
+
+from embias.block import report
+from embias.block.report import ReportError
+
+CASES = Path(__file__).parent / "cases"
+DEF = CASES / "route_block.def"
+LEF = CASES / "route_cells.lef"
+LOG = CASES / "route_openroad.log"
+CLEAN = CASES / "route_drt_clean.rpt"
+STEPS = CASES / "route_steps.txt"
+
+
+def changed(tmp_path, source, old, new, name=None):
+    text = source.read_text()
+    assert old in text
+    path = tmp_path / (name or source.name)
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def judged(def_path=DEF, log=LOG, drc=CLEAN, steps=STEPS):
+    return report.judge(def_path, [LEF], log, drc, steps)
+
+
+# FIGURES
+
+def test_figures_are_the_hand_sums():
+    found, openroad, steps, faults = judged()
+    # Two paths of 1.50 and 8.78 um on one net, 5.22 and 0.48 um on the other.
+    assert found["wire_um"] == pytest.approx(15.98)
+    assert found["vias"] == 4
+    # Four ring-ends of 1.44 um and two keeper slices of 4.32 um, 5.04 um high, in a core of 9.60 by 10.08 um.
+    assert found["area_um2"] == pytest.approx(72.576)
+    assert found["utilisation"] == pytest.approx(0.75)
+    assert found["masters"]["embias_fill_1"] == 3
+    assert steps == [("read", 0.05), ("detailed_route", 1.5)]
+    assert faults == []
+
+
+def test_starred_point_repeats_the_last_coordinate():
+    length, vias = report.path_length("( 100 200 ) ( * 700 ) ( 400 * )")
+    assert (length, vias) == (800, 0)
+
+
+def test_a_via_adds_no_length():
+    assert report.path_length("( 100 200 ) Via1_XY") == (0, 1)
+
+
+def test_unknown_path_words_are_an_error():
+    with pytest.raises(ReportError, match="cannot read"):
+        report.path_length("( 100 200 ) ( 300 * ) TAPER Via1")
+
+
+# ROWS
+
+def test_a_row_of_fill_between_ring_ends_is_a_fault(tmp_path):
+    # The second row loses its only slice and keeps fill alone.
+    path = changed(tmp_path, DEF, "second embias_c2keeper_1 + PLACED ( 5040 6040 )", "second embias_c2keeper_1 + PLACED ( 7440 1000 )")
+    _, _, _, faults = judged(def_path=path)
+    assert any("ROW_1" in fault and "ROW_0" not in fault for fault in faults)
+
+
+def test_a_slice_just_inside_the_row_end_counts(tmp_path):
+    # The last site of the second row starts at 1200 + 19 x 480 um.
+    path = changed(tmp_path, DEF, "second embias_c2keeper_1 + PLACED ( 5040 6040 )", "second embias_c2keeper_1 + PLACED ( 10320 6040 )")
+    assert judged(def_path=path)[3] == []
+
+
+def test_a_slice_just_past_the_row_end_does_not_count(tmp_path):
+    path = changed(tmp_path, DEF, "second embias_c2keeper_1 + PLACED ( 5040 6040 )", "second embias_c2keeper_1 + PLACED ( 10800 6040 )")
+    assert any("ROW_1" in fault for fault in judged(def_path=path)[3])
+
+
+def test_a_cell_without_a_view_is_an_error(tmp_path):
+    path = changed(tmp_path, DEF, "first embias_c2keeper_1", "first embias_c2nokit_1")
+    with pytest.raises(ReportError, match="embias_c2nokit_1"):
+        judged(def_path=path)
+
+
+# ROUTING
+
+def test_an_unrouted_net_is_a_fault(tmp_path):
+    path = changed(tmp_path, DEF, """      + ROUTED Metal2 ( 6000 3180 ) ( * 8400 )
+      NEW Metal2 ( 6000 8400 ) ( 5520 * )
+      NEW Metal1 ( 6000 3180 ) Via1_XY
+      NEW Metal1 ( 5520 8400 ) Via1_XY ;""", "      ;")
+    log = changed(tmp_path, LOG, "Total wire length = 16 um.", "Total wire length = 10.3 um.")
+    faults = judged(def_path=path, log=log)[3]
+    assert faults == ["unrouted nets: middle"]
+
+
+def test_the_last_violation_count_is_judged(tmp_path):
+    log = changed(tmp_path, LOG, "Number of violations = 0.", "Number of violations = 1.")
+    assert any("1 detailed-route violations" in fault for fault in judged(log=log)[3])
+
+
+def test_a_marker_in_the_router_report_is_a_fault():
+    faults = judged(drc=CASES / "route_drt_marker.rpt")[3]
+    assert any("1 in" in fault for fault in faults)
+
+
+# AGREEMENT WITH OPENROAD
+
+@pytest.mark.parametrize("theirs, agrees", [("15.7", True), ("15.6", False), ("16.3", True), ("16.4", False)])
+def test_wire_length_agrees_within_the_share(tmp_path, theirs, agrees):
+    # Ours is 15.98 um; 2 percent of OpenROAD's figure either side.
+    log = changed(tmp_path, LOG, "Total wire length = 16 um.", f"Total wire length = {theirs} um.")
+    faults = judged(log=log)[3]
+    assert (not any("wire length" in fault for fault in faults)) == agrees
+
+
+@pytest.mark.parametrize("theirs", ["36", "145"])
+def test_a_factor_of_two_in_area_is_caught_both_ways(tmp_path, theirs):
+    log = changed(tmp_path, LOG, "Design area 73 um^2", f"Design area {theirs} um^2")
+    assert any("cell area" in fault for fault in judged(log=log)[3])
+
+
+# UNREADABLE INPUT
+
+def test_a_cut_off_def_is_an_error(tmp_path):
+    path = tmp_path / "cut.def"
+    path.write_text(DEF.read_text().split("NETS 2 ;")[0])
+    with pytest.raises(ReportError, match="cut off"):
+        judged(def_path=path)
+
+
+def test_a_section_count_that_disagrees_is_an_error(tmp_path):
+    path = changed(tmp_path, DEF, "COMPONENTS 9 ;", "COMPONENTS 10 ;")
+    with pytest.raises(ReportError, match="declares 10"):
+        judged(def_path=path)
+
+
+def test_a_log_without_the_router_figures_is_an_error(tmp_path):
+    log = changed(tmp_path, LOG, "Total wire length = 16 um.", "")
+    with pytest.raises(ReportError, match="wire length"):
+        judged(log=log)
+
+
+@pytest.mark.parametrize("which", ["def_path", "log", "drc", "steps"])
+def test_a_missing_file_is_an_error(tmp_path, which):
+    with pytest.raises(ReportError, match="no "):
+        judged(**{which: tmp_path / "absent"})
+
+
+def test_a_garbled_step_line_is_an_error(tmp_path):
+    steps = changed(tmp_path, STEPS, "read 0.05", "read fast")
+    with pytest.raises(ReportError, match="cannot read"):
+        judged(steps=steps)
+
+
+def test_the_command_fails_on_a_fault(tmp_path):
+    log = changed(tmp_path, LOG, "Number of violations = 0.", "Number of violations = 2.")
+    status = report.main(["--def", str(DEF), "--lef", str(LEF), "--log", str(log), "--drc", str(CLEAN),
+                          "--steps", str(STEPS), "--out", str(tmp_path / "report.txt")])
+    assert status == 1
+    assert (tmp_path / "report.txt").read_text().rstrip().endswith("BLOCK FAIL")

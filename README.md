@@ -12,8 +12,9 @@ EMBIAS generates body-biased asynchronous cells for the IHP SG13G2 kit, and will
 | embias_c2reset_1 | Q = RN(AB + Q(A + B)), the keeper slice with an active-low reset | 10 | 24.19 um² |
 | embias_c2plus_1 | Q = A(B + Q), B the plus input | 8 | 19.35 um² |
 | embias_ringend | closes the isolation ring, ties the ring NWell to VBP | 3 | 7.26 um² |
+| embias_fill_1 | fills a gap in a row, continuing its rails, wells and body tracks | 1 | 2.42 um² |
 
-Ports are ordered inputs, outputs, VDD, VSS, VBN, VBP. The areas are those that `signoff run` measured on the built layouts. The slice template, with its site, rails, tracks and wells, is described in doc/slice.rst, and the cells, their sizes, their characterisation and the kit references in doc/cells.rst. doc/study.rst gives the leakage of each leaf at the rails and in standby bias, its device stress and a sweep of the bias, and compares the three C2 slices with the reference paper and the kit. The cells, corners, macros and benches still to come are listed in signoff/pending.
+Ports are ordered inputs, outputs, VDD, VSS, VBN, VBP. The areas are those that `signoff run` measured on the built layouts. The slice template, with its site, rails, tracks and wells, is described in doc/slice.rst, and the cells, their sizes, their characterisation and the kit references in doc/cells.rst. doc/block.rst describes the routed block, in which OpenROAD places and routes every row cell on our own rows and tracks. doc/study.rst gives the leakage of each leaf at the rails and in standby bias, its device stress and a sweep of the bias, and compares the three C2 slices with the reference paper and the kit. The cells, corners, macros and benches still to come are listed in signoff/pending.
 
 ## Views
 
@@ -25,6 +26,7 @@ Ports are ordered inputs, outputs, VDD, VSS, VBN, VBP. The areas are those that 
 | schematic | cells/CELL.spice | |
 | Verilog | cells/CELL.v, with specify delays from the tt Liberty | |
 | leakage bench | benches/leakage.sp, every leaf in every state at the rails and in standby, with the isolation junctions from the GDS | tt, ss |
+| routed block | blocks/embias_block.v (netlist); build/block/routed.odb, routed.def and routed.gds (built, not committed) | tt Liberty |
 
 ## Source
 
@@ -35,16 +37,18 @@ The package embias has one subpackage per stage of the data.
 | embias/layout | the rule table reader, the slice template, the layout builder, the leaves (the C2 family with its sizes and wiring levels in c2.py, the resettable and plus cells in c2variants.py, the ring-end), the LEF writer, the pin and array checks, and the slice note |
 | embias/models | the characteriser and its raw-file and waveform readers, the Liberty writer and reader, the specify writer, the step check, the cell tables, the drive check and the kit reference |
 | embias/study | the leakage bench and its runner, the stress check, the junction geometry, the comparison with the reference paper and the study tables |
+| embias/block | the routed block's netlist generator, the merge of its DEF with the leaf GDS, and its report |
+| flow/block.tcl | the OpenROAD script that places and routes the block on rows of EmbiasSite |
 | embias/build.py | draws every leaf and writes its GDS and LEF, the arrays and the leakage bench |
 
 ## Set-up
 
 Two commands do the whole set-up on a fresh machine of the project's kind:
 
-    make         # installs the Python dependencies, draws the leaves, writes GDS and LEF, extracts and characterises the cells and writes Liberty under build/
-    make test    # runs the tests, the kit's DRC of the two-row arrays, the kit reference, drive, leakage and study checks, and signoff run signoff/embias.toml
+    make         # installs the Python dependencies, draws the leaves, writes GDS and LEF, extracts and characterises the cells, writes Liberty and routes the block under build/
+    make test    # routes the block again, runs the tests, the kit's DRC of the two-row arrays, the kit reference, drive, leakage and study checks, and signoff run signoff/embias.toml
 
-`make update-views` copies the built LEF, Liberty and leakage bench into lef/, lib/ and benches/, rewrites the specify blocks of cells/CELL.v from lib/embias_tt.lib and rewrites doc/slice.rst. These are generated files and are committed with their generators. `make step-check` compares the characteriser's step settings with a 1 ps step ceiling (about 4 minutes). `make leakage-sweep` runs the bias sweep of doc/study.rst (about 2 minutes on 2 cores). `make study` prints the comparison with the reference paper in doc/study.rst and draws its Figure 4 under build/study/, from the characterised tables and the report of the last `signoff run`.
+`make block` places and routes the test block of doc/block.rst and writes its report to build/block/report.txt. `make update-views` copies the built LEF, Liberty, leakage bench and block netlist into lef/, lib/, benches/ and blocks/, rewrites the specify blocks of cells/CELL.v from lib/embias_tt.lib and rewrites doc/slice.rst. These are generated files and are committed with their generators. `make step-check` compares the characteriser's step settings with a 1 ps step ceiling (about 4 minutes). `make leakage-sweep` runs the bias sweep of doc/study.rst (about 2 minutes on 2 cores). `make study` prints the comparison with the reference paper in doc/study.rst and draws its Figure 4 under build/study/, from the characterised tables and the report of the last `signoff run`.
 
 ## Tools
 
@@ -53,6 +57,8 @@ Two commands do the whole set-up on a fresh machine of the project's kind:
 | Python 3.11 with klayout, PyYAML, NumPy and matplotlib | the generators, the characteriser and the study plots |
 | KLayout and the kit's DRC deck (ihp-sg13g2 under $PDK_ROOT) | DRC of the arrays |
 | Magic, Netgen, ngspice | used by signoff for extraction, LVS and simulation |
+| OpenROAD | places and routes the block (flow/block.tcl) |
+| Icarus Verilog | the second simulation of the block netlist in our tests |
 | signoff | the project's sign-off |
 | pytest | our own tests |
 | ngspice with the kit's models | the characteriser, and `make sizing`, the schematic run of doc/cells.rst |
