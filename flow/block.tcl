@@ -1,4 +1,5 @@
 set out $::env(BLOCK_OUT)
+set_thread_count 2
 set python $::env(PYTHON)
 set steps [open $out/steps.txt w]
 
