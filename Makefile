@@ -31,7 +31,7 @@ block:
 	$(PYTHON) -m embias.block.report --def build/block/routed.def --lef build/lef/*.lef --log build/block/openroad.log \
 	  --drc build/block/drt.rpt --steps build/block/steps.txt --out build/block/report.txt
 
-# Refresh the committed LEF, Liberty, bench decks, specify blocks, block netlist and doc/slice.rst after a change to the generators.
+# Refresh the committed LEF, Liberty, bench decks, specify blocks, block netlist and report, and doc/slice.rst after a change to the generators.
 update-views:
 	$(PYTHON) -m embias.build --update
 	mkdir -p lib
@@ -39,6 +39,7 @@ update-views:
 	$(PYTHON) -m embias.models.specify lib/embias_tt.lib cells/*.v
 	mkdir -p blocks
 	cp build/block/embias_block.v blocks/
+	cp build/block/report.txt blocks/embias_block_report.txt
 
 test: views block pytest pins arrays-drc kit-reference specify-check drive-check leakage-check study-check signoff
 

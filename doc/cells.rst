@@ -1,13 +1,14 @@
-The C-element slices and the ring-end
-====================================
+The C-element slices, the ring-end and the fill
+===============================================
 
 The first leaves are the three static C2 topologies compared in "Impact of
 C-Elements in Asynchronous Circuits" (section IV, Figure 2), a resettable C2,
-an asymmetric C-element with one plus input, and the ring-end slice that
-closes the isolation ring of a row. All six are drawn on EmbiasSite (see the
-slice template note), the C2 slices by ``embias/layout/c2.py``, the resettable
-and plus cells by ``embias/layout/c2variants.py`` and the ring-end by
-``embias/layout/ringend.py``. Every
+an asymmetric C-element with one plus input, the ring-end slice that
+closes the isolation ring of a row, and the fill slice that closes a gap in a
+row. All seven are drawn on EmbiasSite (see the slice template note), the C2
+slices by ``embias/layout/c2.py``, the resettable and plus cells by
+``embias/layout/c2variants.py``, the ring-end by ``embias/layout/ringend.py``
+and the fill by ``embias/layout/fill.py``. Every
 NMOS sits in the isolated PWell on VBN and every PMOS in the NWell on VBP, and each
 C2 slice carries its own p+ tap on VBN and n+ tap on VBP, stacked to the
 Metal3 body tracks.
@@ -37,6 +38,7 @@ embias_c2reset_1        the keeper slice with RN in series at the      10     10
 embias_c2plus_1         nQ = !(A(B + Q)) as one complementary           8      8      19.35        3.95
                         gate with Q fed back
 embias_ringend          closes the ring, ties the ring NWell            0      3       7.26        0.58
+embias_fill_1           continues the rails, wells and body tracks      0      1       2.42        0.23
 ======================  =========================================  =======  =====  ==========  ==========
 
 Areas and wiring capacitances (signoff's CELL.area_um2 and CELL.wiring_fF) are
@@ -48,7 +50,11 @@ the reference paper (section V, Table I).
 
 Ports are A, B, Q, VDD, VSS, VBN, VBP, with RN after B in the resettable C2.
 The ring-end has VDD, VSS, VBN and VBP only. It carries the rails and both body tracks through and ties its NWell to
-VBP with an n+ tap.
+VBP with an n+ tap. The fill has the same four ports and no tap. It relies on
+the taps of the slices beside it, and its LEF class is CORE SPACER, so the
+placer puts it in every gap of a row (see the routed block note). A row of
+ring-ends and fill alone fails NW.b, so every row must hold a slice with
+devices.
 
 Transistor sizes
 ----------------

@@ -110,9 +110,11 @@ Findings
      - The flows write their own tracks for EmbiasSite (the EMBIAS
        architecture, section Slice template). The leaves put signal pins on
        Metal1 and the body tracks on Metal3 tracks of that grid.
-     - The routed block, reaching every pin at odd and even sites and rows,
-       with its DRC and LVS in signoff's routed check. Not built yet. Open
-       row ``project:routed-block``.
+     - Runs now. The routed block (the routed block note) writes this grid
+       and reaches every pin of 24 slices at odd and even sites of N and FS
+       rows with no detailed-route violation. Its DRC and LVS pass in
+       signoff's routed check, and its report fails the build when a
+       combination of row orientation and site parity holds no slice.
    * - 8
      - A 1,300-transistor chain at ss took 33 s for 20 ns at a 20 ps step and
        199 s at 2 ps. The standby, retention and wake benches on the
@@ -236,4 +238,51 @@ change and where it stands:
      - The isolation junction has a limit of 8.7 V.
      - Open as ``embias:spec:stress_isolation_junction`` until the stress
        check runs on the standby bench.
+
+Review of the routed block and the slice set
+--------------------------------------------
+
+A third review tried the routed block in OpenROAD on the built LEF and GDS
+and raised three cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - No.
+     - Failing case
+     - Fix in the design
+     - Test or run
+   * - 19
+     - A routed block without fill fails NBL.b, NBL.c, NBL.d and NW.b1 at
+       every gap in a row, because a gap opens the isolated PWell and cuts
+       the body tracks.
+     - embias_fill_1, one site with the template's rails, wells, nBuLay and
+       body tracks and no device, LEF CLASS CORE SPACER. The flow places it
+       in every gap. A row of ring-ends and fill alone fails NW.b, so the
+       block's report fails the build on a row with no slice that has
+       devices.
+     - Runs now. The routed block (the routed block note) places 238 fill
+       sites and passes the kit's DRC in signoff's routed check. The arrays
+       DRC (``make arrays-drc``) adds fill beside the ring-ends and in gaps
+       of one and three sites, in N/FS pairs, for every slice.
+   * - 20
+     - pdngen cannot strap the Metal3 body-track pins of the cells, because
+       it connects only to its own grid, and the tracks change sides between
+       N and FS rows.
+     - Metal3 stripes over the body tracks, one set per net and row
+       orientation at a pitch of two rows, under Metal4 straps on Metal4
+       tracks that end in block pins.
+     - Runs now. The routed block's LVS in signoff's routed check matches
+       all 252 devices with VBN and VBP each one net on its block pins. The
+       fault ``block_body_stripes_unflipped`` (the N-row offsets used for FS
+       rows) routes cleanly and fails that LVS.
+   * - 21
+     - A self-timed ring of C2 stages with the NAND2 on an acknowledge
+       deadlocks from uniform start states.
+     - Stage 0 takes NAND2(EN, c[N-1]) as request, the last stage takes c[0]
+       uninverted as acknowledge, and every other acknowledge is inverted.
+     - The inverter, the NAND2 and the ring are not built yet. Open rows
+       ``project:cell:embias_inv_1``, ``project:cell:embias_nand2_1`` and
+       ``project:block:ring``.
 

@@ -75,6 +75,7 @@ embias_c2keeper_1      7.733                      8.64                          
 embias_c2reset_1       8.592                      9.60                           24.19                          9.60                               same, W = 4.80 um
 embias_c2plus_1        6.874                      7.68                           19.35                          7.68                               same, W = 3.84 um
 embias_ringend         0                          0                              7.258                          7.92                               no isolated PWell, 1.44 × 5.04, 2 × 1.44 + 5.04
+embias_fill_1          0.8592                     0.96                           2.419                          0.96                               as the C2 slices, W = 0.48 um
 =====================  =========================  =============================  =============================  =================================  ===============================================
 
 The hand calculation from the drawn outline (isolated PWell from 0.85 to
@@ -101,6 +102,7 @@ leaf                      corner  rails (pW)  standby (pW)  ratio  without junct
 c2keeper_1                tt      181.7       108.6         0.598  0.598              a1b1q1 (0.79)     0.0%            0.05 (gate)        0.68
 c2sutherland_1            tt      121.5       63.1          0.519  0.519              a0b0q0 (0.64)     0.0%            0.05 (gate)        0.45
 c2vanberkel_1             tt      108.6       53.1          0.489  0.489              a0b0q0 (0.60)     0.0%            0.05 (gate)        0.41
+fill_1                    tt      0.00102     0.00149       1.463                     static (1.46)     100.0%
 ringend                   tt      0.00115     0.00164       1.427                     static (1.43)     100.0%
 kit reference             tt      267.4                                                                                                    1
 c2reset_1                 tt      200.4       107.1         0.535  0.535              a1b1rn1q1 (0.62)  0.0%            0.05 (gate)        0.51
@@ -110,6 +112,7 @@ plus kit reference        tt      147.0                                         
 c2keeper_1                ss      887.3       621.9         0.701  0.672              a1b1q1 (0.94)     9.4%            0.17 (gate)        0.62
 c2sutherland_1            ss      708.4       545.7         0.770  0.735              a1b1q1 (0.92)     11.9%           0.17 (gate)        0.50
 c2vanberkel_1             ss      654.7       503.6         0.769  0.727              a1b1q1 (0.91)     14.2%           0.17 (gate)        0.46
+fill_1                    ss      6.41        7.65          1.193                     static (1.19)     100.0%
 ringend                   ss      36.5        43.3          1.186                     static (1.19)     100.0%
 kit reference             ss      1423.6                                                                                                   1
 c2reset_1                 ss      1054.2      696.3         0.661  0.632              a0b1rn1q1 (0.83)  9.3%            0.17 (gate)        0.51
@@ -127,8 +130,8 @@ plus kit reference        ss      803.6                                         
   its power comes from VBP, through the junctions of the PMOS devices to the
   raised NWell, and the keeper slice, with the widest PMOS stack, saves only 6
   percent of it.
-- The ring-end has no transistors, so bias can only raise its junction
-  leakage. Its row is printed and gates nothing.
+- The ring-end and the fill have no transistors, so bias can only raise
+  their junction leakage. Their rows are printed and gate nothing.
 - The resettable C2 saves a little more than the keeper slice it is built
   on (0.535 against 0.598 at tt, 0.661 against 0.701 at ss). Its worst state
   at ss is A B RN = 011 with Q high (0.83).
@@ -501,7 +504,7 @@ slope sensitivity         van Berkel < Sutherland < keeper  van Berkel < Sutherl
 - **Delay at 15 fF** is level in the paper and not in ours, where the van
   Berkel slice is 9 percent faster than the other two. At equal effective
   stack width its nQ carries 1.72 um of drain against 2.46 um and 2.48 um in
-  the other two (The C2 slices and the ring-end, section Sizing).
+  the other two (The C-element slices, the ring-end and the fill, section Sizing).
 - **Sensitivities** follow the paper. All three slices grow with load at the
   same rate as the kit reference, because the X1 output stage sets the slope.
   The keeper slice is the most sensitive to input transition, as in the

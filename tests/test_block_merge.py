@@ -41,13 +41,13 @@ def test_every_placed_cell_is_its_own_layout(views, tmp_path):
     active = layout.find_layer(1, 0)
     keeper = layout.cell("embias_c2keeper_1")
     assert active is not None and not keeper.shapes(active).is_empty()
-    # Two slices, four ring-ends and three fill sites, as the DEF places them.
+    # Four slices, four ring-ends and three fill sites, as the DEF places them.
     counts = {name: 0 for name in USED}
     for instance in top.each_inst():
         name = layout.cell(instance.cell_index).name
         if name in counts:
             counts[name] += 1
-    assert counts == {"embias_ringend": 4, "embias_fill_1": 3, "embias_c2keeper_1": 2}
+    assert counts == {"embias_ringend": 4, "embias_fill_1": 3, "embias_c2keeper_1": 4}
 
 
 def test_a_cell_without_its_gds_is_an_error(views, tmp_path):

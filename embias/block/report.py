@@ -141,6 +141,18 @@ def rows_without_gates(block, macros):
     return empty
 
 
+def placements(block, macros):
+    """Slices with devices by the orientation of their row and the parity of their first site."""
+    found = Counter({(orientation, parity): 0 for orientation in ("N", "FS") for parity in ("even", "odd")})
+    for _, master, cx, cy, _ in block.components:
+        if not macros[master].gated:
+            continue
+        for _, x, y, orientation, sites, step in block.rows:
+            if cy == y and x <= cx < x + sites * step:
+                found[(orientation, "odd" if (cx - x) // step % 2 else "even")] += 1
+    return found
+
+
 def unknown_masters(block, macros):
     return sorted({master for _, master, *_ in block.components if master not in macros})
 
@@ -209,6 +221,7 @@ def figures(block, macros):
         "core_um": (core_width / unit, core_height / unit),
         "rows": len(rows),
         "masters": masters,
+        "placements": placements(block, macros),
         "area_um2": placed,
         "utilisation": placed / core_area,
         "wire_um": sum(length for _, length, _, _ in block.nets.values()),
@@ -228,6 +241,10 @@ def judge(def_path, lefs, log, drc, steps_path):
     faults = []
     if empty := rows_without_gates(block, macros):
         faults.append(f"rows with no cell that has devices: {', '.join(empty)}")
+    # The pins must be reached at odd and even sites in both row orientations for the track grid to be tried.
+    if absent := [f"{parity} sites of {orientation} rows" for (orientation, parity), count in found["placements"].items()
+                  if not count]:
+        faults.append(f"no slice at {', '.join(absent)}")
     if missing := unrouted(block):
         faults.append(f"unrouted nets: {', '.join(missing)}")
     markers = router_markers(drc)
@@ -245,6 +262,9 @@ def text(found, openroad, steps, faults):
              f"core {found['core_um'][0]:.2f} x {found['core_um'][1]:.2f} um in {found['rows']} rows", "",
              "cells"]
     lines += [f"  {name} {count}" for name, count in sorted(found["masters"].items())]
+    lines += ["", "slices by row and first site"]
+    lines += [f"  {orientation} rows, {parity} sites {count}"
+              for (orientation, parity), count in sorted(found["placements"].items())]
     lines += ["",
               f"cell area without fill {found['area_um2']:.2f} um2 (OpenROAD {openroad['area_um2']:.0f} um2)",
               f"core utilisation {100 * found['utilisation']:.1f} % (OpenROAD {100 * openroad['utilisation']:.0f} %)",
