@@ -118,6 +118,10 @@ the build on any of these:
 - a cell area, utilisation or signal wire length from the DEF more than 2
   percent from OpenROAD's own figure.
 
+OpenROAD's detailed router skips the technology LEF's LEF58_ENCLOSURE rules
+of the via layers (warning DRT-0349). The kit's DRC of the merged GDS in
+signoff's routed check covers them.
+
 ``embias/block/merge.py`` merges the DEF with the leaf GDS through KLayout's
 LEF/DEF reader and the kit's layer map. Every placed cell is taken from its
 own GDS, and a cell with no GDS fails the merge.

@@ -99,7 +99,6 @@ step supplies {
 
 # PLACEMENT
 step placement {
-  place_pins -hor_layers Metal3 -ver_layers Metal2 -random -random_seed 1
   global_placement -density $utilisation -skip_io
   place_pins -hor_layers Metal3 -ver_layers Metal2
   detailed_placement
