@@ -62,10 +62,7 @@ step floorplan {
     -core_area [list $core_x $core_y $core_right $core_top]
 
   # Our own grid: the platform's make_tracks.tcl puts Metal2 at 0.42 um and Metal3 at 0.48 um, which misses this site.
-  foreach layer {Metal1 Metal3 Metal5} {
-    make_tracks $layer -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
-  }
-  foreach layer {Metal2 Metal4} {
+  foreach layer {Metal1 Metal2 Metal3 Metal4} {
     make_tracks $layer -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
   }
   tapcell -endcap_master embias_ringend
