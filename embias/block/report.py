@@ -210,8 +210,10 @@ def figures(block, macros):
     unit = block.units
     x0, y0, x1, y1 = block.die
     rows = block.rows
+    # Every row cell is one row high, so any of them gives the row height.
+    row_height = round(macros[block.components[0][1]].height * unit)
     core_width = max(x + sites * step for _, x, _, _, sites, step in rows) - min(x for _, x, *_ in rows)
-    core_height = len(rows) * macros[block.components[0][1]].height * unit if block.components else 0
+    core_height = max(y for _, _, y, *_ in rows) + row_height - min(y for _, _, y, *_ in rows)
     core_area = core_width * core_height / unit ** 2
     masters = Counter(master for _, master, *_ in block.components)
     placed = sum(count * macros[name].width * macros[name].height for name, count in masters.items()
@@ -235,6 +237,8 @@ def judge(def_path, lefs, log, drc, steps_path):
     block, _ = read_def(def_path)
     if unknown := unknown_masters(block, macros):
         raise ReportError(f"cells with no LEF view: {', '.join(unknown)}")
+    if not block.components:
+        raise ReportError(f"{def_path} places no cell")
     found = figures(block, macros)
     openroad = log_figures(log)
     steps = read_steps(steps_path)
