@@ -40,7 +40,7 @@ zero when their inputs do, so reset_n must be released with every input low.
 
 The netlist tests (tests/test_block_netlist.py) check that every net has one
 driver and a load and that every block input drives a cell. They evaluate the
-netlist on the cell models over 2,400 input steps: every input left low last
+netlist on the cell models over 2,499 input steps: every input left low last
 and left high last, raised in both orders, and the reset held. Icarus Verilog
 runs the same steps on the cells' behavioural models, and the outputs agree
 at every step.
@@ -133,9 +133,10 @@ no violation, and signoff's routed LVS fails on it.
 Results
 -------
 
-The figures are from ``make block`` on the layouts of this revision, with
-OpenROAD 26Q2 on two threads (build/block/report.txt, copied to
-blocks/embias_block_report.txt).
+The figures are from the benchmark run of ``make block`` under
+``taskset -c 0,1`` (two cores) on the layouts of this revision, with OpenROAD
+26Q2 on two threads. Its report is committed as
+blocks/embias_block_report.txt.
 
 =================================  ===================================================================
 figure                             value
@@ -147,14 +148,16 @@ cell area without fill             633.83 um² (OpenROAD 634 um²)
 core utilisation                   52.4 %
 signal wire length                 638.7 um in 50 nets, 145 vias
 detailed-route violations          0
-run time                           13.4 s in all, 12.5 s of it detailed routing
+run time of the flow's steps       13.4 s in all, 12.6 s of it detailed routing
 =================================  ===================================================================
+
+The benchmark ran ``make block`` three times, from the netlist to the report.
+It took 15.1, 13.9 and 14.1 s of wall time, against a budget of 5 minutes,
+and OpenROAD peaked at 580 MB. The routed DEF is the same from run to run.
 
 ``signoff run`` passes its routed check on this block: each of the seven row
 cells is used as now drawn, the kit's KLayout deck finds no violation, and
-the LVS matches 252 devices. The whole ``make block``, from the netlist to
-the report, took 14.8 s of wall time on the two cores of this machine, against
-a budget of 5 minutes.
+the LVS matches 252 devices.
 
 What the block does not show yet
 --------------------------------
