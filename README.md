@@ -34,7 +34,7 @@ The package embias has one subpackage per stage of the data.
 
 | path | holds |
 |---|---|
-| embias/layout | the rule table reader, the slice template, the layout builder, the leaves (the C2 family with its sizes and wiring levels in c2.py, the resettable and plus cells in c2variants.py, the ring-end), the LEF writer, the pin and array checks, and the slice note |
+| embias/layout | the rule table reader, the slice template, the layout builder, the leaves (the C2 family with its sizes and wiring levels in c2.py, the resettable and plus cells in c2variants.py, the ring-end and the fill), the LEF writer, the pin and array checks, and the slice note |
 | embias/models | the characteriser and its raw-file and waveform readers, the Liberty writer and reader, the specify writer, the step check, the cell tables, the drive check and the kit reference |
 | embias/study | the leakage bench and its runner, the stress check, the junction geometry, the comparison with the reference paper and the study tables |
 | embias/block | the routed block's netlist generator, the merge of its DEF with the leaf GDS, and its report |
@@ -48,7 +48,7 @@ Two commands do the whole set-up on a fresh machine of the project's kind:
     make         # installs the Python dependencies, draws the leaves, writes GDS and LEF, extracts and characterises the cells, writes Liberty and routes the block under build/
     make test    # routes the block again, runs the tests, the kit's DRC of the two-row arrays, the kit reference, drive, leakage and study checks, and signoff run signoff/embias.toml
 
-`make block` places and routes the test block of doc/block.rst and writes its report to build/block/report.txt. `make update-views` copies the built LEF, Liberty, leakage bench and block netlist into lef/, lib/, benches/ and blocks/, rewrites the specify blocks of cells/CELL.v from lib/embias_tt.lib and rewrites doc/slice.rst. These are generated files and are committed with their generators. `make step-check` compares the characteriser's step settings with a 1 ps step ceiling (about 4 minutes). `make leakage-sweep` runs the bias sweep of doc/study.rst (about 2 minutes on 2 cores). `make study` prints the comparison with the reference paper in doc/study.rst and draws its Figure 4 under build/study/, from the characterised tables and the report of the last `signoff run`.
+`make block` places and routes the test block of doc/block.rst and writes its report to build/block/report.txt (about 15 s on 2 cores). `make update-views` copies the built LEF, Liberty, leakage bench, block netlist and block report into lef/, lib/, benches/ and blocks/, rewrites the specify blocks of cells/CELL.v from lib/embias_tt.lib and rewrites doc/slice.rst. These are generated files and are committed with their generators. `make step-check` compares the characteriser's step settings with a 1 ps step ceiling (about 4 minutes). `make leakage-sweep` runs the bias sweep of doc/study.rst (about 2 minutes on 2 cores). `make study` prints the comparison with the reference paper in doc/study.rst and draws its Figure 4 under build/study/, from the characterised tables and the report of the last `signoff run`.
 
 ## Tools
 
