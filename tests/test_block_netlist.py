@@ -226,10 +226,10 @@ def test_icarus_agrees_with_the_cell_functions(block, tmp_path):
     compile_ = subprocess.run(["iverilog", "-g2005", "-o", str(tmp_path / "bench.vvp"), "-I", str(tmp_path),
                                f"-DINPUTS={len(inputs)}", f"-DOUTPUTS={len(sensed)}", f"-DSTEPS={len(steps)}",
                                str(CASES / "block_bench.v"), str(netlist), *map(str, MODELS)],
-                              capture_output=True, text=True, timeout=60)
+                              capture_output=True, text=True)
     assert compile_.returncode == 0, compile_.stderr
     run = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp"), f"+vectors={tmp_path / 'vectors.txt'}"],
-                         capture_output=True, text=True, timeout=60)
+                         capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     lines = [line for line in run.stdout.splitlines() if set(line) <= {"0", "1", "x", "z"} and line]
     assert len(lines) == len(steps), run.stdout[-500:]

@@ -121,11 +121,10 @@ def read_def(path):
         if not found:
             raise ReportError(f"{path}: component '{entry[:60]}' is not placed")
         block.components.append((found[1], found[2], int(found[3]), int(found[4]), found[5]))
-    pins = {entry.split()[1] for entry in section(text, "PINS")}
     for entry in section(text, "NETS"):
         name, connections, length, vias, routed = read_net(entry)
         block.nets[name] = (len(connections), length / block.units, vias, routed)
-    return block, pins
+    return block
 
 
 # CHECKS
@@ -136,7 +135,7 @@ def rows_without_gates(block, macros):
     for name, x, y, _, sites, step in block.rows:
         inside = [master for _, master, cx, cy, _ in block.components
                   if cy == y and x <= cx < x + sites * step]
-        if not any(macros[master].gated for master in inside if master in macros):
+        if not any(macros[master].gated for master in inside):
             empty.append(name)
     return empty
 
@@ -234,7 +233,7 @@ def figures(block, macros):
 
 def judge(def_path, lefs, log, drc, steps_path):
     macros = read_macros(lefs)
-    block, _ = read_def(def_path)
+    block = read_def(def_path)
     if unknown := unknown_masters(block, macros):
         raise ReportError(f"cells with no LEF view: {', '.join(unknown)}")
     if not block.components:

@@ -1,12 +1,10 @@
 import klayout.db as db
 
-from embias.layout import leaves, template
+from embias.layout import leaves, lef, template
 from embias.layout.fill import fill
 from embias.layout.ringend import ringend
 
 SPACING = 60000
-# Cells without devices, which never stand in a row alone.
-PADDING = ("embias_ringend", "embias_fill_1")
 
 
 def place(top, cell, x, y, mirror_x=False, mirror_y=False):
@@ -38,7 +36,8 @@ def write(path, names=None):
     top = layout.create_cell("embias_arrays")
     end = ringend(layout, slice_).cell
     pad = fill(layout, slice_).cell
-    names = names or [name for name in leaves.LEAVES if name not in PADDING]
+    # Ring-ends and fill have no devices and never stand in a row alone.
+    names = names or [name for name in leaves.LEAVES if name not in lef.CLASSES]
     for i, name in enumerate(names):
         leaf = leaves.LEAVES[name](layout, slice_).cell
         y = i * SPACING

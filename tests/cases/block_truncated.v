@@ -1,4 +1,4 @@
-// Test block of completion trees, a reset chain and a plus stage, written by embias/block/netlist.py.
+// A netlist cut off inside its first instance.
 module embias_block (
   sutherland_in0,
   sutherland_in1,
