@@ -3,6 +3,7 @@ import klayout.db as db
 from embias.layout.c2 import c2keeper, c2sutherland, c2vanberkel
 from embias.layout.c2variants import c2plus, c2reset
 from embias.layout.fill import fill
+from embias.layout.gates import inv, nand2
 from embias.layout.ringend import ringend
 
 LEAVES = {
@@ -12,6 +13,8 @@ LEAVES = {
     "embias_c2keeper_1": c2keeper,
     "embias_c2reset_1": c2reset,
     "embias_c2plus_1": c2plus,
+    "embias_inv_1": inv,
+    "embias_nand2_1": nand2,
     "embias_fill_1": fill,
 }
 

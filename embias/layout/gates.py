@@ -1,0 +1,69 @@
+from embias.layout import template
+from embias.layout.c2 import NMOS_OUT, PMOS_OUT, drawn, levels, mid, shared_mid
+from embias.layout.c2variants import bare_node
+
+# SIZES
+
+# Both gates take the widths of sg13g2_inv_1 and sg13g2_nand2_1, so that X1 is the kit's X1.
+NMOS = NMOS_OUT
+PMOS = PMOS_OUT
+
+
+def output_wire(b, lv, landing, downward):
+    """Y straight up from the first NMOS node to the first PMOS node, with a landing on track 1."""
+    s, n, p, w = b.slice, b.n_nodes, b.p_nodes, lv.wire
+    t0, _, t2 = lv.middle
+    xy = n[0][1]
+    b.metal1(xy, mid(n[0][2]), xy, mid(p[0][2]))
+    b.pin("Y", b.rect("Metal1", xy - w, t0 - w, xy + w, t2 + w))
+    b.landing("Y", s.vertical_track_x(1), landing, vertical=True, downward=downward)
+
+
+def inv(layout, slice_=None):
+    s = slice_ or template.build()
+    lv = levels(s, NMOS)
+    end = ("Y", lv.end_extra(lv.reach))
+    nodes_n = [end, ("A", NMOS), "VSS"]
+    nodes_p = [end, ("A", PMOS), "VDD"]
+    b = drawn(layout, "embias_inv_1", s, lambda b: b.row_pair(nodes_n, nodes_p))
+    n, p = b.n_nodes, b.p_nodes
+    t0, t1, _ = lv.middle
+    w = lv.wire
+    b.down_to_rail(n[1][1], n[1][2])
+    b.up_to_rail(p[1][1], p[1][2])
+    output_wire(b, lv, t0 + w, downward=True)
+    # A one level up, where its landing clears the VSS drop under it
+    b.pad(0, t1)
+    b.pin("A", b.metal1(b.gate_x(0) - 50, t1, b.gate_x(0) + 370, t1))
+    b.landing("A", s.vertical_track_x(2), t1 + w, downward=True)
+    b.column(0)
+    return b
+
+
+def nand2(layout, slice_=None):
+    s = slice_ or template.build()
+    lv = levels(s, NMOS)
+    end = ("Y", lv.end_extra(lv.reach))
+    nodes_n = [end, ("A", NMOS), bare_node(s, lv), ("B", NMOS), "VSS"]
+    nodes_p = [end, ("A", PMOS), "VDD", ("B", PMOS), "Y"]
+    b = drawn(layout, "embias_nand2_1", s, lambda b: b.row_pair(nodes_n, nodes_p))
+    n, p = b.n_nodes, b.p_nodes
+    t0, t1, _ = lv.middle
+    w = lv.wire
+    b.down_to_rail(n[2][1], n[2][2])
+    b.up_to_rail(p[1][1], p[1][2])
+    # The Y landing sits over the A pad by one Metal1 space.
+    output_wire(b, lv, t1 - w, downward=False)
+    # The second PMOS drain jumps back to Y on Metal2.
+    y = shared_mid(p[0][2], p[2][2])
+    b.jumper(p[0][1], y, p[2][1], y, compact=False)
+    # A on the lower middle level, B one level up
+    b.pad(0, t0)
+    b.pin("A", b.metal1(b.gate_x(0) - 50, t0, b.gate_x(0) + 370, t0))
+    b.landing("A", s.vertical_track_x(2), t0 + w, downward=True)
+    b.pad(1, t1)
+    b.pin("B", b.metal1(b.gate_x(1) - 50, t1, b.gate_x(1) + 370, t1))
+    b.landing("B", s.vertical_track_x(3), t1 + w, downward=True)
+    b.column(0)
+    b.column(1)
+    return b
