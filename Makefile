@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/embias.toml
 
-KIT_REFERENCE_CELLS := sg13g2_o21ai_1 sg13g2_inv_1 sg13g2_a21o_1 sg13g2_and2_1
+KIT_REFERENCE_CELLS := sg13g2_o21ai_1 sg13g2_inv_1 sg13g2_a21o_1 sg13g2_and2_1 sg13g2_nand2_1
 
-.PHONY: all deps views extract lib block update-views test pytest pins arrays-drc kit-reference specify-check drive-check leakage-check signoff step-check leakage-sweep sizing study study-check clean
+.PHONY: all deps views extract lib block update-views test pytest pins arrays-drc kit-reference specify-check drive-check ring-check leakage-check signoff step-check leakage-sweep sizing study study-check clean
 
 all: deps views lib block
 
@@ -41,7 +41,7 @@ update-views:
 	cp build/block/embias_block.v blocks/
 	cp build/block/report.txt blocks/embias_block_report.txt
 
-test: views block pytest pins arrays-drc kit-reference specify-check drive-check leakage-check study-check signoff
+test: views block pytest pins arrays-drc kit-reference specify-check drive-check ring-check leakage-check study-check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -56,7 +56,9 @@ kit-reference:
 	$(PYTHON) -m embias.models.kitreference \
 	  build/characterise/embias_kitref_c2/tt.json build/characterise/embias_kitref_c2/ss.json \
 	  build/characterise/embias_kitref_c2reset/tt.json build/characterise/embias_kitref_c2reset/ss.json \
-	  build/characterise/embias_kitref_c2plus/tt.json build/characterise/embias_kitref_c2plus/ss.json
+	  build/characterise/embias_kitref_c2plus/tt.json build/characterise/embias_kitref_c2plus/ss.json \
+	  build/characterise/embias_kitref_inv/tt.json build/characterise/embias_kitref_inv/ss.json \
+	  build/characterise/embias_kitref_nand2/tt.json build/characterise/embias_kitref_nand2/ss.json
 
 specify-check:
 	$(PYTHON) -m embias.models.specify --check lib/embias_tt.lib cells/*.v
@@ -64,6 +66,10 @@ specify-check:
 # Output transitions of the C-element slices at the largest load within 5 percent, and one max_capacitance on Q.
 drive-check:
 	$(PYTHON) -m embias.models.drive
+
+# The block's self-timed ring under every order of gate delays from every start state.
+ring-check:
+	$(PYTHON) -m embias.block.ring --netlist build/block/embias_block.v
 
 # The leakage bench at tt and ss on our own runs, against the Liberty leakage and the kit's isolbox model.
 leakage-check:

@@ -380,3 +380,38 @@ def test_figures_with_an_arc_outside_the_function_fail():
     hold["switches"] = True
     with pytest.raises(CharacteriseError, match=r"missing: none; not in the function: B to Q fall from \[0, 0\] Q=0"):
         characterise.assemble(PLUS, TT, [0.05], [0.015], transient, leakage)
+
+
+# GATES
+
+def test_inverter_figures_have_no_passive_energy():
+    cell = CELLS["embias_inv_1"]
+    transient, leakage = walk_rows(cell, lambda pin, rising: 0.0036 if rising else -0.0036)
+    result = characterise.assemble(cell, TT, [0.05], [0.015], transient, leakage)
+    assert sorted(result["arcs"]["A"]) == ["fall", "rise"]
+    assert result["passive_energy_pj"] == {}
+    assert sorted(result["capacitance_pf"]["A"]) == ["fall", "rise"]
+    assert [(row["inputs"], row["state"]) for row in result["leakage_pw"]] == [([0], 1), ([1], 0)]
+
+
+def test_nand_figures_have_passive_energy_on_both_inputs():
+    cell = CELLS["embias_nand2_1"]
+    transient, leakage = walk_rows(cell, lambda pin, rising: 0.0036 if rising else -0.0036)
+    result = characterise.assemble(cell, TT, [0.05], [0.015], transient, leakage)
+    assert {pin: sorted(edges) for pin, edges in result["passive_energy_pj"].items()} == {
+        "A": ["fall", "rise"], "B": ["fall", "rise"]}
+    assert len(result["leakage_pw"]) == 4
+
+
+def test_nand_without_a_hold_edge_fails():
+    cell = CELLS["embias_nand2_1"]
+    transient, leakage = walk_rows(cell, lambda pin, rising: 0.0036 if rising else -0.0036)
+    rows = transient[0][1]
+    transient[0] = (transient[0][0], [row for row in rows if row["pin"] != "B" or row["switches"]])
+    with pytest.raises(CharacteriseError, match="hold edges of B miss some slews"):
+        characterise.assemble(cell, TT, [0.05], [0.015], transient, leakage)
+
+
+@pytest.mark.parametrize("name", ["embias_inv_1", "embias_nand2_1", "embias_kitref_inv", "embias_kitref_nand2"])
+def test_gate_walks_take_every_arc_and_hold_edge(name):
+    characterise.check_walk(characterise.model(name))

@@ -3,11 +3,14 @@ from pathlib import Path
 import pytest
 
 from embias.models import characterise, kitreference, libertytables
+from embias.models.characterise import COMPARISON_LOAD_PF as LOAD_PF
 from embias.models.kitreference import (LIMIT, REFERENCES, VARIABLES, HandArc, KitReferenceError, Row, Stage,
                                         StageFigure, compare, hand_delays, kit_liberty, read_characterised)
 
 CASES = Path(__file__).resolve().parent / "cases"
-C2, RESET, PLUS = (REFERENCES[name] for name in ("embias_kitref_c2", "embias_kitref_c2reset", "embias_kitref_c2plus"))
+C2, RESET, PLUS, INV, NAND2 = (REFERENCES[name] for name in ("embias_kitref_c2", "embias_kitref_c2reset",
+                                                               "embias_kitref_c2plus", "embias_kitref_inv",
+                                                               "embias_kitref_nand2"))
 ARCS = C2.arcs
 
 
@@ -196,6 +199,22 @@ def test_every_reference_is_slower_at_ss(libraries):
             assert 1.4 < slow[arc].delay / typical[arc].delay < 1.7
 
 
+def close(hand, pin):
+    """Whether a pin's hand edges are so near that an exchange of them is let through."""
+    rise, fall = hand[(pin, "rise")].delay, hand[(pin, "fall")].delay
+    return max(rise, fall) / min(rise, fall) - 1 <= kitreference.ORDER_SHARE
+
+
+def test_only_the_inverter_at_ss_has_edges_too_close_to_order(libraries):
+    found = []
+    for name, reference in REFERENCES.items():
+        for corner in ("tt", "ss"):
+            hand = hand_delays(libraries[corner], reference)
+            found += [(name, corner, pin) for pin in sorted({pin for pin, _ in reference.arcs})
+                      if (pin, "rise") in hand and (pin, "fall") in hand and close(hand, pin)]
+    assert found == [("embias_kitref_inv", "ss", "A")]
+
+
 @pytest.mark.parametrize("name", sorted(REFERENCES))
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 @pytest.mark.parametrize("factor", [0.9, 1.0, 1.1])
@@ -204,7 +223,7 @@ def test_every_swapped_pair_fails(libraries, name, corner, factor):
     hand = hand_delays(libraries[corner], reference)
     exchanged = {"rise": "fall", "fall": "rise"}
     for pin in sorted({pin for pin, _ in reference.arcs}):
-        if (pin, "rise") not in hand or (pin, "fall") not in hand:
+        if (pin, "rise") not in hand or (pin, "fall") not in hand or close(hand, pin):
             continue
         simulated = {}
         for arc in reference.arcs:
@@ -270,3 +289,51 @@ def test_make_checks_every_reference_at_both_corners():
     for name in REFERENCES:
         for corner in characterise.KIT_REFERENCE_CORNERS:
             assert f"build/characterise/{name}/{corner}.json" in recipe
+
+
+# GATE REFERENCES
+
+def test_gate_paths_are_one_kit_cell_on_the_load_alone(libraries):
+    # One stage each, on exactly 15 fF with no feedback pin, from the single timing group of each arc.
+    for reference, cell in ((INV, "sg13g2_inv_1"), (NAND2, "sg13g2_nand2_1")):
+        assert reference.feedback == ()
+        for corner in ("tt", "ss"):
+            for arc in hand_delays(libraries[corner], reference).values():
+                (stage,) = arc.stages
+                assert (stage.stage.cell, stage.stage.when, stage.load) == (cell, None, LOAD_PF)
+
+
+def test_gate_paths_at_tt(libraries):
+    # inv_1 from 50 ps into 15 fF, between 18.6 and 96.6 ps (weight 0.403) and 1 and 23.4 fF (weight 0.625):
+    # rising 20.6 + 0.625 * 64.3 = 60.8 ps and 39.8 + 0.625 * 87.5 = 94.5 ps, so 60.8 + 0.403 * 33.7 = 74.4 ps.
+    inverter = hand_delays(libraries["tt"], INV)
+    assert inverter[("A", "rise")].delay * 1000 == pytest.approx(74.4, abs=0.1)
+    assert inverter[("A", "fall")].delay * 1000 == pytest.approx(67.0, abs=0.1)
+    nand = hand_delays(libraries["tt"], NAND2)
+    assert [round(nand[arc].delay * 1000, 1) for arc in NAND2.arcs] == [76.7, 102.8, 81.1, 106.3]
+
+
+def test_gate_figures_pass(capsys):
+    status, out = run(capsys, "kitref_inv_tt.json", "kitref_nand2_tt.json")
+    assert status == 0, out
+    lines = [line.split() for line in out.splitlines()]
+    assert ["embias_kitref_inv", "tt", "A", "rise", "74.4", "74.4", "1.000"] in lines
+    assert ["embias_kitref_nand2", "tt", "B", "fall", "106.3", "106.3", "1.000"] in lines
+
+
+def test_nand_arc_just_past_the_limit_fails(capsys):
+    status, out = run(capsys, "kitref_nand2_tt_past.json")
+    assert status == 1
+    assert ["embias_kitref_nand2", "tt", "B", "fall", "106.3", "133.9", "1.260", "FAIL"] in [
+        line.split() for line in out.splitlines()]
+    assert out.splitlines()[-1].endswith("out of order: embias_kitref_nand2 tt B fall")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("kitref_nand2_tt_no_b_rise.json", "has no B rise arc"),
+    ("kitref_inv_tt_b_rise.json", "has B rise arcs, which embias_kitref_inv has no path for"),
+])
+def test_unusable_gate_figures_fail(capsys, case, message):
+    status, out = run(capsys, case)
+    assert status == 2
+    assert out.startswith("KITREF ERROR") and message in out

@@ -1,6 +1,7 @@
 import json
 import re
 import shutil
+import subprocess
 from dataclasses import replace
 from pathlib import Path
 
@@ -18,7 +19,8 @@ TT_STANDBY = Corner("tt_standby", "tt", 1.2, 25, {"vbn": -0.4, "vbp": 1.6})
 
 @pytest.fixture
 def lef_folder(tmp_path):
-    for name in ("embias_c2keeper_1", "embias_c2reset_1", "embias_c2plus_1", "embias_ringend", "embias_fill_1"):
+    for name in ("embias_c2keeper_1", "embias_c2reset_1", "embias_c2plus_1", "embias_inv_1", "embias_nand2_1",
+                 "embias_ringend", "embias_fill_1"):
         shutil.copy(CASES / "size_only.lef", tmp_path / f"{name}.lef")
     return tmp_path
 
@@ -171,7 +173,7 @@ def test_plus_input_b_has_rise_tables_only(tmp_path, lef_folder):
     assert text.count("leakage_power ()") == 5
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", sorted(name for name, cell in CELLS.items() if liberty.holds_state(cell)))
 def test_every_state_table_agrees_with_its_function(name):
     assert liberty.state_table(CELLS[name]) in liberty.STATE_TABLES.values()
 
@@ -244,3 +246,144 @@ def test_cell_without_a_model_fails(lef_folder):
     shutil.copy(CASES / "size_only.lef", lef_folder / "embias_nokit_1.lef")
     with pytest.raises(LibertyError, match="embias_nokit_1 has no cell model"):
         liberty.library(TT, ["embias_nokit_1"], FIGURES, lef_folder)
+
+
+# COMBINATIONAL CELLS
+
+GATES = ["embias_inv_1", "embias_nand2_1"]
+
+
+def cell_groups(text):
+    (library,) = libertytables.parse(text)
+    return {group.args[0]: group for group in library.children("cell")}
+
+
+def test_gates_are_the_only_cells_without_a_held_state():
+    assert sorted(name for name, cell in CELLS.items() if not liberty.holds_state(cell)) == GATES
+
+
+def test_gates_read_back_with_a_function_and_no_statetable(tmp_path, lef_folder):
+    text = liberty.library(TT, GATES, FIGURES, lef_folder)
+    library = written(tmp_path, text)
+    groups = cell_groups(text)
+    expected = (("embias_inv_1", "!A", ["A"], 2), ("embias_nand2_1", "!(A&B)", ["A", "B"], 4))
+    for name, function, inputs, states in expected:
+        cell = library.cell(name)
+        assert [pin.name for pin in cell.outputs()] == ["Y"] and "IQ" not in cell.pins
+        assert sorted(pin.name for pin in cell.inputs()) == inputs
+        output = cell.pin("Y")
+        assert output.attributes["function"] == function
+        assert [(arc.related_pins, arc.timing_sense, arc.timing_type) for arc in output.timings] == [
+            ((pin,), "negative_unate", "combinational") for pin in inputs]
+        assert not groups[name].children("statetable")
+        conditions = [group.attributes["when"] for group in groups[name].children("leakage_power")]
+        assert len(conditions) == states and not any("Y" in when for when in conditions)
+    assert "statetable" not in text and "internal_node" not in text
+
+
+def test_gate_tables_and_leakage_come_from_the_figures(tmp_path, lef_folder):
+    text = liberty.library(TT, GATES, FIGURES, lef_folder)
+    output = written(tmp_path, text).cell("embias_nand2_1").pin("Y")
+    data = json.loads((FIGURES / "embias_nand2_1" / "tt.json").read_text())
+    assert output.table("B", "cell_fall").at(0.0966, 0.0234) == pytest.approx(
+        data["arcs"]["B"]["fall"]["delay_ns"][1][1])
+    assert output.table("A", "rise_transition").at(0.0186, 0.001) == pytest.approx(
+        data["arcs"]["A"]["rise"]["transition_ns"][0][0])
+    leakage = {group.attributes["when"]: group.attributes["value"]
+               for group in cell_groups(text)["embias_nand2_1"].children("leakage_power")}
+    assert leakage == {"!A&!B": "49.3000", "!A&B": "68.2000", "A&!B": "43.1000", "A&B": "165.4000"}
+
+
+def test_inverter_input_has_no_passive_power_and_nand_inputs_have_both_edges(tmp_path, lef_folder):
+    library = written(tmp_path, liberty.library(TT, GATES, FIGURES, lef_folder))
+    assert library.cell("embias_inv_1").pin("A").powers == []
+    for pin in ("A", "B"):
+        (passive,) = library.cell("embias_nand2_1").pin(pin).powers
+        assert set(passive.tables) == {"rise_power", "fall_power"}
+
+
+@pytest.mark.parametrize("cell, change, message", [
+    ("embias_nand2_1", drop("passive_energy_pj", "B", "fall"), r"has no passive_energy_pj.B.fall"),
+    ("embias_nand2_1", drop("arcs", "A", "fall"), r"missing: A fall; not in the function: none"),
+    ("embias_inv_1", lambda data: data["leakage_pw"][0].update(state=0),
+     r"are not the legal states of embias_inv_1"),
+    ("embias_inv_1", lambda data: data["arcs"]["A"]["rise"]["delay_ns"].append([0.1, 0.2]),
+     r"arcs.A.rise.delay_ns holds a table of shape \(3, 2\), the grid is \(2, 2\)"),
+])
+def test_missing_or_garbled_gate_figures_fail(tmp_path, lef_folder, cell, change, message):
+    figures = changed_figures(tmp_path, cell, change)
+    with pytest.raises(LibertyError, match=message):
+        liberty.library(TT, [cell], figures, lef_folder)
+
+
+@pytest.mark.parametrize("name", GATES)
+def test_every_function_agrees_with_its_model(name):
+    assert liberty.output_function(CELLS[name]) == liberty.FUNCTIONS[CELLS[name].next_state]
+
+
+@pytest.mark.parametrize("text, inputs, expected", [
+    ("!(A)", ("A",), [1, 0]),
+    ("!(A*B)", ("A", "B"), [1, 1, 1, 0]),
+    ("A + B", ("A", "B"), [0, 1, 1, 1]),
+    ("!A | !B & 0", ("A", "B"), [1, 1, 0, 0]),
+])
+def test_kit_notation_evaluates(text, inputs, expected):
+    found = [liberty.evaluate(text, dict(zip(inputs, vector)), "case") for vector in characterise.vectors(len(inputs))]
+    assert found == expected
+
+
+@pytest.mark.parametrize("text, message", [
+    ("!(A|B)", r"gives 0 for inputs \[0, 1\] and state 0, the function 1"),
+    ("!A", r"gives 0 for inputs \[1, 0\] and state 0, the function 1"),
+    ("!(A&C)", "names C, which is no input"),
+    ("!(A&Y)", "names Y, which is no input"),
+    ("!(A&B", "ends too early"),
+    ("!(A&B))", r"cannot read function '!\(A&B\)\)' past"),
+    ("!(A#B)", "cannot read function"),
+    ("", "ends too early"),
+])
+def test_function_that_contradicts_the_model_or_cannot_be_read_fails(monkeypatch, text, message):
+    monkeypatch.setitem(liberty.FUNCTIONS, characterise.nand, text)
+    with pytest.raises(LibertyError, match=message):
+        liberty.output_function(CELLS["embias_nand2_1"])
+
+
+@pytest.mark.parametrize("name, inputs", [("embias_c2plus_1", r"\[1, 0\]"), ("embias_c2keeper_1", r"\[0, 1\]")])
+def test_held_state_needs_a_statetable_even_with_a_function(monkeypatch, name, inputs):
+    monkeypatch.setitem(liberty.FUNCTIONS, CELLS[name].next_state, "A&B")
+    with pytest.raises(LibertyError, match=f"Q depends on the held state at inputs {inputs}"):
+        liberty.output_function(CELLS[name])
+
+
+def test_gate_without_a_function_string_fails():
+    cell = replace(CELLS["embias_inv_1"], next_state=lambda inputs, state: inputs[0])
+    with pytest.raises(LibertyError, match="no function string"):
+        liberty.output_function(cell)
+
+
+def test_leakage_condition_names_the_output_only_where_a_state_is_held():
+    assert liberty.leakage_condition(CELLS["embias_c2keeper_1"], (1, 0), 1) == "A&!B&Q"
+    assert liberty.leakage_condition(CELLS["embias_nand2_1"], (1, 0), 1) == "A&!B"
+    assert liberty.leakage_condition(CELLS["embias_inv_1"], (1,), 0) == "A"
+
+
+def sta_read(tmp_path, library):
+    assert shutil.which("sta"), "sta (OpenSTA) is not on PATH"
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {library}\nexit\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    return run.returncode, run.stdout + run.stderr
+
+
+def test_opensta_reads_gates_and_c_elements_without_a_warning(tmp_path, lef_folder):
+    path = tmp_path / "embias_tt.lib"
+    path.write_text(liberty.library(TT, ["embias_c2keeper_1", "embias_c2plus_1"] + GATES, FIGURES, lef_folder))
+    status, out = sta_read(tmp_path, path)
+    assert status == 0 and "Warning" not in out and "Error" not in out, out
+
+
+def test_opensta_warns_on_a_function_of_an_unknown_pin(tmp_path, lef_folder):
+    text = liberty.library(TT, GATES, FIGURES, lef_folder)
+    path = tmp_path / "embias_tt.lib"
+    path.write_text(text.replace('function : "!A";', 'function : "!B";'))
+    assert "function references unknown port B" in sta_read(tmp_path, path)[1]

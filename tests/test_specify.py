@@ -3,7 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from embias.models import specify
+from embias.models import libertytables, specify
+from embias.models.characterise import Corner
+from embias.models.liberty import library
 
 CASES = Path(__file__).resolve().parent / "cases"
 LIBERTY = CASES / "specify_tt.lib"
@@ -156,3 +158,22 @@ def test_unusable_input_fails(tmp_path, capsys, liberty, model, message):
     assert out.startswith("SPECIFY ERROR") and message in out
     if target.is_file():
         assert target.read_text() == (CASES / model).read_text()
+
+
+# GATES
+
+def test_gate_models_get_a_path_per_input_to_y(tmp_path):
+    names = ["embias_inv_1", "embias_nand2_1"]
+    for name in names:
+        shutil.copy(CASES / "size_only.lef", tmp_path / f"{name}.lef")
+    path = tmp_path / "embias_tt.lib"
+    path.write_text(library(Corner("tt", "tt", 1.2, 25, {"vbn": 0.0, "vbp": 1.2}), names,
+                            CASES / "figures", tmp_path))
+    tables = libertytables.read(path)
+    specify.check_corner(tables)
+    models = Path(__file__).resolve().parents[1] / "cells"
+    inverter = specify.rewrite((models / "embias_inv_1.v").read_text(), tables, "embias_inv_1.v")
+    # A rises into 15 fF from 50 ps: 66.9 ps at 18.6 ps and 104.0 ps at 96.6 ps, weight 0.403, so 81.8 ps.
+    assert "    (A => Y) = (0.082, 0.074);\n  endspecify\nendmodule" in inverter
+    nand = specify.rewrite((models / "embias_nand2_1.v").read_text(), tables, "embias_nand2_1.v")
+    assert [line.split(" = ")[0].strip() for line in nand.splitlines() if "=>" in line] == ["(A => Y)", "(B => Y)"]

@@ -107,12 +107,24 @@ def c_element_plus(inputs, state):
     return 1 if a and b else state if a else 0
 
 
+def inverter(inputs, state):
+    """Y = !A."""
+    return 1 - inputs[0]
+
+
+def nand(inputs, state):
+    """Y = !(A B)."""
+    return 0 if all(inputs) else 1
+
+
 # Each walk takes every edge that switches Q from every side state that allows it, and every pin's hold edges both ways.
 C_ELEMENT_WALK = ((0, 0), (0, 1), (1, 1), (1, 0), (0, 0), (1, 0), (1, 1), (0, 1), (0, 0))
 RESET_WALK = ((1, 1, 1), (1, 1, 0), (1, 1, 1), (1, 0, 1), (1, 0, 0), (1, 0, 1), (1, 1, 1), (0, 1, 1), (0, 1, 0),
               (0, 1, 1), (1, 1, 1), (0, 1, 1), (0, 0, 1), (1, 0, 1), (1, 1, 1), (1, 0, 1), (0, 0, 1), (0, 1, 1),
               (0, 1, 0))
 PLUS_WALK = ((0, 0), (1, 0), (0, 0), (0, 1), (1, 1), (1, 0), (0, 0), (1, 0), (1, 1), (0, 1))
+INVERTER_WALK = ((0,), (1,), (0,))
+NAND_WALK = ((0, 0), (1, 0), (1, 1), (1, 0), (0, 0), (0, 1), (1, 1), (0, 1), (0, 0))
 
 
 def vectors(width):
@@ -229,6 +241,12 @@ KIT_REFERENCES = {
         "embias_kitref_c2plus", ("A", "B"), "Q", KIT_SUPPLIES, c_element_plus, PLUS_WALK,
         parts=(("nq", "sg13g2_o21ai_1", ("nq", "B", "Q", "A", "VDD", "VSS")),
                ("q", "sg13g2_inv_1", ("Q", "nq", "VDD", "VSS")))),
+    "embias_kitref_inv": CellModel(
+        "embias_kitref_inv", ("A",), "Y", KIT_SUPPLIES, inverter, INVERTER_WALK, held=(),
+        parts=(("y", "sg13g2_inv_1", ("Y", "A", "VDD", "VSS")),)),
+    "embias_kitref_nand2": CellModel(
+        "embias_kitref_nand2", ("A", "B"), "Y", KIT_SUPPLIES, nand, NAND_WALK, held=(),
+        parts=(("y", "sg13g2_nand2_1", ("Y", "A", "B", "VDD", "VSS")),)),
 }
 KIT_REFERENCE_CORNERS = ("tt", "ss")
 
@@ -240,6 +258,10 @@ CELLS["embias_c2reset_1"] = CellModel("embias_c2reset_1", ("A", "B", "RN"), "Q",
                                       reference="embias_kitref_c2reset")
 CELLS["embias_c2plus_1"] = CellModel("embias_c2plus_1", ("A", "B"), "Q", BODIES, c_element_plus, PLUS_WALK,
                                      reference="embias_kitref_c2plus")
+CELLS["embias_inv_1"] = CellModel("embias_inv_1", ("A",), "Y", BODIES, inverter, INVERTER_WALK, held=(),
+                                  reference="embias_kitref_inv")
+CELLS["embias_nand2_1"] = CellModel("embias_nand2_1", ("A", "B"), "Y", BODIES, nand, NAND_WALK, held=(),
+                                    reference="embias_kitref_nand2")
 
 
 def model(name):
@@ -599,6 +621,7 @@ def assemble(cell, corner, slews, loads, transient_rows, leakage_rows):
         raise CharacteriseError(f"{cell.name} at {corner.name}: the arcs differ from those of the function "
                                 f"(missing: {arc_names(cell, missing) or 'none'}; "
                                 f"not in the function: {arc_names(cell, foreign) or 'none'})")
+    holds = hold_edges(cell.next_state, cell.inputs)
     for pin in cell.inputs:
         for out_edge in ("rise", "fall"):
             sides = arcs.get(pin, {}).get(out_edge)
@@ -624,6 +647,9 @@ def assemble(cell, corner, slews, loads, transient_rows, leakage_rows):
             result["capacitance_pf"].setdefault(pin, {})[edge] = {
                 "mean": round(float(np.mean(capacitances)), 8),
                 "range": [round(min(capacitances), 8), round(max(capacitances), 8)]}
+            # Only an edge that leaves the output where it is has passive energy. An inverter's input has none.
+            if (pin, edge) not in holds:
+                continue
             per_slew = passive.get(pin, {}).get(edge, {})
             if sorted(per_slew) != list(range(len(slews))):
                 raise CharacteriseError(f"{cell.name} at {corner.name}: hold edges of {pin} miss some slews")

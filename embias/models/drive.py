@@ -16,7 +16,10 @@ EDGES = {"rise": "rise_transition", "fall": "fall_transition"}
 # keeper, and the plus cell in sg13g2_inv_1's widths, so both are held to the same spread.
 DRIVE_CELLS = ("embias_c2keeper_1", "embias_c2sutherland_1", "embias_c2vanberkel_1", "embias_c2reset_1",
                "embias_c2plus_1")
-LEFT_OUT = {}     # cell: the reason it is not held to the spread
+LEFT_OUT = {      # cell: the reason it is not held to the spread
+    "embias_inv_1": "a combinational gate with output Y, compared with sg13g2_inv_1 rather than with the C2 slices",
+    "embias_nand2_1": "a combinational gate with output Y, compared with sg13g2_nand2_1 rather than with the C2 slices",
+}
 
 
 class DriveError(Exception):

@@ -18,7 +18,8 @@ KIT_LIBERTY = {
 LIMIT = 0.25
 # The limit alone misses an exchange of two edges whose paths are less than 1.29 times apart (the plus reference's
 # A, the resettable reference's RN). Where a pin's hand paths differ by more than this share, the simulated edges
-# must also come in the hand's order.
+# must also come in the hand's order. The inverter's two paths at ss are only 1.09 times apart, under the share,
+# and an exchange of its edges there passes at most 9 percent off.
 ORDER_SHARE = 0.10
 VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 
@@ -41,15 +42,15 @@ class Stage:
 @dataclass(frozen=True)
 class Reference:
     cell: str
-    feedback: tuple     # kit cell and pin that Q drives besides the load
-    paths: dict         # (pin, edge of Q): stages from the input to Q
+    paths: dict             # (pin, edge of the output): stages from the input to the output
+    feedback: tuple = ()    # kit cell and pin that the output drives besides the load, if any
 
     @property
     def arcs(self):
         return tuple(self.paths)
 
 
-O21AI, INV, A21O, AND2 = "sg13g2_o21ai_1", "sg13g2_inv_1", "sg13g2_a21o_1", "sg13g2_and2_1"
+O21AI, INV, A21O, AND2, NAND2 = "sg13g2_o21ai_1", "sg13g2_inv_1", "sg13g2_a21o_1", "sg13g2_and2_1", "sg13g2_nand2_1"
 
 # C2: Q rises through the AND term of the a21o while h is still low (when "!B1"). Q falls only once nh has
 # risen and h has fallen, through the a21o B1 arc with A1 and A2 both low (when "(!A1 * !A2)"). The o21ai
@@ -78,10 +79,16 @@ PLUS_PATHS = {
     ("B", "rise"): (Stage(O21AI, "A1", "Y", "fall"), Stage(INV, "A", "Y", "rise")),
 }
 
+# Gates: one kit cell each, whose output drives the load alone. The kit gives each of their arcs one timing group.
+INV_PATHS = {("A", edge): (Stage(INV, "A", "Y", edge),) for edge in ("rise", "fall")}
+NAND2_PATHS = {(pin, edge): (Stage(NAND2, pin, "Y", edge),) for pin in ("A", "B") for edge in ("rise", "fall")}
+
 REFERENCES = {
-    "embias_kitref_c2": Reference("embias_kitref_c2", (O21AI, "B1"), C2_PATHS),
-    "embias_kitref_c2reset": Reference("embias_kitref_c2reset", (O21AI, "B1"), RESET_PATHS),
-    "embias_kitref_c2plus": Reference("embias_kitref_c2plus", (O21AI, "A2"), PLUS_PATHS),
+    "embias_kitref_c2": Reference("embias_kitref_c2", C2_PATHS, (O21AI, "B1")),
+    "embias_kitref_c2reset": Reference("embias_kitref_c2reset", RESET_PATHS, (O21AI, "B1")),
+    "embias_kitref_c2plus": Reference("embias_kitref_c2plus", PLUS_PATHS, (O21AI, "A2")),
+    "embias_kitref_inv": Reference("embias_kitref_inv", INV_PATHS),
+    "embias_kitref_nand2": Reference("embias_kitref_nand2", NAND2_PATHS),
 }
 
 
@@ -123,8 +130,10 @@ def hand_delays(library, chosen, transition=TRANSITION_NS, load=LOAD_PF):
             if number + 1 < len(stages):
                 following = stages[number + 1]
                 stage_load = library.cell(following.cell).pin(following.input).capacitance(stage.edge)
-            else:
+            elif chosen.feedback:
                 stage_load = load + library.cell(chosen.feedback[0]).pin(chosen.feedback[1]).capacitance(stage.edge)
+            else:
+                stage_load = load
             output = library.cell(stage.cell).pin(stage.output)
             delay = output.table(stage.input, f"cell_{stage.edge}", stage.when).at(slope, stage_load)
             slope_out = output.table(stage.input, f"{stage.edge}_transition", stage.when).at(slope, stage_load)

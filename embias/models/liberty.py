@@ -20,6 +20,13 @@ STATE_TABLES = {
 }
 LEVELS = {"L": (0,), "H": (1,), "-": (0, 1)}
 
+# Output functions of the combinational cells over the model's inputs.
+FUNCTIONS = {
+    characterise.inverter: "!A",
+    characterise.nand: "!(A&B)",
+}
+FUNCTION_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01!&*|+()])")
+
 
 def numbers(values, digits=6):
     return ", ".join(f"{value:.{digits}g}" for value in values)
@@ -50,10 +57,24 @@ def area_from_lef(path):
     return float(match.group(1)) * float(match.group(2))
 
 
-def condition(inputs, vector, output, state):
+def condition(inputs, vector, output=None, state=None):
     terms = [pin if level else f"!{pin}" for pin, level in zip(inputs, vector)]
-    terms.append(output if state else f"!{output}")
+    if output is not None:
+        terms.append(output if state else f"!{output}")
     return "&".join(terms)
+
+
+def holds_state(cell):
+    """Whether some input vector leaves the output where it was, either way."""
+    return any(cell.next_state(vector, 0) != cell.next_state(vector, 1)
+               for vector in characterise.vectors(len(cell.inputs)))
+
+
+def leakage_condition(cell, vector, state):
+    """The when of one leakage state: over the inputs and the output of a cell that holds a state, else the inputs."""
+    if holds_state(cell):
+        return condition(cell.inputs, vector, cell.output, state)
+    return condition(cell.inputs, vector)
 
 
 def pg_pins():
@@ -88,8 +109,84 @@ def state_table(cell):
     return text
 
 
+# FUNCTION
+
+def evaluate(text, levels, where):
+    """Level of a Liberty function: ! for not, & or * for and, | or + for or, over the pins in levels."""
+    tokens, position, end = [], 0, len(text.rstrip())
+    while position < end:
+        match = FUNCTION_TOKEN.match(text, position)
+        if not match:
+            raise LibertyError(f"{where}: cannot read function {text!r} at {text[position:].strip()!r}")
+        tokens.append(match.group(1))
+        position = match.end()
+    position = 0
+
+    def take():
+        nonlocal position
+        if position >= len(tokens):
+            raise LibertyError(f"{where}: function {text!r} ends too early")
+        position += 1
+        return tokens[position - 1]
+
+    def either():
+        nonlocal position
+        value = both()
+        while position < len(tokens) and tokens[position] in ("|", "+"):
+            position += 1
+            value |= both()
+        return value
+
+    def both():
+        nonlocal position
+        value = single()
+        while position < len(tokens) and tokens[position] in ("&", "*"):
+            position += 1
+            value &= single()
+        return value
+
+    def single():
+        token = take()
+        if token == "!":
+            return 1 - single()
+        if token == "(":
+            value = either()
+            if take() != ")":
+                raise LibertyError(f"{where}: function {text!r} has an unclosed bracket")
+            return value
+        if token in ("0", "1"):
+            return int(token)
+        if token not in levels:
+            raise LibertyError(f"{where}: function {text!r} names {token}, which is no input")
+        return levels[token]
+
+    value = either()
+    if position != len(tokens):
+        raise LibertyError(f"{where}: cannot read function {text!r} past {' '.join(tokens[:position])!r}")
+    return value
+
+
+def output_function(cell):
+    """The function of a combinational output, checked against the next-state function on every vector and state."""
+    for vector in characterise.vectors(len(cell.inputs)):
+        if cell.next_state(vector, 0) != cell.next_state(vector, 1):
+            raise LibertyError(f"{cell.name}: {cell.output} depends on the held state at inputs {list(vector)}, "
+                               "which a function without a statetable cannot describe")
+    if cell.next_state not in FUNCTIONS:
+        raise LibertyError(f"{cell.name}: no function string for its function")
+    text = FUNCTIONS[cell.next_state]
+    for vector in characterise.vectors(len(cell.inputs)):
+        value = evaluate(text, dict(zip(cell.inputs, vector)), cell.name)
+        for state in (0, 1):
+            expected = cell.next_state(vector, state)
+            if value != expected:
+                raise LibertyError(f"{cell.name}: function {text!r} gives {value} for inputs {list(vector)} "
+                                   f"and state {state}, the function {expected}")
+    return text
+
+
 def timing_sense(cell, pin):
-    """Positive where every arc of the pin moves Q the way the pin moved, negative where every arc turns it."""
+    """Positive where every arc of the pin moves the output the way the pin moved, negative where every arc turns it."""
     column = cell.inputs.index(pin)
     same = {(side[0][column] == 0) == (edge == "rise") for name, edge, side in cell.arcs() if name == pin}
     if not same:
@@ -114,7 +211,7 @@ def checked_table(values, shape, where):
     return values
 
 
-def c_element(cell, area, figures, where):
+def logic_cell(cell, area, figures, where):
     slews, loads = figure(figures, where, "slews_ns"), figure(figures, where, "loads_pf")
     grid = (len(slews), len(loads))
 
@@ -131,17 +228,22 @@ def c_element(cell, area, figures, where):
     if states != sorted(cell.legal_states()):
         raise LibertyError(f"{where}: leakage states {states} are not the legal states of {cell.name}")
 
+    sequential = holds_state(cell)
+    function = "IQ" if sequential else output_function(cell)
+
     lines = [f"  cell ({cell.name}) {{", f"    area : {area:.4f};",
              f"    cell_leakage_power : {sum(r['power_pw'] for r in leakage) / len(leakage):.4f};"]
     lines += pg_pins()
     for row in leakage:
         lines += ["    leakage_power () {",
-                  f'      when : "{condition(cell.inputs, row["inputs"], cell.output, row["state"])}";',
+                  f'      when : "{leakage_condition(cell, row["inputs"], row["state"])}";',
                   f"      value : {row['power_pw']:.4f};", "    }"]
-    lines += [f'    statetable ("{" ".join(cell.inputs)}", "IQ") {{', f'      table : "{state_table(cell)}";', "    }",
-              "    pin (IQ) {", '      direction : "internal";', '      internal_node : "IQ";', "    }"]
+    if sequential:
+        lines += [f'    statetable ("{" ".join(cell.inputs)}", "IQ") {{', f'      table : "{state_table(cell)}";',
+                  "    }", "    pin (IQ) {", '      direction : "internal";', '      internal_node : "IQ";', "    }"]
 
     # INPUTS
+    holds = characterise.hold_edges(cell.next_state, cell.inputs)
     for pin in cell.inputs:
         rise = figure(figures, where, "capacitance_pf", pin, "rise")
         fall = figure(figures, where, "capacitance_pf", pin, "fall")
@@ -152,16 +254,20 @@ def c_element(cell, area, figures, where):
                   f"      rise_capacitance : {rise['mean']:.6f};",
                   f"      rise_capacitance_range ({rise['range'][0]:.6f}, {rise['range'][1]:.6f});",
                   f"      fall_capacitance : {fall['mean']:.6f};",
-                  f"      fall_capacitance_range ({fall['range'][0]:.6f}, {fall['range'][1]:.6f});",
-                  "      internal_power () {"]
-        for edge in ("rise", "fall"):
-            passive = figure(figures, where, "passive_energy_pj", pin, edge)
-            lines += table(f"{edge}_power", "embias_passive", slews, None,
-                           checked_table(passive, (len(slews),), f"{where} passive_energy_pj.{pin}.{edge}"), 8)
-        lines += ["      }", "    }"]
+                  f"      fall_capacitance_range ({fall['range'][0]:.6f}, {fall['range'][1]:.6f});"]
+        # An input edge that always moves the output has its energy in the output's tables instead.
+        edges = [edge for edge in ("rise", "fall") if (pin, edge) in holds]
+        if edges:
+            lines.append("      internal_power () {")
+            for edge in edges:
+                passive = figure(figures, where, "passive_energy_pj", pin, edge)
+                lines += table(f"{edge}_power", "embias_passive", slews, None,
+                               checked_table(passive, (len(slews),), f"{where} passive_energy_pj.{pin}.{edge}"), 8)
+            lines.append("      }")
+        lines.append("    }")
 
     # OUTPUT
-    lines += [f"    pin ({cell.output}) {{", '      direction : "output";', '      function : "IQ";',
+    lines += [f"    pin ({cell.output}) {{", '      direction : "output";', f'      function : "{function}";',
               '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
               f"      max_capacitance : {loads[-1]:g};"]
     for pin in cell.inputs:
@@ -239,7 +345,7 @@ def library(corner, cells, figures_folder, lef_folder):
         if abs(figures["vdd"] - corner.vdd) > 1e-9 or abs(figures["bias"]["VBN"] - vbn) > 1e-9 \
                 or abs(figures["bias"]["VBP"] - vbp) > 1e-9:
             raise LibertyError(f"{path} was run at other supplies than corner {corner.name} now sets")
-        lines += c_element(characterise.CELLS[name], area, figures, path)
+        lines += logic_cell(characterise.CELLS[name], area, figures, path)
     lines += ["}", ""]
     return "\n".join(lines)
 
