@@ -46,7 +46,8 @@ def test_deck_holds_every_state_at_both_biases_and_the_references_at_the_rails()
     assert text.count(" embias_c2keeper_1\n") == 12
     assert text.count(" sg13g2_a21o_1\n") == 6 + 10
     assert text.count(" sg13g2_and2_1\n") == 10
-    assert text.count(" sg13g2_inv_1\n") == 6 + 10 + 5
+    assert text.count(" sg13g2_inv_1\n") == 6 + 10 + 5 + 2
+    assert text.count(" sg13g2_nand2_1\n") == 4
     assert "_standby_" not in "".join(line for line in text.splitlines() if "kitref" in line)
     assert "Xjw_c2keeper_1_standby_a1b0q1 vbn_c2keeper_1_standby_a1b0q1 jw_c2keeper_1_standby_a1b0q1 dpwdnw" in text
     assert "Vvbn_c2keeper_1_standby_a0b0q0 vbn_c2keeper_1_standby_a0b0q0 0 {vrbn}" in text
@@ -241,6 +242,34 @@ def test_post_command_without_run_folder_fails(monkeypatch, capsys):
 
 
 def test_references_have_no_bodies_of_their_own():
-    assert [kit.short for kit in REFERENCES] == ["kitref_c2", "kitref_c2reset", "kitref_c2plus"]
-    assert [kit.supplies for kit in REFERENCES] == [("VDD", "VSS")] * 3
-    assert [len(kit.states) for kit in REFERENCES] == [6, 10, 5]
+    assert [kit.short for kit in REFERENCES] == ["kitref_c2", "kitref_c2reset", "kitref_c2plus", "kitref_inv",
+                                                 "kitref_nand2"]
+    assert [kit.supplies for kit in REFERENCES] == [("VDD", "VSS")] * 5
+    assert [len(kit.states) for kit in REFERENCES] == [6, 10, 5, 2, 4]
+
+
+# GATES
+
+NAND2, INVERTER = LEAVES["embias_nand2_1"], LEAVES["embias_inv_1"]
+
+
+def test_gate_states_are_named_by_their_output():
+    assert [leakage.state_name(NAND2, vector, state) for vector, state in NAND2.states] == [
+        "a0b0y1", "a0b1y1", "a1b0y1", "a1b1y0"]
+    assert [leakage.state_name(INVERTER, vector, state) for vector, state in INVERTER.states] == ["a0y1", "a1y0"]
+
+
+def test_gate_deck_sets_the_output_and_no_inner_node():
+    text = leakage.bench_deck([NAND2], {NAND2.name: FIGURES})
+    assert text.count(" embias_nand2_1\n") == 8
+    assert ".nodeset v(y_nand2_1_standby_a1b1y0)={0*vdd}" in text
+    assert not [line for line in text.splitlines() if line.startswith(".nodeset v(xnand2_1")]
+    assert "Xy_kitref_nand2_rail_a1b0y1 y_kitref_nand2_rail_a1b0y1 a_kitref_nand2_rail_a1b0y1" in text
+
+
+def test_gate_in_the_wrong_state_fails():
+    vectors = operating_point(NAND2, RAIL, (1, 1), 0, {"VDD": 100.0}, output=1.2 * 0.11)
+    with pytest.raises(LeakageError, match="Y settled at 0.132 V"):
+        leakage.measure_instance(vectors, NAND2, RAIL, (1, 1), 0, FIGURES)
+    vectors = operating_point(NAND2, RAIL, (1, 1), 0, {"VDD": 100.0}, output=1.2 * 0.09)
+    assert leakage.measure_instance(vectors, NAND2, RAIL, (1, 1), 0, FIGURES)["state"] == "a1b1y0"

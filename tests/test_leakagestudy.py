@@ -68,6 +68,36 @@ def test_bench_without_the_state_fails():
         leakagestudy.compare(bench(166.0, 138.0, state="a0b0q0"), LIBRARIES)
 
 
+# SECOND SIMULATION OF A GATE
+
+NAND2_LIBRARIES = {RAIL: CASES / "leakage_nand2_tt.lib", STANDBY: CASES / "leakage_nand2_tt_standby.lib"}
+
+
+def gate_bench(rail_pw, standby_pw):
+    return {"nand2_1": {"states": [
+        {"bias": RAIL, "state": "a1b1y0", "power_pw": rail_pw, "junction_pw": 4.0},
+        {"bias": STANDBY, "state": "a1b1y0", "power_pw": standby_pw, "junction_pw": 6.0},
+    ]}}
+
+
+def test_gate_state_is_found_by_its_inputs_alone():
+    holds, lines = leakagestudy.compare(gate_bench(169.0, 126.0), NAND2_LIBRARIES, "embias_nand2_1", ((1, 1), 0))
+    assert holds
+    assert lines[0].startswith("embias_nand2_1 a1b1y0 rail: bench 165.0000 pW without junctions, Liberty 165.0000 pW")
+
+
+@pytest.mark.parametrize("rail_pw", [4.0 + 165.0 * 1.051, 4.0 + 165.0 * 0.949])
+def test_gate_just_past_the_share_fails(rail_pw):
+    holds, lines = leakagestudy.compare(gate_bench(rail_pw, 126.0), NAND2_LIBRARIES, "embias_nand2_1", ((1, 1), 0))
+    assert not holds and "past 5%" in lines[0]
+
+
+def test_gate_leakage_listed_with_its_output_is_not_found():
+    libraries = {RAIL: CASES / "leakage_nand2_output_when.lib"}
+    with pytest.raises(LeakageError, match='0 leakage_power groups when "A&B"'):
+        leakagestudy.compare(gate_bench(169.0, 126.0), libraries, "embias_nand2_1", ((1, 1), 0))
+
+
 # SECOND SIMULATION AGAINST THE ISOLBOX MODEL
 
 def junction_bench(shares):
@@ -149,7 +179,7 @@ def test_netlists_name_every_kit_cell_of_the_references_once(tmp_path):
     leaf = leakage.LEAVES["embias_c2reset_1"]
     names = [path.name for path in leakagestudy.netlists([leaf], tmp_path)]
     assert names == ["embias_c2reset_1.spice", "sg13g2_o21ai_1.spice", "sg13g2_inv_1.spice", "sg13g2_a21o_1.spice",
-                     "sg13g2_and2_1.spice"]
+                     "sg13g2_and2_1.spice", "sg13g2_nand2_1.spice"]
     assert [path.name for path in leakagestudy.netlists([leaf], tmp_path, reference=False)] == ["embias_c2reset_1.spice"]
 
 

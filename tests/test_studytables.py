@@ -56,21 +56,25 @@ def leaf(rail, standby=None):
 def results():
     return {"c2keeper_1": leaf(180.0, 108.0), "c2plus_1": leaf(120.0, 60.0), "c2reset_1": leaf(200.0, 120.0),
             "c2sutherland_1": leaf(120.0, 60.0), "ringend": dict(leaf(1.0, 1.4), ratio_devices=None),
-            "kitref_c2": leaf(270.0), "kitref_c2reset": leaf(400.0), "kitref_c2plus": leaf(150.0)}
+            "inv_1": leaf(40.0, 30.0), "nand2_1": leaf(88.0, 60.0), "kitref_c2": leaf(270.0),
+            "kitref_c2reset": leaf(400.0), "kitref_c2plus": leaf(150.0), "kitref_inv": leaf(60.0),
+            "kitref_nand2": leaf(80.0)}
 
 
 def test_leakage_table_puts_each_leaf_beside_its_own_reference():
     lines = studytables.leakage_table({"tt": {"results": results()}}).splitlines()[3:-1]
     assert [line.split()[0] for line in lines] == ["c2keeper_1", "c2sutherland_1", "ringend", "kit", "c2reset_1",
-                                                   "resettable", "c2plus_1", "plus"]
-    # Rails over the own reference: 180 over 270, 120 over 270, 200 over 400 and 120 over 150.
-    assert [lines[k].split()[-1] for k in (0, 1, 4, 6)] == ["0.67", "0.44", "0.50", "0.80"]
+                                                   "resettable", "c2plus_1", "plus", "inv_1", "sg13g2_inv_1",
+                                                   "nand2_1", "sg13g2_nand2_1"]
+    # Rails over the own reference: 180 over 270, 120 over 270, 200 over 400, 120 over 150, 40 over 60, 88 over 80.
+    assert [lines[k].split()[-1] for k in (0, 1, 4, 6, 8, 10)] == ["0.67", "0.44", "0.50", "0.80", "0.67", "1.10"]
     assert lines[2].split()[-1] == "0.0%"
     assert lines[3].startswith("kit reference ") and lines[5].startswith("resettable kit reference ")
 
 
-def test_leakage_table_without_a_reference_fails():
+@pytest.mark.parametrize("reference", ["kitref_c2plus", "kitref_nand2"])
+def test_leakage_table_without_a_reference_fails(reference):
     figures = results()
-    del figures["kitref_c2plus"]
-    with pytest.raises(LeakageError, match="no kitref_c2plus"):
+    del figures[reference]
+    with pytest.raises(LeakageError, match=f"no {reference}"):
         studytables.leakage_table({"tt": {"results": figures}})

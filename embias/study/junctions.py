@@ -11,7 +11,7 @@ from embias.layout import rules
 ROOT = Path(__file__).resolve().parents[2]
 GDS = ROOT / "build" / "gds"
 LEAF_NAMES = ("embias_ringend", "embias_c2sutherland_1", "embias_c2vanberkel_1", "embias_c2keeper_1",
-              "embias_c2reset_1", "embias_c2plus_1", "embias_fill_1")
+              "embias_c2reset_1", "embias_c2plus_1", "embias_inv_1", "embias_nand2_1", "embias_fill_1")
 
 # Drawn side of a leaf that closes its row. Every other leaf abuts on both sides. The ring-end is
 # mirrored at the right end of a row, so its drawn left side is always the outer one.

@@ -58,7 +58,7 @@ class Leaf:
 def state_name(leaf, vector, state):
     if state is None:
         return "static"
-    return "".join(f"{pin.lower()}{level}" for pin, level in zip(leaf.inputs, vector)) + f"q{state}"
+    return "".join(f"{pin.lower()}{level}" for pin, level in zip(leaf.inputs, vector)) + f"{leaf.output.lower()}{state}"
 
 
 def _from_model(model):

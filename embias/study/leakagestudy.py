@@ -7,7 +7,7 @@ from pathlib import Path
 
 from embias.models import characterise, libertytables, spiceraw
 from embias.study import leakage, stress
-from embias.models.liberty import condition
+from embias.models.liberty import leakage_condition
 from embias.study.leakage import LeakageError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -176,7 +176,7 @@ def compare(bench, libraries, leaf=COMPARISON_LEAF, state=COMPARISON_STATE, shar
     cell = leakage.LEAVES[leaf]
     vector, held = state
     name = leakage.state_name(cell, vector, held)
-    when = condition(cell.inputs, vector, cell.output, held)
+    when = leakage_condition(characterise.model(leaf), vector, held)
     lines, holds = [], True
     for bias, library in libraries.items():
         rows = [row for row in bench[cell.short]["states"] if row["bias"] == bias and row["state"] == name]
