@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 from pathlib import Path
@@ -106,3 +107,41 @@ def test_cell_with_other_inputs_than_its_reference_fails(library):
     kit = read_characterised(CASES / "kitref_nand2_tt.json")
     with pytest.raises(LibertyError, match="embias_inv_1 has inputs A, its kit reference A, B"):
         celltables.summary(library, kit, ["embias_inv_1"], "tt")
+
+
+# KIT ROW
+
+def test_kit_row_takes_capacitance_and_transition_from_the_figures(library):
+    path = CASES / "kitref_inv_tt_full.json"
+    capacitance, transition = celltables.kit_pins(path, ("A",))
+    # The kit's typ Liberty gives sg13g2_inv_1 A 2.92 fF rising and 2.82 fF falling.
+    assert capacitance == ["3.09 / 3.09"]
+    assert transition == "68 / 51"
+    lines = celltables.summary(library, read_characterised(path), ["embias_inv_1"], "tt",
+                               (capacitance, transition)).splitlines()
+    assert lines[6].split() == ["sg13g2_inv_1", "3.09", "/", "3.09", "72", "/", "63", "68", "/", "51", "1.00"]
+
+
+def test_kit_row_without_capacitance_fails(tmp_path):
+    data = json.loads((CASES / "kitref_inv_tt_full.json").read_text())
+    del data["capacitance_pf"]["A"]["fall"]
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(LibertyError, match="no pin capacitance or transition"):
+        celltables.kit_pins(path, ("A",))
+
+
+def test_kit_row_with_a_short_transition_table_fails(tmp_path):
+    data = json.loads((CASES / "kitref_inv_tt_full.json").read_text())
+    data["arcs"]["A"]["rise"]["transition_ns"].pop()
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(LibertyError):
+        celltables.kit_pins(path, ("A",))
+
+
+def test_kit_row_of_a_garbled_file_fails(tmp_path):
+    path = tmp_path / "tt.json"
+    path.write_text("{\"capacitance_pf\": ")
+    with pytest.raises(LibertyError, match="no pin capacitance or transition"):
+        celltables.kit_pins(path, ("A",))
