@@ -1,4 +1,4 @@
-// Test block of completion trees, a reset chain and a plus stage, written by embias/block/netlist.py.
+// Test block of completion trees, a reset chain, a plus stage and a self-timed ring, written by embias/block/netlist.py.
 module embias_block (
   sutherland_in0,
   sutherland_in1,
@@ -27,7 +27,9 @@ module embias_block (
   reset_n,
   done,
   plus_in,
-  plus_out
+  plus_out,
+  ring_enable,
+  ring_out
 );
 
   input sutherland_in0;
@@ -58,6 +60,8 @@ module embias_block (
   output done;
   input plus_in;
   output plus_out;
+  input ring_enable;
+  output ring_out;
 
   wire sutherland_join_0_0;
   wire sutherland_join_0_1;
@@ -81,6 +85,21 @@ module embias_block (
   wire keeper_join_1_1;
   wire keeper_done;
   wire reset_join_0;
+  wire ring_request;
+  wire ring_stage_1;
+  wire ring_ack_0;
+  wire ring_stage_0;
+  wire ring_stage_2;
+  wire ring_ack_1;
+  wire ring_stage_3;
+  wire ring_ack_2;
+  wire ring_stage_4;
+  wire ring_ack_3;
+  wire ring_stage_5;
+  wire ring_ack_4;
+  wire ring_stage_6;
+  wire ring_ack_5;
+  wire ring_ack_6;
 
   embias_c2sutherland_1 sutherland_tree_0_0 (.A(sutherland_in0), .B(sutherland_in1), .Q(sutherland_join_0_0));
   embias_c2sutherland_1 sutherland_tree_0_1 (.A(sutherland_in2), .B(sutherland_in3), .Q(sutherland_join_0_1));
@@ -106,4 +125,20 @@ module embias_block (
   embias_c2reset_1 reset_chain_0 (.A(sutherland_done), .B(vanberkel_done), .RN(reset_n), .Q(reset_join_0));
   embias_c2reset_1 reset_chain_1 (.A(reset_join_0), .B(keeper_done), .RN(reset_n), .Q(done));
   embias_c2plus_1 plus_stage (.A(done), .B(plus_in), .Q(plus_out));
+  embias_nand2_1 ring_nand (.A(ring_enable), .B(ring_out), .Y(ring_request));
+  embias_inv_1 ring_inverter_0 (.A(ring_stage_1), .Y(ring_ack_0));
+  embias_c2keeper_1 ring_c2_0 (.A(ring_request), .B(ring_ack_0), .Q(ring_stage_0));
+  embias_inv_1 ring_inverter_1 (.A(ring_stage_2), .Y(ring_ack_1));
+  embias_c2keeper_1 ring_c2_1 (.A(ring_stage_0), .B(ring_ack_1), .Q(ring_stage_1));
+  embias_inv_1 ring_inverter_2 (.A(ring_stage_3), .Y(ring_ack_2));
+  embias_c2keeper_1 ring_c2_2 (.A(ring_stage_1), .B(ring_ack_2), .Q(ring_stage_2));
+  embias_inv_1 ring_inverter_3 (.A(ring_stage_4), .Y(ring_ack_3));
+  embias_c2keeper_1 ring_c2_3 (.A(ring_stage_2), .B(ring_ack_3), .Q(ring_stage_3));
+  embias_inv_1 ring_inverter_4 (.A(ring_stage_5), .Y(ring_ack_4));
+  embias_c2keeper_1 ring_c2_4 (.A(ring_stage_3), .B(ring_ack_4), .Q(ring_stage_4));
+  embias_inv_1 ring_inverter_5 (.A(ring_stage_6), .Y(ring_ack_5));
+  embias_c2keeper_1 ring_c2_5 (.A(ring_stage_4), .B(ring_ack_5), .Q(ring_stage_5));
+  embias_inv_1 ring_inverter_6 (.A(ring_out), .Y(ring_ack_6));
+  embias_c2keeper_1 ring_c2_6 (.A(ring_stage_5), .B(ring_ack_6), .Q(ring_stage_6));
+  embias_c2keeper_1 ring_c2_7 (.A(ring_stage_6), .B(ring_stage_0), .Q(ring_out));
 endmodule

@@ -282,7 +282,10 @@ and raised three cases.
        deadlocks from uniform start states.
      - Stage 0 takes NAND2(EN, c[N-1]) as request, the last stage takes c[0]
        uninverted as acknowledge, and every other acknowledge is inverted.
-     - The inverter, the NAND2 and the ring are not built yet. Open rows
-       ``project:cell:embias_inv_1``, ``project:cell:embias_nand2_1`` and
-       ``project:block:ring``.
+     - Runs now. The routed block holds an eight-stage ring, and
+       ``make ring-check`` searches every order of gate delays from all 256
+       start states. The ring settles with EN low and never stops with EN
+       high. The form with the NAND2 on an acknowledge deadlocks from 4 of
+       the 256 start states (both uniform and both alternating), not the 9
+       that the review reports (see the routed block note, section Ring).
 

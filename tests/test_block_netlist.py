@@ -1,17 +1,17 @@
 import shutil
 import subprocess
+from collections import Counter
 from pathlib import Path
 
 import pytest
 
 from embias.block import netlist as blocknet
-from embias.block.netlist import DONE, PLUS_IN, PLUS_OUT, RESET, BlockError
+from embias.block.netlist import DONE, ENABLE, PLUS_IN, PLUS_OUT, RESET, RING_OUT, BlockError
 from embias.models import characterise
 from embias.models.characterise import CELLS, CellModel
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-MODELS = sorted((ROOT / "cells").glob("embias_c2*.v"))
 
 
 @pytest.fixture(scope="module")
@@ -28,11 +28,19 @@ def outputs(netlist):
     return [port for port, direction in netlist.ports.items() if direction == "output"]
 
 
+def models(netlist):
+    return [ROOT / "cells" / f"{master}.v" for master in netlist.counts()]
+
+
+def outside_ring(netlist):
+    return Counter(instance.master for instance in netlist.instances if not instance.name.startswith("ring_"))
+
+
 # STIMULUS
 
 def sequence(inputs):
     """Input vectors: reset held low, then every input left low and left high last, raised in both orders."""
-    level = dict.fromkeys([*inputs, RESET, PLUS_IN], 0)
+    level = dict.fromkeys([*inputs, RESET, PLUS_IN, ENABLE], 0)
     steps = []
 
     def apply(port, value):
@@ -89,12 +97,19 @@ def evaluate(netlist, steps, sensed=(DONE, PLUS_OUT)):
 
 def test_trees_take_every_symmetric_slice(block):
     trees = [name for name, cell in CELLS.items() if cell.next_state is characterise.c_element]
-    counts = block.counts()
+    counts = outside_ring(block)
     assert len(trees) >= 3
     assert all(counts[name] == 7 for name in trees)
     assert counts["embias_c2reset_1"] == len(trees) - 1
     assert counts["embias_c2plus_1"] == 1
     assert len(tree_inputs(block)) == 8 * len(trees)
+
+
+def test_ring_joins_the_block(block):
+    ring = block.counts() - outside_ring(block)
+    assert ring == {blocknet.RING_CELL: 8, blocknet.NAND_CELL: 1, blocknet.INVERTER_CELL: 7}
+    assert len(block.instances) == 40
+    assert block.ports[ENABLE] == "input" and block.ports[RING_OUT] == "output"
 
 
 def test_done_is_a_completion_over_every_input(block):
@@ -107,6 +122,12 @@ def test_done_is_a_completion_over_every_input(block):
     assert all(result[DONE] == 0 for vector, result in zip(steps, found) if not vector[RESET])
     rises = sum(1 for before, after in zip(found, found[1:]) if after[DONE] > before[DONE])
     assert rises == 2 * len(inputs) + 1
+
+
+def test_ring_rests_high_with_enable_low(block):
+    steps = sequence(tree_inputs(block))
+    assert all(vector[ENABLE] == 0 for vector in steps)
+    assert all(result[RING_OUT] == 1 for result in evaluate(block, steps, (RING_OUT,)))
 
 
 def test_plus_out_takes_every_arc(block):
@@ -127,7 +148,7 @@ def test_new_symmetric_slice_joins(monkeypatch):
                       characterise.C_ELEMENT_WALK)
     monkeypatch.setitem(CELLS, extra.name, extra)
     netlist = blocknet.block()
-    assert netlist.counts()[extra.name] == 7
+    assert outside_ring(netlist)[extra.name] == 7
     assert "extra_in7" in netlist.ports
     inputs = tree_inputs(netlist)
     steps = sequence(inputs)
@@ -209,6 +230,8 @@ def test_command_fails_on_an_unwritable_path(tmp_path, capsys):
 
 # ICARUS
 
+# The ring enable stays low in these steps. The cell models run without delays here, so a running
+# ring would hold the simulation at one time step and never return.
 def test_icarus_agrees_with_the_cell_functions(block, tmp_path):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not on PATH"
@@ -225,7 +248,7 @@ def test_icarus_agrees_with_the_cell_functions(block, tmp_path):
 
     compile_ = subprocess.run(["iverilog", "-g2005", "-o", str(tmp_path / "bench.vvp"), "-I", str(tmp_path),
                                f"-DINPUTS={len(inputs)}", f"-DOUTPUTS={len(sensed)}", f"-DSTEPS={len(steps)}",
-                               str(CASES / "block_bench.v"), str(netlist), *map(str, MODELS)],
+                               str(CASES / "block_bench.v"), str(netlist), *map(str, models(block))],
                               capture_output=True, text=True)
     assert compile_.returncode == 0, compile_.stderr
     run = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp"), f"+vectors={tmp_path / 'vectors.txt'}"],

@@ -3,6 +3,7 @@ import re
 import sys
 from collections import Counter, defaultdict, deque
 from dataclasses import dataclass, field
+from itertools import islice
 from pathlib import Path
 
 from embias.models import characterise
@@ -19,6 +20,14 @@ RESET = "reset_n"
 DONE = "done"
 PLUS_IN = "plus_in"
 PLUS_OUT = "plus_out"
+
+RING_STAGES = 8
+RING_CELL = "embias_c2keeper_1"
+INVERTER_CELL = "embias_inv_1"
+NAND_CELL = "embias_nand2_1"
+ENABLE = "ring_enable"
+RING_OUT = "ring_out"
+ENABLE_FORMS = ("request", "acknowledge")
 
 WORD = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
@@ -132,12 +141,53 @@ def plus_stage(netlist, done):
     netlist.place(PLUS_CELL, "plus_stage", (done, plus), netlist.port(PLUS_OUT, "output"))
 
 
+# RING
+
+def ring(netlist, stages=RING_STAGES, enable_on="request"):
+    """Self-timed ring of C2 stages, stage i on c[i-1] and !c[i+1], with NAND2(EN, c[N-1]) as the request of stage 0.
+
+    The last stage takes c[0] uninverted. With enable_on="acknowledge" the NAND2 takes the acknowledge of
+    stage 0 instead and every other acknowledge is inverted, which deadlocks.
+    """
+    if stages < RING_STAGES:
+        raise BlockError(f"the ring needs at least {RING_STAGES} stages, not {stages}")
+    if enable_on not in ENABLE_FORMS:
+        raise BlockError(f"the enable goes on the request or the acknowledge, not {enable_on}")
+    enable = netlist.port(ENABLE, "input")
+    outputs = [f"ring_stage_{index}" for index in range(stages - 1)] + [netlist.port(RING_OUT, "output")]
+
+    for index, output in enumerate(outputs):
+        previous, following = outputs[index - 1], outputs[(index + 1) % stages]
+        if index == 0 and enable_on == "request":
+            request = netlist.place(NAND_CELL, "ring_nand", (enable, previous), "ring_request")
+        else:
+            request = previous
+        if index == 0 and enable_on == "acknowledge":
+            acknowledge = netlist.place(NAND_CELL, "ring_nand", (enable, following), "ring_ack_0")
+        elif index == stages - 1 and enable_on == "request":
+            acknowledge = following
+        else:
+            acknowledge = netlist.place(INVERTER_CELL, f"ring_inverter_{index}", (following,),
+                                        f"ring_ack_{index}")
+        netlist.place(RING_CELL, f"ring_c2_{index}", (request, acknowledge), output)
+    return outputs
+
+
+def ring_block(stages=RING_STAGES, enable_on="request"):
+    """The ring alone, for its logic test."""
+    netlist = Netlist("embias_ring")
+    ring(netlist, stages, enable_on)
+    check(netlist)
+    return netlist
+
+
 # BLOCK
 
 def block(trees=None):
     netlist = Netlist()
     joins = completion_trees(netlist, symmetric() if trees is None else trees)
     plus_stage(netlist, reset_chain(netlist, joins))
+    ring(netlist)
     check(netlist)
     return netlist
 
@@ -186,15 +236,19 @@ def check(netlist):
 
 # LOGIC
 
-def settle(netlist, values, limit=1000):
-    """Evaluates the cells one event at a time until no output moves, from the given net values."""
+def levels(netlist, values):
+    """Every net of the netlist at its given value, or low."""
+    return {net: values.get(net, 0) for net in [*netlist.ports, *netlist.wires]} | values
+
+
+def events(netlist, values):
+    """Output changes one cell at a time, first excited first evaluated, each applied to values as it is given."""
     fanout = defaultdict(list)
     for instance in netlist.instances:
         for pin, net in instance.pins.items():
             if pin != CELLS[instance.master].output:
                 fanout[net].append(instance)
-    values = {net: values.get(net, 0) for net in [*netlist.ports, *netlist.wires]} | values
-    pending, events = deque(netlist.instances), 0
+    pending = deque(netlist.instances)
     while pending:
         instance = pending.popleft()
         cell = CELLS[instance.master]
@@ -202,18 +256,33 @@ def settle(netlist, values, limit=1000):
         state = cell.next_state(tuple(values[instance.pins[pin]] for pin in cell.inputs), values[output])
         if state == values[output]:
             continue
-        events += 1
-        if events > limit:
-            raise BlockError(f"{netlist.name} does not settle within {limit} events")
         values[output] = state
+        yield output, state
         pending.extend(load for load in fanout[output] if load not in pending)
+
+
+def settle(netlist, values, limit=1000):
+    """Evaluates the cells one event at a time until no output moves, from the given net values."""
+    values = levels(netlist, values)
+    for count, _ in enumerate(events(netlist, values), 1):
+        if count > limit:
+            raise BlockError(f"{netlist.name} does not settle within {limit} events")
     return values
+
+
+def run(netlist, values, count):
+    """The net values after at most count events, and how often each net toggled."""
+    values, toggles = levels(netlist, values), Counter()
+    for net, _ in islice(events(netlist, values), count):
+        toggles[net] += 1
+    return values, toggles
 
 
 # VERILOG
 
 def verilog(netlist):
-    lines = ["// Test block of completion trees, a reset chain and a plus stage, written by embias/block/netlist.py.",
+    lines = ["// Test block of completion trees, a reset chain, a plus stage and a self-timed ring, "
+             "written by embias/block/netlist.py.",
              f"module {netlist.name} (",
              ",\n".join(f"  {port}" for port in netlist.ports),
              ");", ""]

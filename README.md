@@ -37,7 +37,7 @@ The package embias has one subpackage per stage of the data.
 | embias/layout | the rule table reader, the slice template, the layout builder, the leaves (the C2 family with its sizes and wiring levels in c2.py, the resettable and plus cells in c2variants.py, the ring-end and the fill), the LEF writer, the pin and array checks, and the slice note |
 | embias/models | the characteriser and its raw-file and waveform readers, the Liberty writer and reader, the specify writer, the step check, the cell tables, the drive check and the kit reference |
 | embias/study | the leakage bench and its runner, the stress check, the junction geometry, the comparison with the reference paper and the study tables |
-| embias/block | the routed block's netlist generator, the merge of its DEF with the leaf GDS, and its report |
+| embias/block | the routed block's netlist generator, the logic test of its ring, the merge of its DEF with the leaf GDS, and its report |
 | flow/block.tcl | the OpenROAD script that places and routes the block on rows of EmbiasSite |
 | embias/build.py | draws every leaf and writes its GDS and LEF, the arrays and the leakage bench |
 
