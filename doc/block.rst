@@ -13,7 +13,8 @@ Netlist
 -------
 
 ``embias/block/netlist.py`` writes the structural Verilog netlist
-(blocks/embias_block.v, a generated file). It holds a working circuit:
+(blocks/embias_block.v, a generated file). It holds a working circuit of 40
+cells:
 
 - One completion tree of seven two-input C-elements over eight inputs for each
   symmetric C2 slice (Sutherland, van Berkel and keeper). A new symmetric
@@ -21,6 +22,8 @@ Netlist
 - A chain of resettable C2s over the three tree outputs, with RN on the port
   reset_n. The last one drives done.
 - The plus cell, with A on done and B on the port plus_in.
+- A self-timed ring of eight keeper C2 stages, one NAND2 and seven inverters,
+  started by the port ring_enable.
 
 ==============================  =========  ==========================================================
 port                            direction  function
@@ -30,8 +33,10 @@ vanberkel_in0 to _in7           input      inputs of the van Berkel tree
 keeper_in0 to _in7              input      inputs of the keeper tree
 reset_n                         input      active-low reset of the chain
 plus_in                         input      plus input of the plus cell
+ring_enable                     input      EN of the ring, high to run
 done                            output     completion: high once all 24 inputs are high, low once all are low
 plus_out                        output     Q = done (plus_in + Q)
+ring_out                        output     output of the last ring stage
 VDD, VSS, VBN, VBP              inout      supplies and body nets, on Metal4 straps at the die edge
 ==============================  =========  ==========================================================
 
@@ -43,7 +48,84 @@ driver and a load and that every block input drives a cell. They evaluate the
 netlist on the cell models over 2,499 input steps: every input left low last
 and left high last, raised in both orders, and the reset held. Icarus Verilog
 runs the same steps on the cells' behavioural models, and the outputs agree
-at every step.
+at every step. ring_enable stays low in these steps, and ring_out stays high.
+The behavioural models are simulated without delays, so a running ring would
+never let the simulation time advance.
+
+Ring
+----
+
+Stage i drives the net c[i] (ring_stage_0 to ring_stage_6, and ring_out for
+the last stage). Each stage is a keeper C2 with A as request and B as
+acknowledge:
+
+=============  ====================  ================================
+stage          request (A)           acknowledge (B)
+=============  ====================  ================================
+0              NAND2(EN, c[7])       !c[1]
+1 to 6         c[i-1]                !c[i+1]
+7              c[6]                  c[0], not inverted
+=============  ====================  ================================
+
+With EN low the NAND2 holds the request of stage 0 high and the ring comes to
+rest. With EN high the NAND2 closes the ring with one inversion and a wave
+runs around it. The generator can also build the form with the NAND2 on the
+acknowledge of stage 0 and every other acknowledge inverted. That form
+deadlocks and is kept only for the logic test.
+
+``python3 -m embias.block.ring`` is the logic test, and ``make ring-check``
+runs it on the built block netlist in ``make test``. It builds the ring alone,
+or takes the ring_* cells of a written netlist (``--netlist``), and searches
+every state that the cells can reach when any excited cell may switch next,
+one at a time. This covers every order of gate delays, with no random draw.
+The start states are the 256 levels of the eight stage outputs, with the
+NAND2 and the inverters at their functions. It fails if any of these hold:
+
+- with EN low, a cycle among the reachable states, or all zeros not settling
+  to all ones;
+- with EN high, a stable state among the start states (a stable state has
+  every gate at its function, so no other state can be one);
+- after EN rises on any settled state, a step that disables an excited cell,
+  or a stage that some run can stop toggling (a stable state or a cycle of
+  states in which that stage is never excited);
+- after EN rises on any settled state, a run of 200 events in the order of
+  the netlist evaluation in which a stage toggles fewer than 2 times.
+
+The states that the running ring can reach are searched again with EN low,
+so the ring must also come to rest when EN falls at any point of a run. We
+get these results:
+
+==========================================  ==============================  ==============================
+figure                                      ring                            NAND2 on an acknowledge
+==========================================  ==============================  ==============================
+start states                                256                             256
+states reachable with EN low                7,655                           7,272
+longest run to rest with EN low             58 events                       58 events
+settled states with EN low                  4                               6
+all zeros with EN low settles to            all ones                        all zeros
+stable states with EN high                  0                               4
+states reachable after EN rises             6,562                           6,052
+stages that a run can stop                  0 of 8                          8 of 8
+least toggles of a stage in 200 events      11                              0
+start states that can deadlock (EN high)    0                               4
+start states that must deadlock (EN high)   0                               4
+==========================================  ==============================  ==============================
+
+The four settled states of the ring (stage 0 first) are 11111111, 11111101,
+11110101 and 11010101, so EN low does not always park every stage high. The
+four deadlocks of the other form are both uniform states and both
+alternating ones, and no other start state can reach them. "Design review of
+the EMBIAS architecture" (finding 21) reports 9 of 256 deadlocking start
+states for that form in a random-delay model. We do not reproduce that count.
+
+With EN low, 487 steps from arbitrary start states disable an excited cell
+(for example stage 0 switching while stage 7 is excited). The ring still comes
+to rest in every order, but a real stage can then see a short pulse. Once EN
+has risen on a settled state, no step disables a cell.
+
+The tests of the ring are in tests/test_block_ring.py. They also check that
+the block holds the same ring cells as the ring alone, and that a netlist with
+an open pin, a loop of gates or no ring fails.
 
 Floorplan
 ---------
@@ -56,9 +138,9 @@ from the die origin are also counted from every row and site edge.
 =====================  ==========================================================================
 item                   value
 =====================  ==========================================================================
-die                    69.60 × 30.24 um
-core                   60.00 × 20.16 um, from (4.80, 5.04) um
-rows                   4 of 125 EmbiasSite sites, N, FS, N, FS from the bottom
+die                    96.96 × 30.24 um
+core                   87.36 × 20.16 um, from (4.80, 5.04) um
+rows                   4 of 182 EmbiasSite sites, N, FS, N, FS from the bottom
 row ends               embias_ringend at both ends of every row (``tapcell -endcap_master``)
 gaps                   embias_fill_1 in every site left after detailed placement
 signal pins            on the die edge, Metal3 on the left and right, Metal2 at the top and bottom
@@ -134,36 +216,36 @@ Results
 -------
 
 The figures are from the benchmark run of ``make block`` under
-``taskset -c 0,1`` (two cores) on the layouts of this revision, with OpenROAD
-26Q2 on two threads. Its report is committed as
-blocks/embias_block_report.txt.
+``taskset -c 0,1`` (two cores), with OpenROAD 26Q2 on two threads. Its report
+is committed as blocks/embias_block_report.txt.
 
 =================================  ===================================================================
 figure                             value
 =================================  ===================================================================
-cells                              24 slices (7 each of the three C2 slices, 2 resettable, 1 plus),
-                                   8 ring-ends, 238 fill
-slices by row and first site       N rows 4 even, 9 odd; FS rows 3 even, 8 odd
-cell area without fill             633.83 um² (OpenROAD 634 um²)
-core utilisation                   52.4 %
-signal wire length                 638.7 um in 50 nets, 145 vias
+cells                              40 slices (7 Sutherland, 7 van Berkel, 15 keeper, 2 resettable,
+                                   1 plus, 7 inverters, 1 NAND2), 8 ring-ends, 353 fill
+slices by row and first site       N rows 13 even, 9 odd; FS rows 5 even, 13 odd
+cell area without fill             907.20 um² (OpenROAD 907 um²)
+core utilisation                   51.5 %
+signal wire length                 907.9 um in 67 nets, 211 vias
 detailed-route violations          0
-run time of the flow's steps       13.4 s in all, 12.6 s of it detailed routing
+run time of the flow's steps       16.4 s in all, 15.5 s of it detailed routing
 =================================  ===================================================================
 
 The benchmark ran ``make block`` three times, from the netlist to the report.
-It took 15.1, 13.9 and 14.1 s of wall time, against a budget of 5 minutes,
-and OpenROAD peaked at 580 MB. The routed DEF is the same from run to run.
+It took 21.3, 17.4 and 17.0 s of wall time, against a budget of 5 minutes,
+and OpenROAD peaked at 583 MB. The routed DEF is the same from run to run.
 
-``signoff run`` passes its routed check on this block: each of the seven row
+``signoff run`` passes its routed check on this block: each of the nine row
 cells is used as now drawn, the kit's KLayout deck finds no violation, and
-the LVS matches 252 devices.
+the LVS matches 368 devices.
 
 What the block does not show yet
 --------------------------------
 
-- The inverter, the NAND2 and the self-timed ring are not built. They will
-  join the netlist as the next slices do.
+- The ring's logic is tested on the cell models only. It is not simulated
+  after extraction, and the ring bench of the specification runs on the
+  bench_ring macros, which are not built yet.
 - No timing is run on the block. It has no clock and no constraints, and
   signoff's routed check does not judge timing, antennas or density.
 - Nothing of the block is simulated after extraction, and its supply straps

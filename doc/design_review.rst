@@ -274,7 +274,7 @@ and raised three cases.
        orientation at a pitch of two rows, under Metal4 straps on Metal4
        tracks that end in block pins.
      - Runs now. The routed block's LVS in signoff's routed check matches
-       all 252 devices with VBN and VBP each one net on its block pins. The
+       all 368 devices with VBN and VBP each one net on its block pins. The
        fault ``block_body_stripes_unflipped`` (the N-row offsets used for FS
        rows) routes cleanly and fails that LVS.
    * - 21

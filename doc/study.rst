@@ -18,7 +18,7 @@ The leakage bench (``benches/leakage.sp``, written by ``python3 -m
 embias.study.leakage deck`` from the leaf GDS) holds one copy of every leaf in
 every legal state, once with VBN at VSS and VBP at VDD and once with VBN at
 VRBN and VBP at VRBP. Each copy has sources of its own, so the power of each
-supply (VDD, VSS, VBN, VBP) is read apart. Three kit references, extracted
+supply (VDD, VSS, VBN, VBP) is read apart. Five kit references, extracted
 from the kit's layouts, sit beside them at the rails only, because kit cells
 tie their bodies to VDD and VSS:
 
@@ -26,7 +26,8 @@ tie their bodies to VDD and VSS:
 - the resettable reference, the same gates with sg13g2_and2_1 gating the
   a21o output with RN;
 - the plus reference, sg13g2_o21ai_1 (A1 = B, A2 = Q, B1 = A) and
-  sg13g2_inv_1.
+  sg13g2_inv_1;
+- sg13g2_inv_1 and sg13g2_nand2_1 alone, beside the inverter and the NAND2.
 
 The cell note (section Kit references) gives their wiring. They carry no
 well junction, because the kit's diode models hold none for an NWell on the
@@ -109,6 +110,10 @@ c2reset_1                 tt      200.4       107.1         0.535  0.535        
 resettable kit reference  tt      390.4                                                                                                    1
 c2plus_1                  tt      114.3       53.9          0.472  0.472              a0b0q0 (0.58)     0.0%            0.05 (gate)        0.78
 plus kit reference        tt      147.0                                                                                                    1
+inv_1                     tt      45.8        16.5          0.362  0.362              a0y1 (0.62)       0.0%            0.05 (gate)        1.00
+sg13g2_inv_1              tt      45.8                                                                                                     1
+nand2_1                   tt      55.5        25.8          0.465  0.465              a0b0y1 (0.92)     0.0%            0.05 (gate)        1.00
+sg13g2_nand2_1            tt      55.5                                                                                                     1
 c2keeper_1                ss      887.3       621.9         0.701  0.672              a1b1q1 (0.94)     9.4%            0.17 (gate)        0.62
 c2sutherland_1            ss      708.4       545.7         0.770  0.735              a1b1q1 (0.92)     11.9%           0.17 (gate)        0.50
 c2vanberkel_1             ss      654.7       503.6         0.769  0.727              a1b1q1 (0.91)     14.2%           0.17 (gate)        0.46
@@ -119,6 +124,10 @@ c2reset_1                 ss      1054.2      696.3         0.661  0.632        
 resettable kit reference  ss      2065.1                                                                                                   1
 c2plus_1                  ss      671.4       470.4         0.701  0.666              a0b0q0 (0.75)     11.1%           0.17 (gate)        0.84
 plus kit reference        ss      803.6                                                                                                    1
+inv_1                     ss      329.2       221.7         0.674  0.626              a1y0 (0.72)       14.9%           0.17 (gate)        1.09
+sg13g2_inv_1              ss      301.3                                                                                                    1
+nand2_1                   ss      341.9       241.4         0.706  0.654              a0b0y1 (1.02)     16.4%           0.17 (gate)        1.11
+sg13g2_nand2_1            ss      308.7                                                                                                    1
 ========================  ======  ==========  ============  =====  =================  ================  ==============  =================  ==============
 
 - Every C-element slice meets the specification's bound of 0.9 at both
@@ -137,6 +146,14 @@ plus kit reference        ss      803.6                                         
   at ss is A B RN = 011 with Q high (0.83).
 - The plus cell saves the most at tt (0.472) and as much as the keeper slice
   at ss (0.701). Its worst state at ss is 00 with Q low (0.75).
+- The inverter and the NAND2 save the most at tt (0.362 and 0.465) and meet
+  the bound at ss (0.674 and 0.706). At the rails they leak as much as the
+  kit cells at tt and 9 and 11 percent more at ss, where their isolation
+  junctions are 15 and 16 percent of the standby power.
+- The NAND2's state 00 is the one state of a logic slice that leaks more in
+  standby than at the rails (1.02 at ss). Its two NMOS in series already
+  leak little, so the bias saves less there than the raised VBP adds through
+  the PMOS junctions and the isolation junctions.
 - Input gate power is at most 52 pW per C2 at tt and 9 pW at ss, in state
   111 with both inputs high, against 115 pW and 20 pW for the kit reference.
   The resettable C2 draws at most 89 pW and 15 pW (A, B and RN high, against
@@ -154,8 +171,8 @@ architecture (section "Operating points").
 corner  quantity                  worst (V)  limit (V)  margin (V)  where
 ======  ========================  =========  =========  ==========  ========================================================
 tt      abs VGS, VGD, VGB         1.60       1.65       0.05        VGB of xc2keeper_1_standby_a0b0q0.x3
-tt      abs VDB, VSB, NMOS        1.60       1.80       0.20        VDB of xc2vanberkel_1_standby_a1b1q1.x11
-tt      abs VDB, VSB, PMOS        1.60       2.00       0.40        VDB of xc2vanberkel_1_standby_a0b0q0.x8
+tt      abs VDB, VSB, NMOS        1.60       1.80       0.20        VSB of xnand2_1_standby_a0b0y1.x2
+tt      abs VDB, VSB, PMOS        1.60       2.00       0.40        VSB of xinv_1_standby_a1y0.x0
 tt      forward junction          0.00       0.30       0.30        drain to body of xc2keeper_1_rail_a0b0q0.x0
 tt      isolated PWell to nBuLay  2.00       8.70       6.70        NWell to isolated PWell of xjw_c2keeper_1_standby_a0b0q0
 ss      abs VGS, VGD, VGB         1.48       1.65       0.17        VGB of xc2reset_1_standby_a0b1rn1q0.x1
@@ -172,7 +189,7 @@ Bias sweep
 ~~~~~~~~~~
 
 ``make leakage-sweep`` (``python3 -m embias.study.leakagestudy sweep``) runs the
-five C-element slices at tt and ss with VRBN from 0 to -0.6 V and VRBP from VDD to
+seven logic slices at tt and ss with VRBN from 0 to -0.6 V and VRBP from VDD to
 VDD + 0.6 V in steps of 0.1 V, and runs the stress check at every point. A
 point past a stress limit reads "stress". A star marks a point where at least
 one state leaks more in standby than at the rails. The entries are the
@@ -318,12 +335,69 @@ VRBN (V) / VRBP (V)  1.08    1.18    1.28    1.38    1.48    1.58    1.68
 -0.6                 stress  stress  stress  stress  stress  stress  stress
 ===================  ======  ======  ======  ======  ======  ======  ======
 
+embias_inv_1 at tt (1.20 V, 25 °C). Lowest ratio 0.362 at VRBN -0.4 V and VRBP 1.6 V.
+
+===================  ======  ======  ======  ======  ======  ======  ======
+VRBN (V) / VRBP (V)  1.2     1.3     1.4     1.5     1.6     1.7     1.8
+===================  ======  ======  ======  ======  ======  ======  ======
+0                    1.00    0.78    0.65    0.57    0.52    stress  stress
+-0.1                 0.93    0.71    0.58    0.50    0.45    stress  stress
+-0.2                 0.89*   0.67    0.54    0.46    0.41    stress  stress
+-0.3                 0.86*   0.64    0.51    0.43    0.38    stress  stress
+-0.4                 0.84*   0.62    0.49    0.41    0.36    stress  stress
+-0.5                 stress  stress  stress  stress  stress  stress  stress
+-0.6                 stress  stress  stress  stress  stress  stress  stress
+===================  ======  ======  ======  ======  ======  ======  ======
+
+embias_nand2_1 at tt (1.20 V, 25 °C). Lowest ratio 0.465 at VRBN -0.4 V and VRBP 1.6 V.
+
+===================  ======  ======  ======  ======  ======  ======  ======
+VRBN (V) / VRBP (V)  1.2     1.3     1.4     1.5     1.6     1.7     1.8
+===================  ======  ======  ======  ======  ======  ======  ======
+0                    1.00    0.82    0.71    0.64    0.60    stress  stress
+-0.1                 0.94    0.76    0.65    0.58    0.54    stress  stress
+-0.2                 0.90*   0.72    0.61    0.55    0.50    stress  stress
+-0.3                 0.88*   0.70    0.59    0.52    0.48    stress  stress
+-0.4                 0.86*   0.68    0.57    0.51    0.46    stress  stress
+-0.5                 stress  stress  stress  stress  stress  stress  stress
+-0.6                 stress  stress  stress  stress  stress  stress  stress
+===================  ======  ======  ======  ======  ======  ======  ======
+
+embias_inv_1 at ss (1.08 V, 125 °C). Lowest ratio 0.662 at VRBN -0.5 V and VRBP 1.28 V.
+
+===================  ======  ======  ======  ======  ======  ======  ======
+VRBN (V) / VRBP (V)  1.08    1.18    1.28    1.38    1.48    1.58    1.68
+===================  ======  ======  ======  ======  ======  ======  ======
+0                    1.00    0.86*   0.81*   0.81*   0.85*   0.92*   stress
+-0.1                 0.94*   0.81    0.75    0.76    0.79*   0.86*   stress
+-0.2                 0.90*   0.77    0.72    0.72    0.76    0.82*   stress
+-0.3                 0.88*   0.74    0.69    0.69    0.73    0.80    stress
+-0.4                 0.86*   0.73    0.67    0.68    0.71    0.78    stress
+-0.5                 0.85*   0.71    0.66    0.66    0.70    0.77    stress
+-0.6                 stress  stress  stress  stress  stress  stress  stress
+===================  ======  ======  ======  ======  ======  ======  ======
+
+embias_nand2_1 at ss (1.08 V, 125 °C). Lowest ratio 0.694 at VRBN -0.5 V and VRBP 1.28 V.
+
+===================  ======  ======  ======  ======  ======  ======  ======
+VRBN (V) / VRBP (V)  1.08    1.18    1.28    1.38    1.48    1.58    1.68
+===================  ======  ======  ======  ======  ======  ======  ======
+0                    1.00    0.88*   0.85*   0.88*   0.97*   1.09*   stress
+-0.1                 0.94*   0.82    0.79*   0.82*   0.90*   1.02*   stress
+-0.2                 0.90*   0.78    0.75*   0.78*   0.87*   0.99*   stress
+-0.3                 0.87*   0.75    0.72*   0.76*   0.84*   0.96*   stress
+-0.4                 0.86*   0.73    0.71*   0.74*   0.82*   0.94*   stress
+-0.5                 0.84*   0.72    0.69*   0.73*   0.81*   0.93*   stress
+-0.6                 stress  stress  stress  stress  stress  stress  stress
+===================  ======  ======  ======  ======  ======  ======  ======
+
 - At tt the ratio falls steadily with both biases, and the lowest point is
   the corner that the gate limit allows, which is the locked bias.
 - At ss VRBP past VDD + 0.2 V raises the ratio again and marks states, because
   the source and drain junctions of the PMOS devices to a raised VBP leak
   more than the bias saves. VRBP = VDD + 0.2 V, the locked value, is the
-  lowest column for all five slices.
+  lowest column for all seven slices (the inverter ties with VDD + 0.3 V at
+  VRBN -0.5 V).
 - At ss the gate limit allows VRBN down to -0.5 V, which lowers the ratios
   by 0.01 to 0.02 against the locked -0.4 V. The rows are met at the locked
   bias, so the specification's bias stands.

@@ -11,6 +11,8 @@ EMBIAS generates body-biased asynchronous cells for the IHP SG13G2 kit, and will
 | embias_c2keeper_1 | Q = AB + Q(A + B), weak feedback (keeper) | 9 | 21.77 um² |
 | embias_c2reset_1 | Q = RN(AB + Q(A + B)), the keeper slice with an active-low reset | 10 | 24.19 um² |
 | embias_c2plus_1 | Q = A(B + Q), B the plus input | 8 | 19.35 um² |
+| embias_inv_1 | Y = !A, the widths of sg13g2_inv_1 | 5 | 12.10 um² |
+| embias_nand2_1 | Y = !(A B), the widths of sg13g2_nand2_1 | 6 | 14.52 um² |
 | embias_ringend | closes the isolation ring, ties the ring NWell to VBP | 3 | 7.26 um² |
 | embias_fill_1 | fills a gap in a row, continuing its rails, wells and body tracks | 1 | 2.42 um² |
 
@@ -34,7 +36,7 @@ The package embias has one subpackage per stage of the data.
 
 | path | holds |
 |---|---|
-| embias/layout | the rule table reader, the slice template, the layout builder, the leaves (the C2 family with its sizes and wiring levels in c2.py, the resettable and plus cells in c2variants.py, the ring-end and the fill), the LEF writer, the pin and array checks, and the slice note |
+| embias/layout | the rule table reader, the slice template, the layout builder, the leaves (the C2 family with its sizes and wiring levels in c2.py, the resettable and plus cells in c2variants.py, the inverter and the NAND2 in gates.py, the ring-end and the fill), the LEF writer, the pin and array checks, and the slice note |
 | embias/models | the characteriser and its raw-file and waveform readers, the Liberty writer and reader, the specify writer, the step check, the cell tables, the drive check and the kit reference |
 | embias/study | the leakage bench and its runner, the stress check, the junction geometry, the comparison with the reference paper and the study tables |
 | embias/block | the routed block's netlist generator, the logic test of its ring, the merge of its DEF with the leaf GDS, and its report |
@@ -46,9 +48,9 @@ The package embias has one subpackage per stage of the data.
 Two commands do the whole set-up on a fresh machine of the project's kind:
 
     make         # installs the Python dependencies, draws the leaves, writes GDS and LEF, extracts and characterises the cells, writes Liberty and routes the block under build/
-    make test    # routes the block again, runs the tests, the kit's DRC of the two-row arrays, the kit reference, drive, leakage and study checks, and signoff run signoff/embias.toml
+    make test    # routes the block again, runs the tests, the kit's DRC of the two-row arrays, the kit reference, drive, ring, leakage and study checks, and signoff run signoff/embias.toml
 
-`make block` places and routes the test block of doc/block.rst and writes its report to build/block/report.txt (about 15 s on 2 cores). `make update-views` copies the built LEF, Liberty, leakage bench, block netlist and block report into lef/, lib/, benches/ and blocks/, rewrites the specify blocks of cells/CELL.v from lib/embias_tt.lib and rewrites doc/slice.rst. These are generated files and are committed with their generators. `make step-check` compares the characteriser's step settings with a 1 ps step ceiling (about 4 minutes). `make leakage-sweep` runs the bias sweep of doc/study.rst (about 2 minutes on 2 cores). `make study` prints the comparison with the reference paper in doc/study.rst and draws its Figure 4 under build/study/, from the characterised tables and the report of the last `signoff run`.
+`make block` places and routes the test block of doc/block.rst and writes its report to build/block/report.txt (about 20 s on 2 cores). `make ring-check` searches every order of gate delays in the block's self-timed ring from all 256 start states. `make update-views` copies the built LEF, Liberty, leakage bench, block netlist and block report into lef/, lib/, benches/ and blocks/, rewrites the specify blocks of cells/CELL.v from lib/embias_tt.lib and rewrites doc/slice.rst. These are generated files and are committed with their generators. `make step-check` compares the characteriser's step settings with a 1 ps step ceiling (about 4 minutes). `make leakage-sweep` runs the bias sweep of doc/study.rst (about 8 minutes with two workers). `make study` prints the comparison with the reference paper in doc/study.rst and draws its Figure 4 under build/study/, from the characterised tables and the report of the last `signoff run`.
 
 ## Tools
 
