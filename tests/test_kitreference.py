@@ -339,17 +339,18 @@ def test_unusable_gate_figures_fail(capsys, case, message):
     assert out.startswith("KITREF ERROR") and message in out
 
 
+def inverter_with_exchanged_edges(libraries, corner):
+    reference = REFERENCES["embias_kitref_inv"]
+    hand = hand_delays(libraries[corner], reference)
+    simulated = {("A", "rise"): flat(hand[("A", "fall")].delay), ("A", "fall"): flat(hand[("A", "rise")].delay)}
+    return compare(reference, corner, hand, simulated)
+
+
 @pytest.mark.xfail(strict=True, reason="the inverter's hand edges at ss are 1.09 times apart, under ORDER_SHARE, "
                                        "so an exchange passes; tt catches the same exchange")
 def test_swapped_inverter_edges_at_ss_fail(libraries):
-    reference = REFERENCES["embias_kitref_inv"]
-    hand = hand_delays(libraries["ss"], reference)
-    simulated = {("A", "rise"): flat(hand[("A", "fall")].delay), ("A", "fall"): flat(hand[("A", "rise")].delay)}
-    assert not all(row.passed for row in compare(reference, "ss", hand, simulated))
+    assert not all(row.passed for row in inverter_with_exchanged_edges(libraries, "ss"))
 
 
 def test_swapped_inverter_edges_at_tt_fail(libraries):
-    reference = REFERENCES["embias_kitref_inv"]
-    hand = hand_delays(libraries["tt"], reference)
-    simulated = {("A", "rise"): flat(hand[("A", "fall")].delay), ("A", "fall"): flat(hand[("A", "rise")].delay)}
-    assert not all(row.passed for row in compare(reference, "tt", hand, simulated))
+    assert not all(row.passed for row in inverter_with_exchanged_edges(libraries, "tt"))

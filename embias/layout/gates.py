@@ -19,6 +19,14 @@ def output_wire(b, lv, landing, downward):
     b.landing("Y", s.vertical_track_x(1), landing, vertical=True, downward=downward)
 
 
+def input_pin(b, lv, name, column, level, track):
+    """A pad on the gate column at one middle level, a pin wire to the right and its landing on a track."""
+    b.pad(column, level)
+    b.pin(name, b.metal1(b.gate_x(column) - 50, level, b.gate_x(column) + 370, level))
+    b.landing(name, b.slice.vertical_track_x(track), level + lv.wire, downward=True)
+    b.column(column)
+
+
 def inv(layout, slice_=None):
     s = slice_ or template.build()
     lv = levels(s, NMOS)
@@ -33,10 +41,7 @@ def inv(layout, slice_=None):
     b.up_to_rail(p[1][1], p[1][2])
     output_wire(b, lv, t0 + w, downward=True)
     # A one level up, where its landing clears the VSS drop under it
-    b.pad(0, t1)
-    b.pin("A", b.metal1(b.gate_x(0) - 50, t1, b.gate_x(0) + 370, t1))
-    b.landing("A", s.vertical_track_x(2), t1 + w, downward=True)
-    b.column(0)
+    input_pin(b, lv, "A", 0, t1, 2)
     return b
 
 
@@ -58,12 +63,6 @@ def nand2(layout, slice_=None):
     y = shared_mid(p[0][2], p[2][2])
     b.jumper(p[0][1], y, p[2][1], y, compact=False)
     # A on the lower middle level, B one level up
-    b.pad(0, t0)
-    b.pin("A", b.metal1(b.gate_x(0) - 50, t0, b.gate_x(0) + 370, t0))
-    b.landing("A", s.vertical_track_x(2), t0 + w, downward=True)
-    b.pad(1, t1)
-    b.pin("B", b.metal1(b.gate_x(1) - 50, t1, b.gate_x(1) + 370, t1))
-    b.landing("B", s.vertical_track_x(3), t1 + w, downward=True)
-    b.column(0)
-    b.column(1)
+    input_pin(b, lv, "A", 0, t0, 2)
+    input_pin(b, lv, "B", 1, t1, 3)
     return b
