@@ -56,6 +56,10 @@ def mean(values):
     return sum(found) / len(found)
 
 
+def femtofarads(rise, fall):
+    return f"{rise * 1000:.2f} / {fall * 1000:.2f}"
+
+
 def output_pin(library, name, inputs):
     """The Liberty output of one of our cells, named by its model, whose inputs must be those of its reference."""
     model = characterise.model(name)
@@ -69,8 +73,8 @@ def kit_pins(path, inputs):
     path = Path(path)
     try:
         data = json.loads(path.read_text())
-        capacitance = [f"{data['capacitance_pf'][pin]['rise']['mean'] * 1000:.2f} / "
-                       f"{data['capacitance_pf'][pin]['fall']['mean'] * 1000:.2f}" for pin in inputs]
+        means = {pin: [data["capacitance_pf"][pin][edge]["mean"] for edge in ("rise", "fall")] for pin in inputs}
+        capacitance = [femtofarads(*means[pin]) for pin in inputs]
         indices = (data["slews_ns"], data["loads_pf"])
         transitions = []
         for edge in ("rise", "fall"):
@@ -96,8 +100,7 @@ def summary(library, kit, cells, corner, kit_extra=None):
         delays = {pin: cell_delays(output, pin, TRANSITION_NS, LOAD_PF) for pin in inputs}
         first = arc_figures(output, inputs[0], TRANSITION_NS, LOAD_PF)
         average = mean(value for values in delays.values() for value in values)
-        capacitance = [f"{cell.pin(pin).capacitance('rise') * 1000:.2f} / {cell.pin(pin).capacitance('fall') * 1000:.2f}"
-                       for pin in inputs]
+        capacitance = [femtofarads(cell.pin(pin).capacitance("rise"), cell.pin(pin).capacitance("fall")) for pin in inputs]
         rows.append([name] + capacitance + [pair(delays[pin]) for pin in inputs]
                     + [pair(first[2:]), f"{average / kit_average:.2f}"])
     capacitance, transition = kit_extra or ([""] * len(inputs), "")

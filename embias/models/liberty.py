@@ -64,10 +64,14 @@ def condition(inputs, vector, output=None, state=None):
     return "&".join(terms)
 
 
+def held_vectors(cell):
+    """Input vectors at which the output keeps whichever level it had."""
+    return [vector for vector in characterise.vectors(len(cell.inputs))
+            if cell.next_state(vector, 0) != cell.next_state(vector, 1)]
+
+
 def holds_state(cell):
-    """Whether some input vector leaves the output where it was, either way."""
-    return any(cell.next_state(vector, 0) != cell.next_state(vector, 1)
-               for vector in characterise.vectors(len(cell.inputs)))
+    return bool(held_vectors(cell))
 
 
 def leakage_condition(cell, vector, state):
@@ -168,10 +172,10 @@ def evaluate(text, levels, where):
 
 def output_function(cell):
     """The function of a combinational output, checked against the next-state function on every vector and state."""
-    for vector in characterise.vectors(len(cell.inputs)):
-        if cell.next_state(vector, 0) != cell.next_state(vector, 1):
-            raise LibertyError(f"{cell.name}: {cell.output} depends on the held state at inputs {list(vector)}, "
-                               "which a function without a statetable cannot describe")
+    held = held_vectors(cell)
+    if held:
+        raise LibertyError(f"{cell.name}: {cell.output} depends on the held state at inputs {list(held[0])}, "
+                           "which a function without a statetable cannot describe")
     if cell.next_state not in FUNCTIONS:
         raise LibertyError(f"{cell.name}: no function string for its function")
     text = FUNCTIONS[cell.next_state]

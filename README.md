@@ -59,7 +59,7 @@ Two commands do the whole set-up on a fresh machine of the project's kind:
 | Python 3.11 with klayout, PyYAML, NumPy and matplotlib | the generators, the characteriser and the study plots |
 | KLayout and the kit's DRC deck (ihp-sg13g2 under $PDK_ROOT) | DRC of the arrays |
 | Magic, Netgen, ngspice | used by signoff for extraction, LVS and simulation |
-| OpenROAD | places and routes the block (flow/block.tcl) |
+| OpenROAD and its OpenSTA (sta) | places and routes the block (flow/block.tcl); sta reads our Liberty in the tests |
 | Icarus Verilog | the second simulation of the block netlist in our tests |
 | signoff | the project's sign-off |
 | pytest | our own tests |
