@@ -17,6 +17,8 @@ MACRO embias_c2keeper_1
         RECT 2.08 0.92 2.69 1.08 ;
       LAYER Metal1 ;
         RECT 2.015 0.87 2.305 1.08 ;
+      LAYER Metal1 ;
+        RECT 2.015 0.87 2.785 1.08 ;
     END
   END A
   PIN B
@@ -27,6 +29,8 @@ MACRO embias_c2keeper_1
         RECT 2.575 2.3 3.335 2.46 ;
       LAYER Metal1 ;
         RECT 2.975 2.3 3.265 2.51 ;
+      LAYER Metal1 ;
+        RECT 2.975 2.3 3.745 2.51 ;
     END
   END B
   PIN Q
@@ -37,6 +41,8 @@ MACRO embias_c2keeper_1
         RECT 0.46 1.96 0.62 2.8 ;
       LAYER Metal1 ;
         RECT 0.615 1.83 0.825 2.12 ;
+      LAYER Metal1 ;
+        RECT 0.095 1.91 0.865 2.12 ;
     END
   END Q
   PIN VDD
@@ -83,7 +89,7 @@ MACRO embias_c2keeper_1
       RECT 3.64 1.38 3.8 1.52 ;
       RECT 2.225 1.4 2.385 2.3 ;
       RECT 3.575 1.52 3.865 1.84 ;
-      RECT 0.46 1.83 0.615 1.96 ;
+      RECT 0.46 1.83 0.615 1.91 ;
       RECT 3.64 1.84 3.8 1.98 ;
       RECT 0.8 2.3 2.385 2.46 ;
       RECT 2.225 2.46 2.385 4.39 ;

@@ -17,6 +17,8 @@ MACRO embias_c2plus_1
         RECT 1.37 1.96 1.88 2.12 ;
       LAYER Metal1 ;
         RECT 1.535 1.91 1.825 2.12 ;
+      LAYER Metal1 ;
+        RECT 1.055 1.91 1.825 2.12 ;
     END
   END A
   PIN B
@@ -27,6 +29,8 @@ MACRO embias_c2plus_1
         RECT 2.33 2.64 2.84 2.8 ;
       LAYER Metal1 ;
         RECT 2.495 2.59 2.785 2.8 ;
+      LAYER Metal1 ;
+        RECT 2.495 2.59 3.265 2.8 ;
     END
   END B
   PIN Q
@@ -37,6 +41,8 @@ MACRO embias_c2plus_1
         RECT 0.46 1.96 0.62 2.8 ;
       LAYER Metal1 ;
         RECT 0.615 1.83 0.825 2.12 ;
+      LAYER Metal1 ;
+        RECT 0.095 1.91 0.865 2.12 ;
     END
   END Q
   PIN VDD
@@ -86,7 +92,7 @@ MACRO embias_c2plus_1
       RECT 3.145 1.38 3.305 1.52 ;
       RECT 3.08 1.52 3.37 1.84 ;
       RECT 2.635 1.635 2.795 1.66 ;
-      RECT 0.46 1.83 0.615 1.96 ;
+      RECT 0.46 1.83 0.615 1.91 ;
       RECT 3.145 1.84 3.305 1.98 ;
       RECT 0.8 2.3 2.285 2.46 ;
       RECT 1.615 2.46 1.775 3.28 ;

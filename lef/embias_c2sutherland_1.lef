@@ -17,6 +17,8 @@ MACRO embias_c2sutherland_1
         RECT 2.59 2.64 3.17 2.8 ;
       LAYER Metal1 ;
         RECT 2.975 2.64 3.265 2.85 ;
+      LAYER Metal1 ;
+        RECT 2.495 2.64 3.265 2.85 ;
     END
   END A
   PIN B
@@ -27,6 +29,8 @@ MACRO embias_c2sutherland_1
         RECT 1.225 0.94 2.405 1.1 ;
       LAYER Metal1 ;
         RECT 1.535 0.89 1.825 1.1 ;
+      LAYER Metal1 ;
+        RECT 1.535 0.89 2.305 1.1 ;
     END
   END B
   PIN Q
@@ -37,6 +41,8 @@ MACRO embias_c2sutherland_1
         RECT 3.54 1.96 3.7 2.8 ;
       LAYER Metal1 ;
         RECT 3.495 2.64 3.705 2.93 ;
+      LAYER Metal1 ;
+        RECT 3.455 2.64 4.225 2.85 ;
     END
   END Q
   PIN VDD

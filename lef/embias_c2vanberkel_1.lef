@@ -14,7 +14,9 @@ MACRO embias_c2vanberkel_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.055 0.465 1.345 0.785 ;
+        RECT 1.055 0.465 1.345 1.08 ;
+      LAYER Metal1 ;
+        RECT 0.575 0.665 1.345 0.875 ;
     END
   END A
   PIN B
@@ -24,7 +26,9 @@ MACRO embias_c2vanberkel_1
       LAYER Metal1 ;
         RECT 0.925 4.48 1.685 4.64 ;
       LAYER Metal1 ;
-        RECT 1.055 4.43 1.345 4.64 ;
+        RECT 1.055 4.115 1.345 4.64 ;
+      LAYER Metal1 ;
+        RECT 0.575 4.09 1.345 4.3 ;
     END
   END B
   PIN Q
@@ -35,6 +39,8 @@ MACRO embias_c2vanberkel_1
         RECT 4.115 1.88 4.275 2.72 ;
       LAYER Metal1 ;
         RECT 3.975 1.75 4.185 2.04 ;
+      LAYER Metal1 ;
+        RECT 3.935 3 4.705 3.21 ;
     END
   END Q
   PIN VDD
@@ -94,7 +100,7 @@ MACRO embias_c2vanberkel_1
       RECT 3.51 2.56 3.935 2.77 ;
       RECT 1.48 2.72 1.64 3.36 ;
       RECT 3.01 2.72 3.17 3.23 ;
-      RECT 4.115 2.72 4.275 3.98 ;
+      RECT 4.115 2.72 4.275 3 ;
       RECT 0.97 2.77 1.13 3.36 ;
       RECT 3.775 2.77 3.935 2.82 ;
       RECT 2.5 2.97 2.66 3.005 ;
@@ -102,6 +108,7 @@ MACRO embias_c2vanberkel_1
       RECT 2.435 3.005 2.725 3.325 ;
       RECT 3.52 3.04 3.68 4.82 ;
       RECT 1.99 3.1 2.15 4.82 ;
+      RECT 4.115 3.21 4.275 3.98 ;
       RECT 0.46 3.325 0.62 3.36 ;
       RECT 4.625 3.9 4.785 4.04 ;
       RECT 4.56 4.04 4.85 4.36 ;

@@ -17,6 +17,8 @@ MACRO embias_inv_1
         RECT 0.8 2.46 1.38 2.62 ;
       LAYER Metal1 ;
         RECT 1.055 2.41 1.345 2.62 ;
+      LAYER Metal1 ;
+        RECT 1.055 2.41 1.825 2.62 ;
     END
   END A
   PIN Y
@@ -27,6 +29,8 @@ MACRO embias_inv_1
         RECT 0.46 2.12 0.62 2.96 ;
       LAYER Metal1 ;
         RECT 0.615 1.99 0.825 2.28 ;
+      LAYER Metal1 ;
+        RECT 0.095 2.07 0.865 2.28 ;
     END
   END Y
   PIN VDD
@@ -72,7 +76,7 @@ MACRO embias_inv_1
       RECT 1.615 1.38 1.775 1.52 ;
       RECT 1.55 1.52 1.84 1.84 ;
       RECT 1.615 1.84 1.775 1.98 ;
-      RECT 0.46 1.99 0.615 2.12 ;
+      RECT 0.46 1.99 0.615 2.07 ;
       RECT 0.46 2.96 0.62 3.98 ;
       RECT 1.105 3.04 1.265 4.82 ;
       RECT 1.615 3.9 1.775 4.04 ;

@@ -14,9 +14,7 @@ MACRO embias_nand2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.8 2.12 1.38 2.28 ;
-      LAYER Metal1 ;
-        RECT 1.055 2.07 1.345 2.28 ;
+        RECT 0.575 0.915 1.345 1.125 ;
     END
   END A
   PIN B
@@ -27,6 +25,8 @@ MACRO embias_nand2_1
         RECT 1.31 2.46 1.89 2.62 ;
       LAYER Metal1 ;
         RECT 1.535 2.41 1.825 2.62 ;
+      LAYER Metal1 ;
+        RECT 1.535 2.41 2.305 2.62 ;
     END
   END B
   PIN Y
@@ -37,6 +37,8 @@ MACRO embias_nand2_1
         RECT 0.46 2.12 0.62 2.96 ;
       LAYER Metal1 ;
         RECT 0.615 2.46 0.825 2.75 ;
+      LAYER Metal1 ;
+        RECT 0.095 2.435 0.865 2.645 ;
     END
   END Y
   PIN VDD

@@ -61,5 +61,47 @@ def test_command_errors_on_garbled_lef():
     assert pincheck.main([str(CASES / "pins_garbled.lef")]) == 2
 
 
-def test_command_passes_exact_landing():
-    assert pincheck.main([str(CASES / "pins_exact.lef")]) == 0
+def test_command_fails_a_pin_on_one_track(capsys):
+    assert pincheck.main([str(CASES / "pins_exact.lef")]) == 1
+    assert "fewer than 2 tracks: case_cell/A" in capsys.readouterr().out
+
+
+def test_command_passes_a_pin_on_two_tracks():
+    assert pincheck.main([str(CASES / "pins_two_tracks.lef")]) == 0
+
+
+# STRAP VIA STACKS
+
+def test_keepout_is_the_stack_metal2_on_every_track():
+    (macro,) = read_lef(CASES / "pins_exact.lef")
+    boxes = sorted((b.left, b.bottom, b.right, b.top)
+                   for b in (p.bbox() for p in pincheck.strap_keepout(macro, template.build()).each()))
+    assert boxes == [(140, -360, 340, 360), (140, 4680, 340, 5400), (620, -360, 820, 360), (620, 4680, 820, 5400)]
+
+
+@pytest.mark.parametrize("case, found", [
+    ("pins_keepout_clear.lef", [(240, 715)]),
+    ("pins_keepout_near.lef", []),
+    ("pins_keepout_top_clear.lef", [(240, 4325)]),
+    ("pins_keepout_top_near.lef", []),
+])
+def test_via_point_at_the_via_floor_and_5nm_past_it(case, found):
+    assert points(case) == found
+
+
+def test_keepout_only_with_straps():
+    (macro,) = read_lef(CASES / "pins_keepout_near.lef")
+    assert landings(macro, template.build(), straps=False)["A"] == [(240, 710)]
+
+
+def test_vanberkel_pins_as_drawn_before_fail(capsys):
+    assert pincheck.main([str(CASES / "pins_vanberkel_drawn.lef")]) == 1
+    out = capsys.readouterr().out
+    assert "clear of the strap via stacks: embias_c2vanberkel_1/A, embias_c2vanberkel_1/B" in out
+
+
+def test_vanberkel_pins_as_drawn_before_reach_a_track_without_straps():
+    (macro,) = read_lef(CASES / "pins_vanberkel_drawn.lef")
+    found = landings(macro, template.build(), straps=False)
+    assert {x for x, _ in found["A"]} == {1200} and max(y for _, y in found["A"]) < 715
+    assert found["B"] == [(1200, 4535)]

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from embias.layout import template
+from embias.layout.access import second_tracks
 from embias.layout.builder import Builder
 
 # SIZES
@@ -249,7 +250,7 @@ def c2sutherland(layout, slice_=None):
     # Q and nQ columns
     b.column(2, None, lv.high_pad + lv.pad)
     b.column(5)
-    return b
+    return second_tracks(b)
 
 
 def c2vanberkel(layout, slice_=None):
@@ -315,15 +316,19 @@ def c2vanberkel(layout, slice_=None):
     b.column(2, low - half)
     b.column(1, None, high + half)
     b.column(3, None, high + half)
+    # Both pads lie within a strap's via stack of the rails, so each landing reaches past the via floor
+    # and keeps a Metal1 space from the contacts of the strip beyond it.
     xa = s.vertical_track_x(2)
+    reach = b.nm("via1_size") // 2 + b.nm("metal1_endcap_via1")
+    via_height = b.nm("via1_size") + 2 * b.nm("metal1_enclose_via1")
     b.poly_contact(xa, low)
-    b.landing("A", xa, low, alone=True)
+    b.pin("A", b.rect("Metal1", xa - reach, low - lv.reach - 30, xa + reach, n[1][2].bottom - lv.spacing))
     b.pad(1, high)
     b.pin("B", b.metal1(b.gate_x(1) - 300, high, b.gate_x(1) + 300, high))
-    b.landing("B", s.vertical_track_x(2), high + w, downward=True)
+    b.pin("B", b.rect("Metal1", xa - reach, s.height - s.via_floor - via_height, xa + reach, high + w))
     b.column(4)
     b.column(5)
-    return b
+    return second_tracks(b)
 
 
 def c2keeper(layout, slice_=None):
@@ -346,7 +351,7 @@ def c2keeper(layout, slice_=None):
     b.landing("B", s.vertical_track_x(6), t1 - w)
     for i in (0, 1, 3):
         b.column(i)
-    return b
+    return second_tracks(b)
 
 
 def keeper_wiring(b, lv):

@@ -1,6 +1,7 @@
 from dataclasses import replace
 
 from embias.layout import template
+from embias.layout.access import second_tracks
 from embias.layout.c2 import KEEPER, Sizes, drawn, keeper_wiring, levels, mid, shared_mid
 
 # SIZES
@@ -50,7 +51,7 @@ def c2reset(layout, slice_=None):
     b.landing("RN", s.vertical_track_x(7), t2 - w)
     for i in (0, 1, 3, 4):
         b.column(i)
-    return b
+    return second_tracks(b)
 
 
 def c2plus(layout, slice_=None):
@@ -96,4 +97,4 @@ def c2plus(layout, slice_=None):
     b.column(1)
     b.column(2, None, lv.high_pad + lv.pad)
     b.column(3)
-    return b
+    return second_tracks(b)

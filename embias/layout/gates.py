@@ -1,4 +1,5 @@
 from embias.layout import template
+from embias.layout.access import second_tracks
 from embias.layout.c2 import NMOS_OUT, PMOS_OUT, drawn, levels, mid, shared_mid
 from embias.layout.c2variants import bare_node
 
@@ -42,7 +43,7 @@ def inv(layout, slice_=None):
     output_wire(b, lv, t0 + w, downward=True)
     # A one level up, where its landing clears the VSS drop under it
     input_pin(b, lv, "A", 0, t1, 2)
-    return b
+    return second_tracks(b)
 
 
 def nand2(layout, slice_=None):
@@ -62,7 +63,12 @@ def nand2(layout, slice_=None):
     # The second PMOS drain jumps back to Y on Metal2.
     y = shared_mid(p[0][2], p[2][2])
     b.jumper(p[0][1], y, p[2][1], y, compact=False)
-    # A on the lower middle level, B one level up
-    input_pin(b, lv, "A", 0, t0, 2)
+    # A under the NMOS strip, where its pad reaches tracks 1 and 2 clear of the VSS drop, and B on a middle level
+    b.column(0, lv.low_pad - lv.pad)
+    b.pad(0, lv.low_pad)
+    reach = b.nm("via1_size") // 2 + b.nm("metal1_endcap_via1")
+    half = b.nm("via1_size") // 2 + b.nm("metal1_enclose_via1")
+    b.pin("A", b.rect("Metal1", s.vertical_track_x(1) - reach, lv.low_pad - half,
+                      s.vertical_track_x(2) + reach, lv.low_pad + half))
     input_pin(b, lv, "B", 1, t1, 3)
-    return b
+    return second_tracks(b)

@@ -14,6 +14,7 @@ VIA = 190
 METAL1_SIDE, METAL1_END = 10, 50
 METAL2_SIDE, METAL2_END = 5, 50
 METAL2_SPACE = 210
+LEAST_TRACKS = 2
 
 
 class LefError(Exception):
@@ -42,7 +43,7 @@ def read_lef(path):
     for number, raw in enumerate(path.read_text().splitlines(), 1):
         line = raw.strip()
         words = line.rstrip(";").split()
-        if not words:
+        if not words or line.startswith("#"):
             continue
         key = words[0]
         if key == "MACRO":
@@ -83,11 +84,32 @@ def read_lef(path):
     return macros
 
 
-def landings(macro, slice_):
-    """Via1 points on Metal2 tracks that each signal pin offers, with Metal2 kept clear."""
+def tracks(macro, slice_):
+    return [slice_.vertical_track_x(i) for i in range(macro.width // slice_.site)]
+
+
+def strap_keepout(macro, slice_):
+    """The Metal2 of a strap's via stack on either rail, on every track of the macro.
+
+    Where a Metal4 strap of the block flow crosses a rail of its own net, pdngen stacks vias down to the rail
+    and pads their Metal2 to the Metal2 minimum area. A strap can land on any track of a placed slice."""
+    region = db.Region()
+    half = template.STRAP_WIDTH // 2
+    for x in tracks(macro, slice_):
+        for edge in (0, macro.height):
+            region.insert(db.Box(x - half, edge - slice_.stack_half, x + half, edge + slice_.stack_half))
+    return region
+
+
+def landings(macro, slice_, straps=True):
+    """Via1 points on Metal2 tracks that each signal pin offers, with Metal2 kept clear.
+
+    With straps, the Metal2 of the supply straps' via stacks on the rails counts as Metal2 too."""
     metal2 = db.Region()
     for box in macro.obstructions.get("Metal2", []):
         metal2.insert(box)
+    if straps:
+        metal2 += strap_keepout(macro, slice_)
     found = {}
     for name, layers in macro.pins.items():
         if name in SUPPLIES:
@@ -97,8 +119,7 @@ def landings(macro, slice_):
             metal1.insert(box)
         metal1.merge()
         points = []
-        tracks = [slice_.vertical_track_x(i) for i in range(macro.width // slice_.site)]
-        for x in tracks:
+        for x in tracks(macro, slice_):
             for y in range(metal1.bbox().bottom, metal1.bbox().top + 1, 5):
                 if _fits(metal1, metal2, x, y):
                     points.append((x, y))
@@ -120,28 +141,42 @@ def _fits(metal1, metal2, x, y):
     return False
 
 
+def short_of_tracks(macro, slice_, points):
+    """A pin whose clear points lie on fewer tracks than the macro allows, up to LEAST_TRACKS."""
+    return len({x for x, _ in points}) < min(LEAST_TRACKS, len(tracks(macro, slice_)))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Every signal pin offers a Via1 on a Metal2 track.")
+    parser = argparse.ArgumentParser(
+        description="Every signal pin offers Via1 points on two Metal2 tracks, clear of the supply straps' via stacks.")
     parser.add_argument("lef", nargs="+")
     args = parser.parse_args(argv)
     slice_ = template.build()
-    missing = []
+    missing, narrow = [], []
     try:
         for path in args.lef:
             for macro in read_lef(path):
                 for pin, points in landings(macro, slice_).items():
-                    if points:
-                        x, y = points[len(points) // 2]
-                        print(f"  {macro.name}/{pin}: {len(points)} via points, e.g. x={x / 1000} y={y / 1000}")
-                    else:
+                    columns = sorted({x for x, _ in points})
+                    if not points:
                         missing.append(f"{macro.name}/{pin}")
+                        continue
+                    if short_of_tracks(macro, slice_, points):
+                        narrow.append(f"{macro.name}/{pin}")
+                    x, y = points[len(points) // 2]
+                    print(f"  {macro.name}/{pin}: {len(points)} via points on tracks "
+                          f"{', '.join(f'{c / 1000:g}' for c in columns)}, e.g. x={x / 1000} y={y / 1000}")
     except LefError as error:
         print(f"PIN ACCESS ERROR {error}")
         return 2
-    if missing:
-        print(f"PIN ACCESS FAIL no Via1 on a Metal2 track: {', '.join(missing)}")
+    if missing or narrow:
+        if missing:
+            print(f"PIN ACCESS FAIL no Via1 on a Metal2 track clear of the strap via stacks: {', '.join(missing)}")
+        if narrow:
+            print(f"PIN ACCESS FAIL clear Via1 points on fewer than {LEAST_TRACKS} tracks: {', '.join(narrow)}")
         return 1
-    print("PIN ACCESS PASS every signal pin offers a Via1 on a Metal2 track")
+    print(f"PIN ACCESS PASS every signal pin offers Via1 points on {LEAST_TRACKS} Metal2 tracks, "
+          "clear of the strap via stacks on the rails")
     return 0
 
 

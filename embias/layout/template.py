@@ -12,6 +12,8 @@ RAIL_WIDTH = 440
 VBN_TRACK = 4
 VBP_TRACK = 10
 RINGEND_SITES = 3
+# The block flow's Metal4 straps, drawn at the Metal4 minimum width.
+STRAP_WIDTH = 200
 
 
 class TemplateError(Exception):
@@ -59,6 +61,17 @@ class Slice:
     @property
     def nwell_band(self):
         return self.height - self.nwell_bottom
+
+    @property
+    def stack_half(self):
+        """Half the Metal2 of a strap's via stack along the track: the Metal2 minimum area over a strap."""
+        return -(-round(self.rules["metaln_area"] * 1e6) // STRAP_WIDTH) // 2
+
+    @property
+    def via_floor(self):
+        """Least distance from a row edge of a pin's Via1 centre that keeps M2.b to a strap's via stack."""
+        return self.stack_half + self.rules.nm("metaln_space") + self.rules.nm("via1_size") // 2 \
+            + self.rules.nm("metaln_endcap_via")
 
 
 def build(rules=None, height=ROW_PITCHES * HORIZONTAL_PITCH, nwell_band=NWELL_BAND_MIN):

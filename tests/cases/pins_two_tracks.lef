@@ -1,0 +1,23 @@
+VERSION 5.8 ;
+MACRO case_cell
+  CLASS CORE ;
+  SIZE 0.96 BY 5.04 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.095 1 0.865 1.21 ;
+    END
+  END A
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 0.96 0.22 ;
+    END
+  END VSS
+
+END case_cell
+END LIBRARY
