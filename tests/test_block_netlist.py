@@ -143,6 +143,37 @@ def test_settle_is_bounded(block):
         blocknet.settle(block, vector, limit=5)
 
 
+def chain(stages):
+    netlist = blocknet.Netlist("chain")
+    net = netlist.port("chain_in", "input")
+    for index in range(stages):
+        output = netlist.port("chain_out", "output") if index == stages - 1 else f"chain_{index}"
+        net = netlist.place(blocknet.INVERTER_CELL, f"chain_inverter_{index}", (net,), output)
+    blocknet.check(netlist)
+    return netlist
+
+
+def falling_edge(netlist):
+    """The chain settled with its input high, then the input lowered, so each inverter moves exactly once."""
+    return blocknet.settle(netlist, {"chain_in": 1}) | {"chain_in": 0}
+
+
+def test_settle_takes_exactly_its_default_limit():
+    netlist = chain(1000)
+    _, toggles = blocknet.run(netlist, falling_edge(netlist), 5000)
+    assert sum(toggles.values()) == 1000
+    values = blocknet.settle(netlist, falling_edge(netlist))
+    assert values["chain_out"] == 0 and values["chain_998"] == 1
+
+
+def test_settle_fails_one_event_past_its_default_limit():
+    netlist = chain(1001)
+    _, toggles = blocknet.run(netlist, falling_edge(netlist), 5000)
+    assert sum(toggles.values()) == 1001
+    with pytest.raises(BlockError, match="chain does not settle within 1000 events"):
+        blocknet.settle(netlist, falling_edge(netlist))
+
+
 def test_new_symmetric_slice_joins(monkeypatch):
     extra = CellModel("embias_c2extra_1", ("A", "B"), "Q", characterise.BODIES, characterise.c_element,
                       characterise.C_ELEMENT_WALK)

@@ -38,6 +38,16 @@ def test_bad_corner_files_fail(case, message):
         characterise.corners(CASES / case)
 
 
+# GRIDS
+
+def test_grids_are_the_kit_delay_template():
+    # index_1 and index_2 of TIMING_DELAY_7x7ds1, the same in the kit's typical and slow Liberty files.
+    slews = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+    loads = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+    assert characterise.KIT_SLEWS == slews
+    assert characterise.KIT_LOADS == loads
+
+
 # WALK
 
 def test_c_element_walk_switches_each_edge_once():

@@ -1,3 +1,4 @@
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -100,6 +101,21 @@ def test_one_arc_off_fails_alone(off):
 def test_rows_are_per_slew():
     delays = read_characterised(CASES / "kitref_tt.json").delays
     assert delays[("A", "rise")].at(0.5, 0.001) == pytest.approx(0.311845)
+
+
+@pytest.mark.parametrize("key", ["vdd", "temp"])
+@pytest.mark.parametrize("share, passed", [(0.9e-6, True), (-0.9e-6, True), (1.1e-6, False), (-1.1e-6, False)])
+def test_corner_conditions_just_inside_and_just_past(libraries, key, share, passed):
+    # The kit's typical Liberty is at 1.2 V and 25 C, and the corner may sit a millionth of either away from it.
+    characterised = read_characterised(CASES / "kitref_tt.json")
+    assert (characterised.vdd, characterised.temp) == (1.2, 25.0)
+    moved = replace(characterised, **{key: getattr(characterised, key) * (1 + share)})
+    if passed:
+        kitreference.check_conditions(moved, libraries["tt"])
+    else:
+        named = {"vdd": "nom_voltage", "temp": "nom_temperature"}[key]
+        with pytest.raises(KitReferenceError, match=f"corner tt is at {named} "):
+            kitreference.check_conditions(moved, libraries["tt"])
 
 
 def test_rows_read_numbers():
@@ -248,6 +264,14 @@ def test_edges_in_the_hand_order_pass_in_both_orders():
         hand = {("A", "rise"): rise, ("A", "fall"): fall}
         assert kitreference.out_of_order(hand, {("A", "rise"): rise * 0.95, ("A", "fall"): fall * 1.05}) == set()
         assert kitreference.out_of_order(hand, {("A", "rise"): fall, ("A", "fall"): rise}) == {"A"}
+
+
+@pytest.mark.parametrize("rise_first", [True, False])
+def test_equal_simulated_edges_are_out_of_order(rise_first):
+    # The hand edges are 1.5 times apart and the simulation gives both the same delay, so it shows no order at all.
+    early, late = 0.2, 0.3
+    hand = {("A", "rise"): early, ("A", "fall"): late} if rise_first else {("A", "rise"): late, ("A", "fall"): early}
+    assert kitreference.out_of_order(hand, {("A", "rise"): 0.25, ("A", "fall"): 0.25}) == {"A"}
 
 
 def test_reset_and_plus_figures_pass(capsys):

@@ -253,8 +253,10 @@ def out_of_order(hand, simulated):
         if (pin, "rise") not in hand or (pin, "fall") not in hand:
             continue
         rise, fall = hand[(pin, "rise")], hand[(pin, "fall")]
+        simulated_rise, simulated_fall = simulated[(pin, "rise")], simulated[(pin, "fall")]
+        # Equal simulated edges show neither order, so they never keep the hand order.
         if max(rise, fall) / min(rise, fall) - 1 > ORDER_SHARE \
-                and (rise > fall) != (simulated[(pin, "rise")] > simulated[(pin, "fall")]):
+                and (simulated_rise == simulated_fall or (rise > fall) != (simulated_rise > simulated_fall)):
             found.add(pin)
     return found
 
