@@ -192,25 +192,38 @@ def test_kit_reference_cells_are_extracted_by_the_makefile():
     assert set(line.split(":=")[1].split()) == used
 
 
-# SLOWEST SIDE STATE
+# WORST OVER SIDE STATES
 
-def test_slowest_side_state_in_both_orders():
-    first = (np.array([[1.0, 5.0]]), np.array([[10.0, 50.0]]))
-    second = (np.array([[2.0, 4.0]]), np.array([[20.0, 40.0]]))
-    for order in ([first, second], [second, first]):
-        delay, transition = characterise.pick_slowest(order)
-        assert delay.tolist() == [[2.0, 5.0]]
-        assert transition.tolist() == [[20.0, 50.0]]
-
-
-def test_slowest_of_none_fails():
-    with pytest.raises(CharacteriseError):
-        characterise.pick_slowest([])
+@pytest.mark.parametrize("flip", [False, True])
+def test_worst_over_sides_takes_delay_and_transition_each_on_its_own(flip):
+    # The side state with the greater delay has the shorter transition at both points.
+    slow = (np.array([[0.30, 0.50]]), np.array([[0.040, 0.080]]))
+    fast = (np.array([[0.26, 0.45]]), np.array([[0.050, 0.095]]))
+    delay, transition = characterise.worst_over_sides([fast, slow] if flip else [slow, fast])
+    assert delay.tolist() == [[0.30, 0.50]]
+    assert transition.tolist() == [[0.050, 0.095]]
 
 
-def test_side_state_with_a_gap_fails():
+def test_worst_over_no_side_state_fails():
+    with pytest.raises(CharacteriseError, match="no side state"):
+        characterise.worst_over_sides([])
+
+
+@pytest.mark.parametrize("gap", ["delay", "transition"])
+def test_side_state_with_a_gap_fails(gap):
+    table = np.array([np.nan, 1.0])
+    pair = (table, np.array([1.0, 1.0])) if gap == "delay" else (np.array([1.0, 1.0]), table)
     with pytest.raises(CharacteriseError, match="gaps"):
-        characterise.pick_slowest([(np.array([np.nan, 1.0]), np.array([1.0, 1.0]))])
+        characterise.worst_over_sides([(np.array([1.0, 1.0]), np.array([1.0, 1.0])), pair])
+
+
+@pytest.mark.parametrize("pair", [
+    (np.array([1.0, 1.0, 1.0]), np.array([1.0, 1.0, 1.0])),
+    (np.array([1.0, 1.0]), np.array([[1.0, 1.0]])),
+])
+def test_side_states_of_unequal_shapes_fail(pair):
+    with pytest.raises(CharacteriseError, match="differ in shape"):
+        characterise.worst_over_sides([(np.array([1.0, 1.0]), np.array([1.0, 1.0])), pair])
 
 
 # BENDS
@@ -425,3 +438,72 @@ def test_nand_without_a_hold_edge_fails():
 @pytest.mark.parametrize("name", ["embias_inv_1", "embias_nand2_1", "embias_kitref_inv", "embias_kitref_nand2"])
 def test_gate_walks_take_every_arc_and_hold_edge(name):
     characterise.check_walk(characterise.model(name))
+
+
+# SIDE STATES IN THE ASSEMBLED FIGURES
+
+RN_FALL_SIDES = ((1, 1, 1), (0, 1, 1), (1, 0, 1))
+
+
+def reset_rows(figures, slews=1):
+    """Rows of the resettable cell at each slew, the RN fall edges taking (delay, transition) of their side state."""
+    transient, leakage = walk_rows(RESET, lambda pin, rising: 0.0036 if rising else -0.0036)
+    runs = []
+    for index in range(slews):
+        rows = [dict(row) for row in transient[0][1]]
+        for row in rows:
+            side = tuple(row["before"])
+            if row["pin"] == "RN" and row["switches"] and not row["rising"] and side in figures:
+                row["delay_ns"], row["transition_ns"] = figures[side]
+        runs.append(((index, {0: 0}), rows))
+    return runs, leakage
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_reset_default_takes_each_worst_and_sides_keep_their_own(flip):
+    slow, fast = (0.30, 0.040), (0.26, 0.050)
+    if flip:
+        slow, fast = (0.30, 0.050), (0.26, 0.040)
+    figures = {(1, 1, 1): slow, (0, 1, 1): fast, (1, 0, 1): (0.27, 0.045)}
+    transient, leakage = reset_rows(figures)
+    arc = characterise.assemble(RESET, TT, [0.05], [0.015], transient, leakage)["arcs"]["RN"]["fall"]
+    assert arc["delay_ns"] == [[0.30]] and arc["transition_ns"] == [[0.050]]
+    assert arc["side_states"] == ["[0, 1, 1] Q=1", "[1, 0, 1] Q=1", "[1, 1, 1] Q=1"]
+    found = {tuple(side["inputs"]): (side["state"], side["delay_ns"], side["transition_ns"]) for side in arc["sides"]}
+    assert found == {vector: (1, [[delay]], [[transition]]) for vector, (delay, transition) in figures.items()}
+
+
+def test_single_side_state_arcs_keep_their_side():
+    transient, leakage = reset_rows({})
+    result = characterise.assemble(RESET, TT, [0.05], [0.015], transient, leakage)
+    (side,) = result["arcs"]["RN"]["rise"]["sides"]
+    assert (side["inputs"], side["state"]) == ([1, 1, 0], 0)
+    assert side["delay_ns"] == result["arcs"]["RN"]["rise"]["delay_ns"] == [[0.1]]
+
+
+def test_side_state_missing_at_one_slew_fails():
+    transient, leakage = reset_rows({}, slews=2)
+    index, rows = transient[1]
+    transient[1] = (index, [row for row in rows if not (row["pin"] == "RN" and row["switches"]
+                                                          and tuple(row["before"]) == (0, 1, 1))])
+    with pytest.raises(CharacteriseError, match="RN fall: side-state tables hold gaps"):
+        characterise.assemble(RESET, TT, [0.05, 0.1], [0.015], transient, leakage)
+
+
+def refinement_case(side_transition):
+    slews, loads = [0.1, 0.2, 0.3, 0.4], [0.001, 0.002]
+    straight = [[0.1 * (i + 1), 0.1 * (i + 1) + 0.01] for i in range(len(slews))]
+    side = {"inputs": [1, 0], "state": 1, "delay_ns": straight, "transition_ns": side_transition}
+    arc = {"delay_ns": straight, "transition_ns": straight, "sides": [side]}
+    return {"slews_ns": slews, "loads_pf": loads, "arcs": {"A": {"fall": arc}}}
+
+
+def test_refinement_finds_a_bend_in_a_side_state_alone():
+    bent = [[0.1, 0.11], [0.3, 0.31], [0.3, 0.31], [0.4, 0.41]]
+    new_slews, new_loads = characterise.refinement(refinement_case(bent))
+    assert new_slews == [0.15, 0.25] and new_loads == []
+
+
+def test_refinement_of_straight_side_states_adds_nothing():
+    straight = [[0.1 * (i + 1), 0.1 * (i + 1) + 0.01] for i in range(4)]
+    assert characterise.refinement(refinement_case(straight)) == ([], [])

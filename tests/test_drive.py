@@ -143,3 +143,31 @@ def test_every_cell_is_held_to_the_spread_or_left_out_with_a_reason():
     assert not set(drive.DRIVE_CELLS) & set(drive.LEFT_OUT)
     assert all(reason.strip() for reason in drive.LEFT_OUT.values())
     assert {"embias_c2reset_1", "embias_c2plus_1"} <= set(drive.DRIVE_CELLS)
+
+
+# WHEN ARCS
+
+WHEN_ARC = '''      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        when : "B";
+        rise_transition (delay_template) {
+          values ("0.070, VALUE", "0.080, VALUE");
+        }
+      }
+'''
+
+
+def with_when_arc(tmp_path, value):
+    text = CASE.read_text()
+    first = text.index("      timing () {")
+    path = tmp_path / "when.lib"
+    path.write_text(text[:first] + WHEN_ARC.replace("VALUE", value) + text[first:])
+    return libertytables.read(path)
+
+
+@pytest.mark.parametrize("value", ["1.1000", "1.3000"])
+def test_default_arc_is_taken_beside_a_when_arc(tmp_path, value):
+    library = with_when_arc(tmp_path, value)
+    assert [arc.when for arc in library.cell("embias_c2one_1").pin("Q").timings] == ["B", None, None]
+    assert drive.output_transition(library, "embias_c2one_1", "rise", 0.02, 0.3) == pytest.approx(1.20)

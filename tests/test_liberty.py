@@ -166,7 +166,9 @@ def test_plus_input_b_has_rise_tables_only(tmp_path, lef_folder):
     output = cell.pin("Q")
     assert set(output.timing("B").tables) == {"cell_rise", "rise_transition"}
     assert set(output.timing("A").tables) == {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}
-    assert [arc.timing_sense for arc in output.timings] == ["positive_unate", "positive_unate"]
+    assert [(arc.related_pins, arc.when, arc.timing_sense) for arc in output.timings] == [
+        (("A",), "B", "positive_unate"), (("A",), "!B", "positive_unate"), (("A",), None, "positive_unate"),
+        (("B",), None, "positive_unate")]
     (energy,) = [arc for arc in output.powers if arc.related_pins == ("B",)]
     assert set(energy.tables) == {"rise_power"}
     assert set(cell.pin("B").powers[0].tables) == {"rise_power", "fall_power"}
@@ -377,7 +379,8 @@ def sta_read(tmp_path, library):
 
 def test_opensta_reads_gates_and_c_elements_without_a_warning(tmp_path, lef_folder):
     path = tmp_path / "embias_tt.lib"
-    path.write_text(liberty.library(TT, ["embias_c2keeper_1", "embias_c2plus_1"] + GATES, FIGURES, lef_folder))
+    path.write_text(liberty.library(TT, ["embias_c2keeper_1", "embias_c2reset_1", "embias_c2plus_1"] + GATES, FIGURES,
+                                    lef_folder))
     status, out = sta_read(tmp_path, path)
     assert status == 0 and "Warning" not in out and "Error" not in out, out
 
@@ -387,3 +390,150 @@ def test_opensta_warns_on_a_function_of_an_unknown_pin(tmp_path, lef_folder):
     path = tmp_path / "embias_tt.lib"
     path.write_text(text.replace('function : "!A";', 'function : "!B";'))
     assert "function references unknown port B" in sta_read(tmp_path, path)[1]
+
+
+# WHEN ARCS
+
+def timings_of(library, cell, pin):
+    return [arc for arc in library.cell(cell).pin("Q").timings if arc.related_pins == (pin,)]
+
+
+def side_of(data, pin, edge, inputs):
+    (side,) = [side for side in data["arcs"][pin][edge]["sides"] if side["inputs"] == inputs]
+    return side
+
+
+def test_reset_rn_has_a_when_arc_per_side_level_and_a_default(tmp_path, lef_folder):
+    text = liberty.library(TT, ["embias_c2reset_1"], FIGURES, lef_folder)
+    library = written(tmp_path, text)
+    data = json.loads((FIGURES / "embias_c2reset_1" / "tt.json").read_text())
+    arcs = timings_of(library, "embias_c2reset_1", "RN")
+    assert [(arc.when, sorted(arc.tables), arc.timing_sense) for arc in arcs] == [
+        ("A&B", ["cell_fall", "cell_rise", "fall_transition", "rise_transition"], "positive_unate"),
+        ("A&!B", ["cell_fall", "fall_transition"], "positive_unate"),
+        ("!A&B", ["cell_fall", "fall_transition"], "positive_unate"),
+        (None, ["cell_fall", "cell_rise", "fall_transition", "rise_transition"], "positive_unate")]
+    assert 'sdf_cond : "A == 1\'b1 && B == 1\'b0";' in text and 'when : "A&!B";' in text
+    output = library.cell("embias_c2reset_1").pin("Q")
+    for when, inputs in (("A&B", [1, 1, 1]), ("A&!B", [1, 0, 1]), ("!A&B", [0, 1, 1])):
+        side = side_of(data, "RN", "fall", inputs)
+        for name, kind in (("cell_fall", "delay_ns"), ("fall_transition", "transition_ns")):
+            for i, j in ((0, 0), (1, 1)):
+                assert output.table("RN", name, when).at(data["slews_ns"][i], data["loads_pf"][j]) == pytest.approx(
+                    side[kind][i][j])
+    rise = side_of(data, "RN", "rise", [1, 1, 0])
+    assert output.table("RN", "rise_transition", "A&B").at(0.0186, 0.001) == pytest.approx(rise["transition_ns"][0][0])
+    for pin in ("A", "B"):
+        assert [arc.when for arc in timings_of(library, "embias_c2reset_1", pin)] == [None]
+
+
+def test_default_arc_takes_the_worst_delay_and_the_worst_transition(tmp_path, lef_folder):
+    # At the first point the slowest side state, A&B, has the shortest transition, and !A&B the longest.
+    output = written(tmp_path, liberty.library(TT, ["embias_c2reset_1"], FIGURES, lef_folder)).cell(
+        "embias_c2reset_1").pin("Q")
+    delays = {when: output.table("RN", "cell_fall", when).at(0.0186, 0.001) for when in ("A&B", "A&!B", "!A&B")}
+    transitions = {when: output.table("RN", "fall_transition", when).at(0.0186, 0.001) for when in delays}
+    assert max(delays, key=delays.get) == "A&B" and max(transitions, key=transitions.get) == "!A&B"
+    assert output.table("RN", "cell_fall").at(0.0186, 0.001) == pytest.approx(0.070203)
+    assert output.table("RN", "fall_transition").at(0.0186, 0.001) == pytest.approx(0.021668)
+    assert output.timing("RN").when is None
+
+
+def test_plus_a_has_when_arcs_over_b(tmp_path, lef_folder):
+    library = written(tmp_path, liberty.library(TT, ["embias_c2plus_1"], FIGURES, lef_folder))
+    arcs = timings_of(library, "embias_c2plus_1", "A")
+    assert [(arc.when, sorted(arc.tables)) for arc in arcs] == [
+        ("B", ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]),
+        ("!B", ["cell_fall", "fall_transition"]),
+        (None, ["cell_fall", "cell_rise", "fall_transition", "rise_transition"])]
+    output = library.cell("embias_c2plus_1").pin("Q")
+    assert output.table("A", "fall_transition", "!B").at(0.0186, 0.001) == pytest.approx(0.016756)
+    assert output.table("A", "fall_transition", "B").at(0.0186, 0.001) == pytest.approx(0.014756)
+    assert output.table("A", "cell_fall").at(0.0186, 0.001) == pytest.approx(0.058191)
+    assert [arc.when for arc in timings_of(library, "embias_c2plus_1", "B")] == [None]
+    assert [arc.when for arc in output.powers] == [None, None]
+
+
+def test_order_of_the_side_states_in_the_figures_does_not_matter(tmp_path, lef_folder):
+    figures = changed_figures(tmp_path, "embias_c2reset_1", lambda data: data["arcs"]["RN"]["fall"]["sides"].reverse())
+    assert liberty.library(TT, ["embias_c2reset_1"], figures, lef_folder) == liberty.library(
+        TT, ["embias_c2reset_1"], FIGURES, lef_folder)
+
+
+def foreign_side(data):
+    side = dict(data["arcs"]["RN"]["fall"]["sides"][0], inputs=[0, 0, 1], state=0)
+    data["arcs"]["RN"]["fall"]["sides"].append(side)
+
+
+def raise_side(pin, edge, number, kind, step):
+    def change(data):
+        data["arcs"][pin][edge]["sides"][number][kind][1][0] += step
+    return change
+
+
+def change_default(pin, edge, kind, step):
+    def change(data):
+        data["arcs"][pin][edge][kind][1][0] += step
+    return change
+
+
+@pytest.mark.parametrize("cell, change, message", [
+    ("embias_c2reset_1", lambda data: data["arcs"]["RN"]["fall"]["sides"].pop(0),
+     r"side states of arcs.RN.fall differ .* \(missing: \[0, 1, 1\] Q=1; not in the function: none\)"),
+    ("embias_c2reset_1", foreign_side, r"\(missing: none; not in the function: \[0, 0, 1\] Q=0\)"),
+    ("embias_c2reset_1", lambda data: data["arcs"]["RN"]["fall"]["sides"].append(
+        data["arcs"]["RN"]["fall"]["sides"][0]), r"sides\[3\] repeats side state \[0, 1, 1\] Q=1"),
+    ("embias_c2reset_1", drop("arcs", "RN", "fall", "sides"),
+     "has no arcs.RN.fall.sides, but embias_c2reset_1 moves Q from 3 side states there"),
+    ("embias_c2plus_1", drop("arcs", "A", "fall", "sides"),
+     "has no arcs.A.fall.sides, but embias_c2plus_1 moves Q from 2 side states there"),
+    ("embias_c2plus_1", lambda data: data["arcs"]["B"]["rise"]["sides"][0].update(inputs=[1, 1]),
+     r"\(missing: \[1, 0\] Q=0; not in the function: \[1, 1\] Q=0\)"),
+    ("embias_c2plus_1", lambda data: data["arcs"]["A"]["fall"]["sides"][1].pop("state"),
+     r"arcs.A.fall.sides\[1\] is not a side state with its tables"),
+    ("embias_c2plus_1", lambda data: data["arcs"]["A"]["fall"]["sides"][0]["transition_ns"].pop(),
+     r"arcs.A.fall.sides\[0\].transition_ns holds a table of shape \(1, 2\)"),
+    ("embias_c2plus_1", lambda data: data["arcs"]["A"]["fall"].update(sides={}), "arcs.A.fall.sides is not a list"),
+    ("embias_c2plus_1", lambda data: data["arcs"]["A"]["fall"]["sides"][1].update(inputs="11"),
+     r"arcs.A.fall.sides\[1\] gives inputs '11' and state 1, not levels"),
+    ("embias_c2plus_1", lambda data: data["arcs"]["A"]["fall"]["sides"][1].update(state=2),
+     r"arcs.A.fall.sides\[1\] gives inputs \[1, 1\] and state 2, not levels"),
+    ("embias_c2plus_1", lambda data: data["arcs"]["A"]["fall"]["sides"][0]["delay_ns"][1].pop(),
+     r"arcs.A.fall.sides\[0\].delay_ns holds a table of shape ragged"),
+    ("embias_c2plus_1", lambda data: data["arcs"]["A"]["fall"]["sides"][1]["delay_ns"][0].__setitem__(0, "0.058191"),
+     r"arcs.A.fall.sides\[1\].delay_ns holds '0.058191', not a finite number"),
+    ("embias_c2reset_1", lambda data: data["arcs"]["RN"]["fall"]["transition_ns"][1].__setitem__(1, float("nan")),
+     r"arcs.RN.fall.transition_ns holds nan, not a finite number"),
+])
+def test_missing_foreign_or_garbled_side_state_fails(tmp_path, lef_folder, cell, change, message):
+    figures = changed_figures(tmp_path, cell, change)
+    with pytest.raises(LibertyError, match=message):
+        liberty.library(TT, [cell], figures, lef_folder)
+
+
+@pytest.mark.parametrize("edge, change, kind", [
+    ("fall", raise_side("RN", "fall", 2, "transition_ns", 1e-6), "transition_ns"),
+    ("fall", raise_side("RN", "fall", 2, "delay_ns", 1e-6), "delay_ns"),
+    ("fall", change_default("RN", "fall", "transition_ns", 1e-6), "transition_ns"),
+    ("fall", change_default("RN", "fall", "delay_ns", -1e-6), "delay_ns"),
+    ("rise", change_default("RN", "rise", "delay_ns", 1e-6), "delay_ns"),
+])
+def test_default_that_is_not_the_worst_of_its_side_states_fails(tmp_path, lef_folder, edge, change, kind):
+    figures = changed_figures(tmp_path, "embias_c2reset_1", change)
+    with pytest.raises(LibertyError, match=rf"arcs.RN.{edge}.{kind} is not the worst of its side states"):
+        liberty.library(TT, ["embias_c2reset_1"], figures, lef_folder)
+
+
+def test_single_side_state_arcs_without_sides_are_read(tmp_path, lef_folder):
+    figures = changed_figures(tmp_path, "embias_c2reset_1",
+                              lambda data: [data["arcs"][pin][edge].pop("sides") for pin in ("A", "B")
+                                            for edge in ("rise", "fall")])
+    assert liberty.library(TT, ["embias_c2reset_1"], figures, lef_folder) == liberty.library(
+        TT, ["embias_c2reset_1"], FIGURES, lef_folder)
+
+
+@pytest.mark.parametrize("pin, others, sense", [
+    ("A", (0,), "positive_unate"), ("A", (1,), "negative_unate"), ("A", None, "non_unate")])
+def test_timing_sense_of_a_when_arc_counts_its_own_side_states(pin, others, sense):
+    cell = replace(CELLS["embias_nand2_1"], next_state=lambda inputs, state: inputs[0] ^ inputs[1])
+    assert liberty.timing_sense(cell, pin, others) == sense

@@ -177,3 +177,19 @@ def test_gate_models_get_a_path_per_input_to_y(tmp_path):
     assert "    (A => Y) = (0.082, 0.074);\n  endspecify\nendmodule" in inverter
     nand = specify.rewrite((models / "embias_nand2_1.v").read_text(), tables, "embias_nand2_1.v")
     assert [line.split(" = ")[0].strip() for line in nand.splitlines() if "=>" in line] == ["(A => Y)", "(B => Y)"]
+
+
+# WHEN ARCS
+
+def test_reset_paths_follow_the_default_arcs(tmp_path):
+    shutil.copy(CASES / "size_only.lef", tmp_path / "embias_c2reset_1.lef")
+    path = tmp_path / "embias_tt.lib"
+    path.write_text(library(Corner("tt", "tt", 1.2, 25, {"vbn": 0.0, "vbp": 1.2}), ["embias_c2reset_1"],
+                            CASES / "figures", tmp_path))
+    tables = libertytables.read(path)
+    output = tables.cell("embias_c2reset_1").pin("Q")
+    rise, fall = (output.table("RN", name).at(0.05, 0.015) for name in ("cell_rise", "cell_fall"))
+    assert fall > output.table("RN", "cell_fall", "!A&B").at(0.05, 0.015)
+    models = Path(__file__).resolve().parents[1] / "cells"
+    text = specify.rewrite((models / "embias_c2reset_1.v").read_text(), tables, "embias_c2reset_1.v")
+    assert f"    (RN => Q) = ({rise:.3f}, {fall:.3f});" in text

@@ -541,20 +541,20 @@ def run_all(tasks, workers, folder, function=run_task):
 
 # TABLES
 
-def pick_slowest(candidates):
-    """Per point, the delay and transition of the side state whose delay is greatest.
+def worst_over_sides(sides):
+    """Per point, the greatest delay and the greatest transition over the side states, each taken on its own.
 
-    candidates: a list of (delay, transition) array pairs of one shape, one pair per side state.
+    sides: a list of (delay, transition) array pairs of one shape, one pair per side state.
     """
-    if not candidates:
-        raise CharacteriseError("no side state to pick from")
-    delays = np.array([np.asarray(d, dtype=float) for d, _ in candidates])
-    transitions = np.array([np.asarray(t, dtype=float) for _, t in candidates])
-    if delays.shape != transitions.shape or np.isnan(delays).any() or np.isnan(transitions).any():
-        raise CharacteriseError("side-state tables differ in shape or hold gaps")
-    slowest = np.argmax(delays, axis=0)
-    pick = np.take_along_axis(delays, slowest[None], axis=0)[0]
-    return pick, np.take_along_axis(transitions, slowest[None], axis=0)[0]
+    if not sides:
+        raise CharacteriseError("no side state to take the worst of")
+    delays = [np.asarray(d, dtype=float) for d, _ in sides]
+    transitions = [np.asarray(t, dtype=float) for _, t in sides]
+    if len({table.shape for table in delays + transitions}) != 1:
+        raise CharacteriseError("side-state tables differ in shape")
+    if any(np.isnan(table).any() for table in delays + transitions):
+        raise CharacteriseError("side-state tables hold gaps")
+    return np.max(delays, axis=0), np.max(transitions, axis=0)
 
 
 def bends(index, table, share=BEND_SHARE, floor=BEND_FLOOR_NS):
@@ -627,13 +627,20 @@ def assemble(cell, corner, slews, loads, transient_rows, leakage_rows):
             sides = arcs.get(pin, {}).get(out_edge)
             if not sides:
                 continue
-            delay, transition = pick_slowest([(d, t) for d, t, _ in sides.values()])
+            ordered = sorted(sides)
+            try:
+                delay, transition = worst_over_sides([sides[side][:2] for side in ordered])
+            except CharacteriseError as error:
+                raise CharacteriseError(f"{cell.name} at {corner.name}: {pin} {out_edge}: {error}") from None
             energies = np.array([e for _, _, e in sides.values()])
             if np.isnan(energies).any():
                 raise CharacteriseError(f"{cell.name} at {corner.name}: energy of {pin} {out_edge} has gaps")
             result["arcs"].setdefault(pin, {})[out_edge] = {
                 "delay_ns": delay.round(6).tolist(), "transition_ns": transition.round(6).tolist(),
-                "side_states": [side_name(side) for side in sides]}
+                "side_states": [side_name(side) for side in ordered],
+                "sides": [{"inputs": list(side[0]), "state": side[1],
+                           "delay_ns": sides[side][0].round(6).tolist(),
+                           "transition_ns": sides[side][1].round(6).tolist()} for side in ordered]}
             result["energy_pj"].setdefault(pin, {})[out_edge] = np.max(energies, axis=0).round(8).tolist()
         for edge in ("rise", "fall"):
             values = charges.get(pin, {}).get(edge)
@@ -666,7 +673,8 @@ def assemble(cell, corner, slews, loads, transient_rows, leakage_rows):
 
 def refinement(result):
     """Index points to add where the delay or transition tables of one cell and corner bend sharply."""
-    tables = [np.array(table[kind]) for pin in result["arcs"].values() for table in pin.values()
+    arcs = [arc for pin in result["arcs"].values() for arc in pin.values()]
+    tables = [np.array(owner[kind]) for arc in arcs for owner in [arc] + arc["sides"]
               for kind in ("delay_ns", "transition_ns")]
     new_slews = [s for s in added_points(result["slews_ns"], tables) if s not in result["slews_ns"]]
     new_loads = [l for l in added_points(result["loads_pf"], [t.T for t in tables]) if l not in result["loads_pf"]]

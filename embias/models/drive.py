@@ -50,9 +50,11 @@ class Spread:
 
 
 def output_transition(library, cell, edge, transition_ns, load_pf):
-    """The slowest output transition of one edge over every input that has that edge."""
+    """The slowest output transition of one edge over the default arc of every input that has that edge."""
     output = library.cell(cell).pin("Q")
-    found = [arc.table(EDGES[edge]).at(transition_ns, load_pf) for arc in output.timings if EDGES[edge] in arc.tables]
+    related = dict.fromkeys(pin for arc in output.timings for pin in arc.related_pins)
+    defaults = [output.timing(pin) for pin in related]
+    found = [arc.table(EDGES[edge]).at(transition_ns, load_pf) for arc in defaults if EDGES[edge] in arc.tables]
     if not found:
         raise DriveError(f"{cell}: no input moves Q with a {EDGES[edge]} table")
     return max(found)

@@ -19,6 +19,7 @@ STATE_TABLES = {
     characterise.c_element_plus: "L - : - : L, H H : - : H, H L : - : N",
 }
 LEVELS = {"L": (0,), "H": (1,), "-": (0, 1)}
+TIMING_KINDS = ("delay_ns", "transition_ns")
 
 # Output functions of the combinational cells over the model's inputs.
 FUNCTIONS = {
@@ -189,10 +190,19 @@ def output_function(cell):
     return text
 
 
-def timing_sense(cell, pin):
-    """Positive where every arc of the pin moves the output the way the pin moved, negative where every arc turns it."""
+def side_inputs(vector, column):
+    """The levels of the other inputs in a side state's vector."""
+    return tuple(vector[:column]) + tuple(vector[column + 1:])
+
+
+def timing_sense(cell, pin, others=None):
+    """Positive where every arc of the pin moves the output the way the pin moved, negative where every arc turns it.
+
+    With others, only the arcs from side states whose other inputs are at those levels count.
+    """
     column = cell.inputs.index(pin)
-    same = {(side[0][column] == 0) == (edge == "rise") for name, edge, side in cell.arcs() if name == pin}
+    same = {(side[0][column] == 0) == (edge == "rise") for name, edge, side in cell.arcs()
+            if name == pin and (others is None or side_inputs(side[0], column) == others)}
     if not same:
         raise LibertyError(f"{cell.name}: {pin} has no arc")
     return "non_unate" if len(same) == 2 else "positive_unate" if same == {True} else "negative_unate"
@@ -210,9 +220,84 @@ def figure(figures, where, *keys):
 
 
 def checked_table(values, shape, where):
-    if np.shape(values) != shape:
-        raise LibertyError(f"{where} holds a table of shape {np.shape(values)}, the grid is {shape}")
-    return values
+    try:
+        found = np.shape(values)
+    except ValueError:
+        found = "ragged"
+    if found != shape:
+        raise LibertyError(f"{where} holds a table of shape {found}, the grid is {shape}")
+    for value in np.ravel(np.array(values, dtype=object)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise LibertyError(f"{where} holds {value!r}, not a finite number")
+    return np.asarray(values, dtype=float)
+
+
+def side_tables(cell, figures, where, pin, edge, grid):
+    """The default delay and transition tables of one arc, and those of each of its side states.
+
+    An arc written before side states were kept has no sides. It is read where the function gives it one side state,
+    whose tables are then the default ones.
+    """
+    expected = {side for name, out_edge, side in cell.arcs() if (name, out_edge) == (pin, edge)}
+    arc = figure(figures, where, "arcs", pin, edge)
+    label = f"arcs.{pin}.{edge}"
+    default = {kind: checked_table(figure(figures, where, "arcs", pin, edge, kind), grid, f"{where} {label}.{kind}")
+               for kind in TIMING_KINDS}
+    if "sides" not in arc:
+        if len(expected) != 1:
+            raise LibertyError(f"{where} has no {label}.sides, but {cell.name} moves {cell.output} from "
+                               f"{len(expected)} side states there")
+        return {next(iter(expected)): default}, default
+
+    sides = {}
+    if not isinstance(arc["sides"], list):
+        raise LibertyError(f"{where} {label}.sides is not a list")
+    for number, entry in enumerate(arc["sides"]):
+        entry_label = f"{label}.sides[{number}]"
+        try:
+            inputs, state = entry["inputs"], entry["state"]
+            tables = {kind: checked_table(entry[kind], grid, f"{where} {entry_label}.{kind}") for kind in TIMING_KINDS}
+        except (KeyError, TypeError) as error:
+            raise LibertyError(f"{where} {entry_label} is not a side state with its tables ({error!r})") from None
+        if not isinstance(inputs, list) or any(level not in (0, 1) or isinstance(level, bool)
+                                               for level in inputs + [state]):
+            raise LibertyError(f"{where} {entry_label} gives inputs {inputs!r} and state {state!r}, not levels")
+        side = (tuple(inputs), state)
+        if side in sides:
+            raise LibertyError(f"{where} {entry_label} repeats side state {characterise.side_name(side)}")
+        sides[side] = tables
+    if set(sides) != expected:
+        missing = ", ".join(characterise.side_name(side) for side in sorted(expected - set(sides))) or "none"
+        foreign = ", ".join(characterise.side_name(side) for side in sorted(set(sides) - expected)) or "none"
+        raise LibertyError(f"{where}: side states of {label} differ from the function of {cell.name} "
+                           f"(missing: {missing}; not in the function: {foreign})")
+
+    # The default arc is what a tool takes without a state, so it must bound every side state.
+    for kind in TIMING_KINDS:
+        worst = np.max([tables[kind] for tables in sides.values()], axis=0)
+        if np.abs(worst - default[kind]).max() > 1e-9:
+            raise LibertyError(f"{where} {label}.{kind} is not the worst of its side states")
+    return sides, default
+
+
+def sdf_condition(pins, vector):
+    return " && ".join(f"{pin} == 1'b{level}" for pin, level in zip(pins, vector))
+
+
+def timing_group(pin, sense, tables, slews, loads, others=None):
+    """One timing group of the output related to pin; others are the levels of the other inputs for a when arc."""
+    lines = ["      timing () {", f'        related_pin : "{pin}";']
+    if others is not None:
+        lines.append(f'        sdf_cond : "{sdf_condition(*others)}";')
+    lines += [f"        timing_sense : {sense};", "        timing_type : combinational;"]
+    if others is not None:
+        lines.append(f'        when : "{condition(*others)}";')
+    for edge in ("rise", "fall"):
+        if edge in tables:
+            lines += table(f"cell_{edge}", "embias_delay", slews, loads, tables[edge]["delay_ns"], 8)
+            lines += table(f"{edge}_transition", "embias_delay", slews, loads, tables[edge]["transition_ns"], 8)
+    lines.append("      }")
+    return lines
 
 
 def logic_cell(cell, area, figures, where):
@@ -276,14 +361,25 @@ def logic_cell(cell, area, figures, where):
               f"      max_capacitance : {loads[-1]:g};"]
     for pin in cell.inputs:
         edges = [edge for edge in ("rise", "fall") if (pin, edge) in expected]
-        lines += ["      timing () {", f'        related_pin : "{pin}";',
-                  f"        timing_sense : {timing_sense(cell, pin)};", "        timing_type : combinational;"]
+        column = cell.inputs.index(pin)
+        others = cell.inputs[:column] + cell.inputs[column + 1:]
+        sides, defaults = {}, {}
         for edge in edges:
-            for kind, name in (("delay_ns", f"cell_{edge}"), ("transition_ns", f"{edge}_transition")):
-                values = figure(figures, where, "arcs", pin, edge, kind)
-                lines += table(name, "embias_delay", slews, loads,
-                               checked_table(values, grid, f"{where} arcs.{pin}.{edge}.{kind}"), 8)
-        lines += ["      }", "      internal_power () {", f'        related_pin : "{pin}";']
+            sides[edge], defaults[edge] = side_tables(cell, figures, where, pin, edge, grid)
+
+        # When arcs and the default
+        if any(len(found) > 1 for found in sides.values()):
+            by_levels = {}
+            for edge, found in sides.items():
+                for (vector, _), tables in found.items():
+                    by_levels.setdefault(side_inputs(vector, column), {})[edge] = tables
+            for levels in sorted(by_levels, reverse=True):
+                lines += timing_group(pin, timing_sense(cell, pin, levels), by_levels[levels], slews, loads,
+                                      (others, levels))
+        lines += timing_group(pin, timing_sense(cell, pin), defaults, slews, loads)
+
+        # Energy is kept as the worst over the side states only, so internal power stays one group per pin.
+        lines += ["      internal_power () {", f'        related_pin : "{pin}";']
         for edge in edges:
             values = figure(figures, where, "energy_pj", pin, edge)
             lines += table(f"{edge}_power", "embias_energy", slews, loads,
