@@ -3,7 +3,7 @@ CONFIG := signoff/embias.toml
 
 KIT_REFERENCE_CELLS := sg13g2_o21ai_1 sg13g2_inv_1 sg13g2_a21o_1 sg13g2_and2_1 sg13g2_nand2_1
 
-.PHONY: all deps views extract lib block update-views test pytest pins arrays-drc kit-reference specify-check drive-check ring-check leakage-check signoff step-check leakage-sweep sizing study study-check clean
+.PHONY: all deps views extract lib block strap-check update-views test pytest pins arrays-drc kit-reference specify-check drive-check ring-check leakage-check signoff step-check leakage-sweep sizing study study-check clean
 
 all: deps views lib block
 
@@ -31,6 +31,20 @@ block:
 	$(PYTHON) -m embias.block.report --def build/block/routed.def --lef build/lef/*.lef --log build/block/openroad.log \
 	  --drc build/block/drt.rpt --steps build/block/steps.txt --out build/block/report.txt
 
+# The block again with a slice of every row cell fixed under a VDD and a VSS strap, its kit DRC and its report.
+# Every step runs before the target fails, so that the route violations, the DRC markers and the report all show.
+strap-check:
+	rm -rf build/straps
+	mkdir -p build/straps
+	BLOCK_OUT=build/straps BLOCK_STRAPS=1 LEF_DIR=build/lef GDS_DIR=build/gds LIBERTY=build/lib/embias_tt.lib PYTHON=$(PYTHON) \
+	  openroad -no_init -exit flow/block.tcl > build/straps/openroad.log 2>&1 || { tail -20 build/straps/openroad.log; exit 1; }
+	status=0; \
+	$(PYTHON) -m embias.block.straps check --def build/straps/routed.def --lef $$(ls build/lef/*.lef | grep -v embias_site) || status=1; \
+	$(PYTHON) -m embias.block.report --def build/straps/routed.def --lef build/lef/*.lef --log build/straps/openroad.log \
+	  --drc build/straps/drt.rpt --steps build/straps/steps.txt --out build/straps/report.txt || status=1; \
+	$(PYTHON) -m embias.block.straps drc --gds build/straps/routed.gds --out build/straps --cores 2 || status=1; \
+	exit $$status
+
 # Refresh the committed LEF, Liberty, bench decks, specify blocks, block netlist and report, and doc/slice.rst after a change to the generators.
 update-views:
 	$(PYTHON) -m embias.build --update
@@ -41,7 +55,7 @@ update-views:
 	cp build/block/embias_block.v blocks/
 	cp build/block/report.txt blocks/embias_block_report.txt
 
-test: views block pytest pins arrays-drc kit-reference specify-check drive-check ring-check leakage-check study-check signoff
+test: views block strap-check pytest pins arrays-drc kit-reference specify-check drive-check ring-check leakage-check study-check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

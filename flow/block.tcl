@@ -14,8 +14,7 @@ proc step {name body} {
 # SITE AND ROW NUMBERS
 set site_width 0.48
 set row_height 5.04
-set rows 4
-set utilisation 0.5
+set utilisation 0.70
 # The core corner sits on both grids (10 sites, 12 Metal1 pitches), so that tracks counted
 # from the die origin are also counted from every row and site edge.
 set core_x 4.80
@@ -51,8 +50,20 @@ step floorplan {
   set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
   set ringend [[ord::get_db] findMaster embias_ringend]
   set ringend_width [expr {double([$ringend getWidth]) / $dbu}]
-  set row_width [expr {double($area) / $dbu / $dbu / $utilisation / $rows / $row_height}]
-  set sites [expr {int(ceil($row_width / $site_width))}]
+  set slice_area [expr {double($area) / $dbu / $dbu / $utilisation}]
+
+  # Row count for the core nearest to a square, the ring-ends included
+  set best {}
+  set most_rows [expr {max(1, int(ceil(2 * sqrt($slice_area) / $row_height)))}]
+  for {set count 1} {$count <= $most_rows} {incr count} {
+    set count_sites [expr {int(ceil($slice_area / $count / $row_height / $site_width))}]
+    set width [expr {$count_sites * $site_width + 2 * $ringend_width}]
+    set skew [expr {abs(log($width / ($count * $row_height)))}]
+    if {$best eq {} || $skew < [lindex $best 0]} {
+      set best [list $skew $count $count_sites]
+    }
+  }
+  lassign $best - rows sites
   set core_width [expr {$sites * $site_width + 2 * $ringend_width}]
   set core_height [expr {$rows * $row_height}]
   set core_right [expr {$core_x + $core_width}]
@@ -96,6 +107,13 @@ step supplies {
 
 # PLACEMENT
 step placement {
+  # The strap run fixes a slice of every row cell under the VDD and VSS straps before the placers run.
+  if {[info exists ::env(BLOCK_STRAPS)] && $::env(BLOCK_STRAPS)} {
+    write_def $out/floorplan.def
+    exec $python -m embias.block.straps pick --def $out/floorplan.def --lef {*}[lrange $lefs 1 end] \
+      --out $out/straps.tcl >@ stdout 2>@ stderr
+    source $out/straps.tcl
+  }
   global_placement -density $utilisation -skip_io
   place_pins -hor_layers Metal3 -ver_layers Metal2
   detailed_placement

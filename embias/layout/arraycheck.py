@@ -40,14 +40,14 @@ def read_report(path, top=TOP):
     return counts
 
 
-def run_deck(gds, run_dir, cores=2):
+def run_deck(gds, run_dir, cores=2, top=TOP):
     root = os.environ.get("PDK_ROOT")
     if not root or not (Path(root) / DECK).is_file():
         raise CheckError(f"the kit's DRC deck is not under PDK_ROOT ({root!r})")
-    command = [sys.executable, str(Path(root) / DECK), f"--path={gds}", f"--topcell={TOP}",
+    command = [sys.executable, str(Path(root) / DECK), f"--path={gds}", f"--topcell={top}",
                f"--run_dir={run_dir}", "--no_density", f"--mp={cores}"]
     result = subprocess.run(command, capture_output=True, text=True)
-    (Path(run_dir).parent / "arrays_drc.log").write_text(result.stdout + result.stderr)
+    (Path(run_dir).parent / f"{top.removeprefix('embias_')}_drc.log").write_text(result.stdout + result.stderr)
     reports = sorted(Path(run_dir).glob("*_full.lyrdb"))
     if len(reports) != 1:
         raise CheckError(f"the deck left {len(reports)} full reports in {run_dir} (exit {result.returncode})")

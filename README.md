@@ -39,7 +39,7 @@ The package embias has one subpackage per stage of the data.
 | embias/layout | the rule table reader, the slice template, the layout builder, the leaves (the C2 family with its sizes and wiring levels in c2.py, the resettable and plus cells in c2variants.py, the inverter and the NAND2 in gates.py, the ring-end and the fill), the LEF writer, the pin and array checks, and the slice note |
 | embias/models | the characteriser and its raw-file and waveform readers, the Liberty writer and reader, the specify writer, the step check, the cell tables, the drive check and the kit reference |
 | embias/study | the leakage bench and its runner, the stress check, the junction geometry, the comparison with the reference paper and the study tables |
-| embias/block | the routed block's netlist generator, the logic test of its ring, the merge of its DEF with the leaf GDS, and its report |
+| embias/block | the routed block's netlist generator, the logic test of its ring, the merge of its DEF with the leaf GDS, its report, and the placement of the strap run with its check |
 | flow/block.tcl | the OpenROAD script that places and routes the block on rows of EmbiasSite |
 | embias/build.py | draws every leaf and writes its GDS and LEF, the arrays and the leakage bench |
 
@@ -50,14 +50,14 @@ Two commands do the whole set-up on a fresh machine of the project's kind:
     make         # installs the Python dependencies, draws the leaves, writes GDS and LEF, extracts and characterises the cells, writes Liberty and routes the block under build/
     make test    # routes the block again, runs the tests, the kit's DRC of the two-row arrays, the kit reference, drive, ring, leakage and study checks, and signoff run signoff/embias.toml
 
-`make block` places and routes the test block of doc/block.rst and writes its report to build/block/report.txt (about 20 s on 2 cores). `make ring-check` searches every order of gate delays in the block's self-timed ring from all 256 start states. `make update-views` copies the built LEF, Liberty, leakage bench, block netlist and block report into lef/, lib/, benches/ and blocks/, rewrites the specify blocks of cells/CELL.v from lib/embias_tt.lib and rewrites doc/slice.rst. These are generated files and are committed with their generators. `make step-check` compares the characteriser's step settings with a 1 ps step ceiling (about 4 minutes). `make leakage-sweep` runs the bias sweep of doc/study.rst (about 5 minutes with two workers). `make study` prints the comparison with the reference paper in doc/study.rst and draws its Figure 4 under build/study/, from the characterised tables and the report of the last `signoff run`.
+`make block` places and routes the test block of doc/block.rst and writes its report to build/block/report.txt (about 20 s on 2 cores). `make strap-check` routes the same block with a slice of every row cell fixed under a VDD and a VSS strap, and runs the kit's DRC on it under build/straps/ (about 2 minutes on 2 cores when the route is clean). `make ring-check` searches every order of gate delays in the block's self-timed ring from all 256 start states. `make update-views` copies the built LEF, Liberty, leakage bench, block netlist and block report into lef/, lib/, benches/ and blocks/, rewrites the specify blocks of cells/CELL.v from lib/embias_tt.lib and rewrites doc/slice.rst. These are generated files and are committed with their generators. `make step-check` compares the characteriser's step settings with a 1 ps step ceiling (about 4 minutes). `make leakage-sweep` runs the bias sweep of doc/study.rst (about 5 minutes with two workers). `make study` prints the comparison with the reference paper in doc/study.rst and draws its Figure 4 under build/study/, from the characterised tables and the report of the last `signoff run`.
 
 ## Tools
 
 | tool | use |
 |---|---|
 | Python 3.11 with klayout, PyYAML, NumPy and matplotlib | the generators, the characteriser and the study plots |
-| KLayout and the kit's DRC deck (ihp-sg13g2 under $PDK_ROOT) | DRC of the arrays |
+| KLayout and the kit's DRC deck (ihp-sg13g2 under $PDK_ROOT) | DRC of the arrays and of the strap run's block |
 | Magic, Netgen, ngspice | used by signoff for extraction, LVS and simulation |
 | OpenROAD and its OpenSTA (sta) | places and routes the block (flow/block.tcl); sta reads our Liberty in the tests |
 | Icarus Verilog | the second simulation of the block netlist in our tests |
