@@ -21,6 +21,6 @@ module embias_c2keeper_1 (A, B, Q);
   // Path delays from the tt Liberty at 50 ps and 15 fF, written by embias/models/specify.py.
   specify
     (A => Q) = (0.146, 0.126);
-    (B => Q) = (0.138, 0.125);
+    (B => Q) = (0.139, 0.125);
   endspecify
 endmodule

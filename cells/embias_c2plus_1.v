@@ -24,7 +24,7 @@ module embias_c2plus_1 (A, B, Q);
 
   // Path delays from the tt Liberty at 50 ps and 15 fF, written by embias/models/specify.py.
   specify
-    (A => Q) = (0.135, 0.101);
-    (B => Q) = 0.126;
+    (A => Q) = (0.136, 0.102);
+    (B => Q) = 0.127;
   endspecify
 endmodule

@@ -29,8 +29,8 @@ module embias_c2reset_1 (A, B, RN, Q);
 
   // Path delays from the tt Liberty at 50 ps and 15 fF, written by embias/models/specify.py.
   specify
-    (A => Q) = (0.154, 0.138);
-    (B => Q) = (0.149, 0.135);
-    (RN => Q) = (0.154, 0.124);
+    (A => Q) = (0.154, 0.139);
+    (B => Q) = (0.150, 0.136);
+    (RN => Q) = (0.155, 0.124);
   endspecify
 endmodule

@@ -20,7 +20,7 @@ module embias_c2sutherland_1 (A, B, Q);
 
   // Path delays from the tt Liberty at 50 ps and 15 fF, written by embias/models/specify.py.
   specify
-    (A => Q) = (0.133, 0.132);
+    (A => Q) = (0.134, 0.132);
     (B => Q) = (0.136, 0.133);
   endspecify
 endmodule

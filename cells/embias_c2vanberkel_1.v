@@ -20,7 +20,7 @@ module embias_c2vanberkel_1 (A, B, Q);
 
   // Path delays from the tt Liberty at 50 ps and 15 fF, written by embias/models/specify.py.
   specify
-    (A => Q) = (0.126, 0.120);
-    (B => Q) = (0.125, 0.119);
+    (A => Q) = (0.127, 0.121);
+    (B => Q) = (0.126, 0.120);
   endspecify
 endmodule

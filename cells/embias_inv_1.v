@@ -8,6 +8,6 @@ module embias_inv_1 (A, Y);
 
   // Path delays from the tt Liberty at 50 ps and 15 fF, written by embias/models/specify.py.
   specify
-    (A => Y) = (0.072, 0.064);
+    (A => Y) = (0.073, 0.064);
   endspecify
 endmodule
