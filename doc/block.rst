@@ -131,16 +131,19 @@ Floorplan
 ---------
 
 ``flow/block.tcl`` reads the kit's technology LEF, our LEF and the tt
-Liberty. The core width follows from the cell area at a target utilisation
-of 0.5, and the core corner lies on both track grids, so that tracks counted
-from the die origin are also counted from every row and site edge.
+Liberty. The slices' area at a target utilisation of 0.70 gives the area
+between the ring-ends. The script takes the row count whose core, ring-ends
+included, comes nearest to a square, and the row length follows from it. The
+ring-ends add their own area, so OpenROAD reports 72 % of the core. The core
+corner lies on both track grids, so that tracks counted from the die origin
+are also counted from every row and site edge.
 
 =====================  ==========================================================================
 item                   value
 =====================  ==========================================================================
-die                    96.96 × 30.24 um
-core                   87.36 × 20.16 um, from (4.80, 5.04) um
-rows                   4 of 182 EmbiasSite sites, N, FS, N, FS from the bottom
+die                    47.04 × 45.36 um
+core                   37.44 × 35.28 um, from (4.80, 5.04) um
+rows                   7 of 78 EmbiasSite sites, N at the bottom, then FS and N in turn
 row ends               embias_ringend at both ends of every row (``tapcell -endcap_master``)
 gaps                   embias_fill_1 in every site left after detailed placement
 signal pins            on the die edge, Metal3 on the left and right, Metal2 at the top and bottom
@@ -216,29 +219,107 @@ Results
 -------
 
 The figures are from the benchmark run of ``make block`` under
-``taskset -c 0,1`` (two cores), with OpenROAD 26Q2 on two threads. Its report
-is committed as blocks/embias_block_report.txt.
+``taskset -c 0,1`` (two cores), with OpenROAD 26Q2 on two threads, on the
+views of the ``make lib`` run of the row slices note. The report of its third
+run is committed as blocks/embias_block_report.txt.
 
 =================================  ===================================================================
 figure                             value
 =================================  ===================================================================
 cells                              40 slices (7 Sutherland, 7 van Berkel, 15 keeper, 2 resettable,
-                                   1 plus, 7 inverters, 1 NAND2), 8 ring-ends, 353 fill
-slices by row and first site       N rows 13 even, 9 odd; FS rows 5 even, 13 odd
-cell area without fill             907.20 um² (OpenROAD 907 um²)
-core utilisation                   51.5 %
-signal wire length                 907.9 um in 67 nets, 211 vias
+                                   1 plus, 7 inverters, 1 NAND2), 14 ring-ends, 153 fill
+slices by row and first site       N rows 9 even, 12 odd; FS rows 8 even, 11 odd
+cell area without fill             950.75 um² (OpenROAD 951 um²)
+core utilisation                   72.0 %
+signal wire length                 949.7 um in 67 nets, 233 vias
 detailed-route violations          0
-run time of the flow's steps       16.4 s in all, 15.5 s of it detailed routing
+run time of the flow's steps       11.4 s in all, 10.7 s of it detailed routing
 =================================  ===================================================================
 
 The benchmark ran ``make block`` three times, from the netlist to the report.
-It took 21.3, 17.4 and 17.0 s of wall time, against a budget of 5 minutes,
-and OpenROAD peaked at 583 MB. The routed DEF is the same from run to run.
+It took 14.3, 11.0 and 11.9 s of wall time, against a budget of 5 minutes,
+OpenROAD peaked at 584 MB, and the three runs gave the same wire length and
+vias.
 
 ``signoff run`` passes its routed check on this block: each of the nine row
 cells is used as now drawn, the kit's KLayout deck finds no violation, and
-the LVS matches 368 devices.
+the LVS matches 334 devices, the transistors of the 40 slices.
+
+No pin of the row cells has a column at risk (see below) since the van
+Berkel pins were moved, so the clean route no longer rests on where the
+placer puts the slices. The strap run below puts every row cell under both
+kinds of strap on purpose.
+
+Strap run
+---------
+
+Where a Metal4 strap of VDD or VSS crosses a Metal1 follow-pin of its own
+net, pdngen drops a via stack from Metal1 to Metal4. Its Metal2 is 0.20 um
+wide on the strap's track and 0.72 um tall, centred on the rail. A Via1 pad
+on the next track is 0.28 um from it, clear of M2.b (0.21 um), so a strap can
+only trouble a Via1 column on its own track. We call a column at risk under
+VDD or VSS when the best landing of its pin there still leaves the Metal2 pad
+(0.29 um along the track) less than 0.21 um from that net's stack. What
+matters is therefore the x offset of a slice against the strap pair, through
+its Via1 columns. The row orientation does not matter, because the stack is
+symmetric about the rail.
+
+``make strap-check`` routes the block on the same floorplan with some slices
+fixed. With ``BLOCK_STRAPS=1``, ``flow/block.tcl`` writes the DEF after
+pdngen, and ``python3 -m embias.block.straps pick`` reads it with our LEF and
+fixes instances with ``place_inst`` before global placement:
+
+- every row cell (class CORE with a signal pin) gets a slice with a VDD strap
+  wholly over it and a slice with a VSS strap wholly over it;
+- every Via1 column of every signal pin goes under a VDD strap and under a
+  VSS strap, the columns nearest to a stack first, as far as the block's
+  instances of that cell and the free sites allow;
+- the picker fails if a cell has no instance in the block, or if a supply or
+  a column at risk is left uncovered.
+
+Each pick first covers the supplies, then the column nearest to its stack,
+then the most columns, in the row with the fewest picks so far. The
+remaining ties go to the lowest row and site, so the run is the same every
+time. The strap positions and the height of the stacks are read from the DEF.
+
+``python3 -m embias.block.straps check`` then reads the routed DEF and fails
+if a row cell has no slice under a VDD or under a VSS strap, or if a column at
+risk lies under no strap of its net. ``python3 -m embias.block.straps drc``
+runs the kit's KLayout deck on the merged GDS (``run_deck`` and
+``read_report`` of embias/layout/arraycheck.py, with embias_block as the top
+cell). The target runs the check, the block report and the DRC, and fails if
+any of them fails.
+
+The strap run of this note (``make strap-check``, on the views of the
+``make lib`` run of the row slices note) and a run of the same flow on the
+views before the van Berkel pins were moved give these figures:
+
+=================================  ===================================  ===================================
+figure                             as drawn now                         van Berkel pins as drawn before
+=================================  ===================================  ===================================
+fixed slices                       23 of 40                             21 of 40
+Via1 column and net pairs under    32 of 84                             25 of 42
+a strap
+nearest column to its stack        van Berkel A (0.72 um) under VSS,    van Berkel A (1.20 um) under VSS,
+                                   0.265 um                             0.175 um, and B (1.20 um) under
+                                                                        VDD, touching
+detailed-route violations          0                                    2, Metal2 spacing of A to the VSS
+                                                                        stack and a short of B to the VDD
+                                                                        stack
+kit DRC                            no marker                            1 marker, M2.b, at A
+signal wire length                 997.2 um in 67 nets, 226 vias        1003.4 um in 67 nets, 259 vias
+run time                           14.1 s for the flow's steps, 2 min   10 min 46 s for OpenROAD and
+                                   6 s for the target with the DRC      1 min 36 s for the DRC
+=================================  ===================================  ===================================
+
+Every pin now offers two columns, so the picker has twice the pairs to cover.
+Before the move, the router spent its iterations on the two violations it
+could not clear, and the kit's DRC merged the short into the stack, so only
+the router reported it. The plus cell and the NAND2 have one instance each,
+and an instance covers at most one column under each net, so their other
+columns stay uncovered. Every column lies at least 0.715 um from the row
+edges, which ``make pins`` checks on every track (the row slices note,
+section Layout), so an uncovered column is no column at risk.
 
 What the block does not show yet
 --------------------------------

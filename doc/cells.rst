@@ -27,20 +27,20 @@ NAND2 Y = !(A B), each with the widths of the kit's X1 cell.
 ======================  =========================================  =======  =====  ==========  ==========
 cell                    topology                                   devices  sites  area (um²)  wiring (fF)
 ======================  =========================================  =======  =====  ==========  ==========
-embias_c2sutherland_1   pull-up/pull-down: A-B series stack in         12     10      24.19        5.45
+embias_c2sutherland_1   pull-up/pull-down: A-B series stack in         12     10      24.19        5.54
                         parallel with (A or B) in series with Q
-embias_c2vanberkel_1    two crossed series stacks (A over B, B         12     11      26.61        6.67
+embias_c2vanberkel_1    two crossed series stacks (A over B, B         12     11      26.61        6.87
                         over A) whose middle nodes a Q-gated
                         device bridges
-embias_c2keeper_1       A-B series stacks on nQ held by a weak          8      9      21.77        4.00
+embias_c2keeper_1       A-B series stacks on nQ held by a weak          8      9      21.77        4.08
                         inverter from Q (long channel)
-embias_c2reset_1        the keeper slice with RN in series at the      10     10      24.19        4.72
+embias_c2reset_1        the keeper slice with RN in series at the      10     10      24.19        4.90
                         foot of the NMOS stack and an RN PMOS
                         from VDD to nQ
-embias_c2plus_1         nQ = !(A(B + Q)) as one complementary           8      8      19.35        3.95
+embias_c2plus_1         nQ = !(A(B + Q)) as one complementary           8      8      19.35        4.13
                         gate with Q fed back
-embias_inv_1            inverter                                        2      5      12.10        1.83
-embias_nand2_1          two NMOS in series, two PMOS in parallel        4      6      14.52        2.44
+embias_inv_1            inverter                                        2      5      12.10        1.90
+embias_nand2_1          two NMOS in series, two PMOS in parallel        4      6      14.52        2.51
 embias_ringend          closes the ring, ties the ring NWell            0      3       7.26        0.58
 embias_fill_1           continues the rails, wells and tracks           0      1       2.42        0.23
 ======================  =========================================  =======  =====  ==========  ==========
@@ -166,16 +166,16 @@ transitions in ps, the slowest arc of each cell):
 ======================  ===================  ===================  ==================
 cell                    300 fF, rise / fall  15 fF, rise / fall   max_capacitance
 ======================  ===================  ===================  ==================
-embias_c2sutherland_1   1218 / 907           80 / 64              0.3 pF
-embias_c2vanberkel_1    1217 / 906           79 / 63              0.3 pF
+embias_c2sutherland_1   1218 / 907           81 / 65              0.3 pF
+embias_c2vanberkel_1    1218 / 906           80 / 63              0.3 pF
 embias_c2keeper_1       1231 / 892           87 / 67              0.3 pF
-embias_c2reset_1        1231 / 892           88 / 68              0.3 pF
-embias_c2plus_1         1218 / 906           80 / 60              0.3 pF
+embias_c2reset_1        1231 / 893           88 / 68              0.3 pF
+embias_c2plus_1         1218 / 906           81 / 60              0.3 pF
 ======================  ===================  ===================  ==================
 
 - At 300 fF the five agree within 1.4 percent rising and 1.7 percent falling
   over every input transition from 18.6 ps to 2.51 ns.
-- At 15 fF they spread by 10.9 percent rising and 13.7 percent falling, a
+- At 15 fF they spread by 10.8 percent rising and 13.5 percent falling, a
   reported figure. There the keeper slice's own load on Q (the keeper gates
   and the wider output NMOS) is a tenth of the load, and it matters nowhere
   else. The resettable C2 has the keeper slice's output stage and keeper,
@@ -289,10 +289,57 @@ right Y drain back to the left one. Its NMOS strip runs Y, A, the series node
 and B to VSS, and the series node has no contact. The input pads sit on the
 two lower middle levels, the NAND2's A under its B.
 
-Every signal pin is a Metal1 shape that holds a Via1 on a Metal2 track of the
-EmbiasSite grid with Metal2 clear around it; ``make pins`` checks this on the
-built LEF. The gates' via points lie at least 1.9 um from the edge of either
-rail.
+Every signal pin is a Metal1 shape that holds a Via1 on two Metal2 tracks of
+the EmbiasSite grid with Metal2 clear around it. Where a Metal4 strap of a
+block crosses a rail of its own net, pdngen stacks vias down to the rail and
+pads their Metal2 to the Metal2 minimum area, which leaves a block 0.20 um wide
+and 0.72 um tall centred on the row edge. A strap can cross any track of a
+placed slice, so every via point keeps M2.b (0.21 um) from such a block on
+either rail, and its centre lies at least 0.715 um from both row edges.
+``make pins`` checks the built LEF with this block on every track of both
+rails. It fails a pin with no clear via point, and a pin whose clear points
+lie on one track only.
+
+Each slice is drawn with one landing per pin. The generator then adds a Metal1
+bar, one via high, from the landing to the neighbouring track, at the height
+nearest the pin that keeps every Metal1 space and half a space from the slice
+edge, and takes the right-hand track where both fit. Three pins are drawn
+differently:
+
+- The van Berkel slice's A pad sits on the poly strap under the NMOS strip,
+  0.625 um above the VSS edge, and its B pad on the strap over the PMOS strip,
+  0.48 um below the VDD edge. Both landings run from the pad past the via
+  floor, A up to a Metal1 space under the NMOS contacts and B down to 0.715 um
+  below the VDD edge.
+- The NAND2's A pad sits under the NMOS strip on a bar that reaches tracks 1
+  and 2, because on the middle level the VSS drop and B's landing leave no
+  room for a second track.
+
+.. list-table:: Via1 points of the signal pins (``make pins`` on the built LEF)
+   :header-rows: 1
+
+   * - Cell
+     - Pin: tracks (um), via centre height (um)
+   * - embias_c2sutherland_1
+     - A: 2.64 and 3.12 at 2.745. B: 1.68 and 2.16 at 0.995.
+       Q: 3.60 and 4.08 at 2.745
+   * - embias_c2vanberkel_1
+     - A: 0.72 at 0.77, 1.20 at 0.715 to 0.935. B: 0.72 at 4.195,
+       1.20 at 4.195 to 4.325. Q: 4.08 at 1.895, 4.56 at 3.105
+   * - embias_c2keeper_1
+     - A: 2.16 and 2.64 at 0.975. B: 3.12 and 3.60 at 2.405.
+       Q: 0.24 and 0.72 at 2.015
+   * - embias_c2reset_1
+     - A: 2.16 and 2.64 at 0.975. B: 3.12 and 3.60 at 2.355.
+       RN: 3.60 and 4.08 at 2.745. Q: 0.24 and 0.72 at 2.015
+   * - embias_c2plus_1
+     - A: 1.20 and 1.68 at 2.015. B: 2.64 and 3.12 at 2.695.
+       Q: 0.24 and 0.72 at 2.015
+   * - embias_inv_1
+     - A: 1.20 and 1.68 at 2.515. Y: 0.24 and 0.72 at 2.175
+   * - embias_nand2_1
+     - A: 0.72 and 1.20 at 1.02. B: 1.68 and 2.16 at 2.515.
+       Y: 0.24 and 0.72 at 2.54
 
 Characterisation
 ----------------
@@ -322,9 +369,29 @@ bias it was run at. ``make lib`` extracts the cells, runs
   through a rising and a falling edge of every pin that only holds Q. The
   arcs are derived from each cell's function, and the characteriser refuses a
   walk that misses one and a table set that differs from them. Where an arc
-  can start from more than one side state the table keeps the slowest per
-  point. In the plus cell the falling A starts from A B = 11 and 10, and in
+  can start from more than one side state, each side state keeps its own
+  tables. In the plus cell the falling A starts from A B = 11 and 10, and in
   the resettable C2 the falling RN from A B = 11, 10 and 01.
+- A pin with more than one side state for an output edge gets one timing
+  group per level of the other inputs, with ``when`` and ``sdf_cond`` written
+  as the kit writes them for sg13g2_a21o_1, and then a default group without
+  ``when``. The default holds the greatest delay and, separately, the
+  greatest transition over the side states at each point, because a faster
+  side state can have the slower edge. At tt the falling RN from A B = 11 is
+  the slowest (281 ps at 0.64 ns and 1 fF) but its transition is 41.1 ps,
+  against 49.8 ps from A B = 01. Over the grid the default transition of RN
+  falling lies up to 18 percent (tt) and 19 percent (ss) above that of the
+  slowest side state, at 23 to 30 of the 49 points. In the plus cell the
+  slowest side state of the falling A also has the slowest edge everywhere.
+  The Verilog specify delays, the drive check and the cell tables read the
+  default groups. Internal power stays one group per pin with the greatest
+  energy over the side states.
+- signoff's arcs check simulates every ``when`` group at its own side state.
+  For a default group it reports the range over the side states. In the run
+  for this library it judged the default transitions at points where the side
+  states lie within 1 percent of each other (RN falling at 18.6 ps and
+  300 fF gives 881.1 to 881.3 ps), so that run does not show which side state
+  it takes for a default transition.
 - Pin capacitance is the charge drawn from the input's source over its edge,
   divided by VDD, averaged over the edges at 1 fF and every input transition,
   with the range in ``rise_capacitance_range`` and ``fall_capacitance_range``.
@@ -354,10 +421,10 @@ bias it was run at. ``make lib`` extracts the cells, runs
 - Two workers run the 412 ngspice runs of the seven logic slices at four
   corners and the five kit references at two (one leakage run and one run
   per input transition for each, 108 of them at added points). The
-  benchmark run for this note, ``taskset -c 0,1 make lib``, took 11 min 14 s
+  benchmark run for this note, ``taskset -c 0,1 make lib``, took 10 min 22 s
   of wall time on 2 cores with extraction, against the budget of 12 minutes
-  in the architecture (section Budgets), and no process of it passed 110 MB. The libraries
-  it wrote are the committed ones byte for byte.
+  in the architecture (section Budgets), and no process of it passed 110 MB.
+  The libraries it wrote are the committed ones byte for byte.
 
 signoff's liberty, logic and arcs checks pass for the five C-element slices
 and the two gates at all four corners. The ring-end has no output, so its Liberty cell has area and
@@ -378,9 +445,9 @@ tt, 50 ps input transition, 15 fF, delays and transitions in ps:
 =====================  ================  ================  =================  =================  ======================  ===================
 cell                   A rise/fall (fF)  B rise/fall (fF)  delay A rise/fall  delay B rise/fall  transition A rise/fall  average delay / kit
 =====================  ================  ================  =================  =================  ======================  ===================
-embias_c2keeper_1      2.82 / 2.63       2.71 / 2.78       146 / 126          138 / 125          87 / 67                 0.74
-embias_c2sutherland_1  3.95 / 3.98       3.60 / 3.53       133 / 132          136 / 133          80 / 64                 0.74
-embias_c2vanberkel_1   2.71 / 2.70       2.95 / 2.92       126 / 120          125 / 119          79 / 63                 0.68
+embias_c2keeper_1      2.84 / 2.65       2.76 / 2.83       146 / 126          139 / 125          87 / 67                 0.74
+embias_c2sutherland_1  4.00 / 4.04       3.60 / 3.54       134 / 132          136 / 133          81 / 65                 0.74
+embias_c2vanberkel_1   2.84 / 2.82       3.05 / 3.01       127 / 121          126 / 120          80 / 63                 0.68
 kit reference          4.96 / 5.28       5.41 / 5.03       137 / 228          139 / 223          88 / 64                 1.00
 =====================  ================  ================  =================  =================  ======================  ===================
 
@@ -389,9 +456,9 @@ ss, 50 ps input transition, 15 fF, delays and transitions in ps:
 =====================  ================  ================  =================  =================  ======================  ===================
 cell                   A rise/fall (fF)  B rise/fall (fF)  delay A rise/fall  delay B rise/fall  transition A rise/fall  average delay / kit
 =====================  ================  ================  =================  =================  ======================  ===================
-embias_c2keeper_1      2.72 / 2.55       2.60 / 2.67       223 / 188          212 / 188          135 / 107               0.73
-embias_c2sutherland_1  3.81 / 3.85       3.48 / 3.42       206 / 203          208 / 203          125 / 105               0.73
-embias_c2vanberkel_1   2.62 / 2.60       2.86 / 2.82       195 / 184          193 / 182          124 / 103               0.67
+embias_c2keeper_1      2.74 / 2.56       2.65 / 2.71       223 / 189          213 / 189          135 / 108               0.73
+embias_c2sutherland_1  3.87 / 3.90       3.48 / 3.42       207 / 204          209 / 203          126 / 106               0.74
+embias_c2vanberkel_1   2.74 / 2.73       2.96 / 2.92       196 / 185          194 / 183          124 / 104               0.68
 kit reference          4.77 / 5.06       5.19 / 4.84       209 / 352          213 / 344          135 / 105               1.00
 =====================  ================  ================  =================  =================  ======================  ===================
 
@@ -401,12 +468,12 @@ embias_c2keeper_1, A to Q at tt, 15 fF:
 input (ps)  delay rise  delay fall  transition rise  transition fall  kit delay rise  kit delay fall
 ==========  ==========  ==========  ===============  ===============  ==============  ==============
 19          133         114         87               67               125             217
-97          165         144         87               67               155             242
-174         195         172         88               69               183             265
-329         241         217         92               73               225             304
-641         306         286         99               80               285             361
-1263        390         396         114              91               367             443
-2507        493         574         140              106              481             559
+97          165         145         87               67               155             242
+174         195         173         88               69               183             265
+329         242         217         92               73               225             304
+641         306         287         100              80               285             361
+1263        391         397         114              91               367             443
+2507        494         574         140              106              481             559
 ==========  ==========  ==========  ===============  ===============  ==============  ==============
 
 embias_c2keeper_1, A to Q at tt, 50 ps input transition:
@@ -414,13 +481,13 @@ embias_c2keeper_1, A to Q at tt, 50 ps input transition:
 =========  ==========  ==========  ===============  ===============  ==============  ==============
 load (fF)  delay rise  delay fall  transition rise  transition fall  kit delay rise  kit delay fall
 =========  ==========  ==========  ===============  ===============  ==============  ==============
-1          102         89          33               27               95              193
+1          102         90          33               28               95              193
 23.4       172         148         120              91               162             248
-39         217         185         182              135              205             284
-64.8       290         244         285              210              277             341
+39         217         185         182              136              205             284
+64.8       290         244         286              210              277             341
 108        412         343         459              335              396             437
-180        615         508         748              544              595             595
-300        952         782         1231             892              926             859
+180        615         508         749              544              595             595
+300        953         782         1231             892              926             859
 =========  ==========  ==========  ===============  ===============  ==============  ==============
 
 embias_c2sutherland_1, A to Q at tt, 15 fF:
@@ -428,13 +495,13 @@ embias_c2sutherland_1, A to Q at tt, 15 fF:
 ==========  ==========  ==========  ===============  ===============  ==============  ==============
 input (ps)  delay rise  delay fall  transition rise  transition fall  kit delay rise  kit delay fall
 ==========  ==========  ==========  ===============  ===============  ==============  ==============
-19          122         122         80               64               125             217
-97          150         146         80               64               155             242
-174         175         167         81               65               183             265
-329         212         197         84               68               225             304
-641         262         234         89               74               285             361
-1263        322         271         100              84               367             443
-2507        381         294         118              100              481             559
+19          123         123         81               64               125             217
+97          151         147         81               65               155             242
+174         175         168         81               66               183             265
+329         213         198         84               69               225             304
+641         263         235         90               74               285             361
+1263        323         273         100              84               367             443
+2507        382         296         119              101              481             559
 ==========  ==========  ==========  ===============  ===============  ==============  ==============
 
 embias_c2sutherland_1, A to Q at tt, 50 ps input transition:
@@ -442,13 +509,13 @@ embias_c2sutherland_1, A to Q at tt, 50 ps input transition:
 =========  ==========  ==========  ===============  ===============  ==============  ==============
 load (fF)  delay rise  delay fall  transition rise  transition fall  kit delay rise  kit delay fall
 =========  ==========  ==========  ===============  ===============  ==============  ==============
-1          91          96          27               25               95              193
-23.4       158         153         113              88               162             248
-39         202         188         174              133              205             284
-64.8       273         245         278              209              277             341
-108        392         340         450              337              396             437
-180        591         498         738              551              595             595
-300        921         761         1218             907              926             859
+1          92          97          27               25               95              193
+23.4       159         154         113              88               162             248
+39         203         189         175              133              205             284
+64.8       274         246         278              209              277             341
+108        393         341         450              337              396             437
+180        591         499         738              551              595             595
+300        922         762         1218             907              926             859
 =========  ==========  ==========  ===============  ===============  ==============  ==============
 
 embias_c2vanberkel_1, A to Q at tt, 15 fF:
@@ -456,13 +523,13 @@ embias_c2vanberkel_1, A to Q at tt, 15 fF:
 ==========  ==========  ==========  ===============  ===============  ==============  ==============
 input (ps)  delay rise  delay fall  transition rise  transition fall  kit delay rise  kit delay fall
 ==========  ==========  ==========  ===============  ===============  ==============  ==============
-19          114         109         79               63               125             217
-97          144         137         79               63               155             242
-174         169         159         81               65               183             265
-329         205         188         84               69               225             304
-641         249         220         92               77               285             361
-1263        296         243         108              95               367             443
-2507        325         224         139              127              481             559
+19          114         109         80               63               125             217
+97          145         138         80               63               155             242
+174         170         160         81               65               183             265
+329         206         189         85               69               225             304
+641         250         221         92               78               285             361
+1263        297         244         108              95               367             443
+2507        326         225         139              127              481             559
 ==========  ==========  ==========  ===============  ===============  ==============  ==============
 
 embias_c2vanberkel_1, A to Q at tt, 50 ps input transition:
@@ -470,20 +537,20 @@ embias_c2vanberkel_1, A to Q at tt, 50 ps input transition:
 =========  ==========  ==========  ===============  ===============  ==============  ==============
 load (fF)  delay rise  delay fall  transition rise  transition fall  kit delay rise  kit delay fall
 =========  ==========  ==========  ===============  ===============  ==============  ==============
-1          84          85          25               23               95              193
-23.4       151         142         112              87               162             248
-39         195         176         174              132              205             284
-64.8       266         233         277              208              277             341
-108        385         328         449              336              396             437
-180        583         486         737              550              595             595
-300        914         749         1217             906              926             859
+1          85          85          26               24               95              193
+23.4       152         142         112              87               162             248
+39         195         177         174              133              205             284
+64.8       267         234         277              209              277             341
+108        386         329         449              337              396             437
+180        584         487         738              550              595             595
+300        914         750         1218             906              926             859
 =========  ==========  ==========  ===============  ===============  ==============  ==============
 
 At 15 fF and 50 ps every C2 slice is well under the kit reference in average
 delay: 0.68 of it for the van Berkel slice and 0.74 for the other two at tt,
-and 0.67 and 0.73 at ss. The kit reference is slow to fall (about 225 ps at
-tt) because that edge goes through all three kit gates, while its rising edge
-takes only the a21o.
+and 0.68 and 0.73 to 0.74 at ss. The kit reference is slow to fall (about
+225 ps at tt) because that edge goes through all three kit gates, while its
+rising edge takes only the a21o.
 
 Before this sizing the keeper slice was level with the kit reference (1.00 at
 tt) and the Sutherland slice was at 0.87. The runs showed why:
@@ -496,7 +563,7 @@ tt) and the Sutherland slice was at 0.87. The runs showed why:
   devices are narrower, so nQ carries less drain.
 
 At the longest input transition (2.51 ns) the keeper slice is still 3 percent
-slower than the kit reference on average (533 against 520 ps at 15 fF),
+slower than the kit reference on average (534 against 520 ps at 15 fF),
 because the PMOS stack turns on as slowly as its input moves while the keeper
 still holds nQ down. The other two stay under the kit reference over the
 whole table.
@@ -512,15 +579,15 @@ tt, 50 ps input transition, 15 fF, delays and transitions in ps:
 ========================  ================  ================  =================  =================  =================  ==================  ======================  ===================
 cell                      A rise/fall (fF)  B rise/fall (fF)  RN rise/fall (fF)  delay A rise/fall  delay B rise/fall  delay RN rise/fall  transition A rise/fall  average delay / kit
 ========================  ================  ================  =================  =================  =================  ==================  ======================  ===================
-embias_c2reset_1          3.13 / 2.77       3.19 / 3.12       2.75 / 2.90        154 / 138          149 / 135          154 / 124           88 / 68                 0.71
+embias_c2reset_1          3.14 / 2.78       3.33 / 3.25       2.88 / 3.03        154 / 139          150 / 136          155 / 124           88 / 68                 0.71
 resettable kit reference  4.97 / 5.22       5.54 / 4.92       2.32 / 2.46        205 / 283          207 / 278          127 / 110           86 / 62                 1.00
 ========================  ================  ================  =================  =================  =================  ==================  ======================  ===================
 
 ==================  ================  ================  =================  =================  ======================  ===================
 cell                A rise/fall (fF)  B rise/fall (fF)  delay A rise/fall  delay B rise/fall  transition A rise/fall  average delay / kit
 ==================  ================  ================  =================  =================  ======================  ===================
-embias_c2plus_1     2.51 / 2.67       1.35 / 1.45       135 / 101          126 / -            80 / 60                 0.97
-plus kit reference  2.64 / 3.13       2.98 / 2.86       131 / 107          136 / -            83 / 64                 1.00
+embias_c2plus_1     2.66 / 2.83       1.40 / 1.49       136 / 102          127 / -            81 / 60                 0.98
+plus kit reference  2.64 / 3.13       2.98 / 2.86       131 / 107          136 / -            83 / 66                 1.00
 ==================  ================  ================  =================  =================  ======================  ===================
 
 ss, 50 ps input transition, 15 fF, delays and transitions in ps:
@@ -528,30 +595,30 @@ ss, 50 ps input transition, 15 fF, delays and transitions in ps:
 ========================  ================  ================  =================  =================  =================  ==================  ======================  ===================
 cell                      A rise/fall (fF)  B rise/fall (fF)  RN rise/fall (fF)  delay A rise/fall  delay B rise/fall  delay RN rise/fall  transition A rise/fall  average delay / kit
 ========================  ================  ================  =================  =================  =================  ==================  ======================  ===================
-embias_c2reset_1          3.02 / 2.67       3.06 / 2.99       2.63 / 2.78        237 / 208          231 / 205          241 / 185           136 / 109               0.69
+embias_c2reset_1          3.03 / 2.69       3.19 / 3.12       2.76 / 2.91        237 / 208          231 / 206          241 / 185           136 / 109               0.70
 resettable kit reference  4.78 / 5.00       5.32 / 4.74       2.24 / 2.37        321 / 441          325 / 433          195 / 165           132 / 102               1.00
 ========================  ================  ================  =================  =================  =================  ==================  ======================  ===================
 
 ==================  ================  ================  =================  =================  ======================  ===================
 cell                A rise/fall (fF)  B rise/fall (fF)  delay A rise/fall  delay B rise/fall  transition A rise/fall  average delay / kit
 ==================  ================  ================  =================  =================  ======================  ===================
-embias_c2plus_1     2.42 / 2.57       1.31 / 1.39       208 / 152          192 / -            125 / 99                0.97
-plus kit reference  2.55 / 3.00       2.85 / 2.73       200 / 160          210 / -            128 / 104               1.00
+embias_c2plus_1     2.57 / 2.73       1.36 / 1.43       211 / 154          194 / -            125 / 99                0.98
+plus kit reference  2.55 / 3.00       2.85 / 2.73       200 / 160          210 / -            128 / 108               1.00
 ==================  ================  ================  =================  =================  ======================  ===================
 
 - The resettable C2 switches on A and B 5 to 10 percent slower than the
-  keeper slice (154 / 138 ps against 146 / 126 ps for A at tt), because the
+  keeper slice (154 / 139 ps against 146 / 126 ps for A at tt), because the
   reset PMOS adds its drain to nQ and the stack is three high. At 0.71 of
   its reference it is faster than the kit's gates by about as much as the C2
   slices are. Its reference pays an and2 stage on every edge of A and B.
 - RN is the one arc on which the reference is faster (127 / 110 ps against
-  154 / 124 ps at tt), because the reference resets through its last stage
+  155 / 124 ps at tt), because the reference resets through its last stage
   alone, while our reset PMOS must first raise nQ through the output
   inverter.
 - The plus cell is the same network as its reference, one complementary gate
-  and an inverter, so the two are close (0.97 of it at both corners). Our B
+  and an inverter, so the two are close (0.98 of it at both corners). Our B
   input is a 0.58 um NMOS and a 0.40 um PMOS, so it loads its driver with
-  1.35 fF against 2.5 fF on A.
+  1.40 fF against 2.7 fF on A.
 
 Inverter and NAND2
 ~~~~~~~~~~~~~~~~~~
@@ -567,14 +634,14 @@ tt, 50 ps input transition, 15 fF, delays and transitions in ps:
 ============  ================  =================  ======================  ===================
 cell          A rise/fall (fF)  delay A rise/fall  transition A rise/fall  average delay / kit
 ============  ================  =================  ======================  ===================
-embias_inv_1  3.08 / 3.08       72 / 64            68 / 51                 1.00
+embias_inv_1  3.15 / 3.15       73 / 64            68 / 51                 1.01
 sg13g2_inv_1  3.09 / 3.09       72 / 63            68 / 51                 1.00
 ============  ================  =================  ======================  ===================
 
 ==============  ================  ================  =================  =================  ======================  ===================
 cell            A rise/fall (fF)  B rise/fall (fF)  delay A rise/fall  delay B rise/fall  transition A rise/fall  average delay / kit
 ==============  ================  ================  =================  =================  ======================  ===================
-embias_nand2_1  2.50 / 2.55       2.70 / 2.62       76 / 100           78 / 102           72 / 98                 1.01
+embias_nand2_1  2.50 / 2.55       2.73 / 2.66       76 / 100           78 / 102           72 / 98                 1.01
 sg13g2_nand2_1  2.65 / 2.70       2.82 / 2.74       75 / 99            77 / 101           71 / 96                 1.00
 ==============  ================  ================  =================  =================  ======================  ===================
 
@@ -583,14 +650,14 @@ ss, 50 ps input transition, 15 fF, delays and transitions in ps:
 ============  ================  =================  ======================  ===================
 cell          A rise/fall (fF)  delay A rise/fall  transition A rise/fall  average delay / kit
 ============  ================  =================  ======================  ===================
-embias_inv_1  2.96 / 2.95       103 / 92           106 / 84                1.01
+embias_inv_1  3.03 / 3.02       103 / 92           106 / 84                1.01
 sg13g2_inv_1  2.98 / 2.98       102 / 91           105 / 83                1.00
 ============  ================  =================  ======================  ===================
 
 ==============  ================  ================  =================  =================  ======================  ===================
 cell            A rise/fall (fF)  B rise/fall (fF)  delay A rise/fall  delay B rise/fall  transition A rise/fall  average delay / kit
 ==============  ================  ================  =================  =================  ======================  ===================
-embias_nand2_1  2.41 / 2.46       2.59 / 2.51       108 / 154          112 / 159          112 / 163               1.02
+embias_nand2_1  2.42 / 2.46       2.62 / 2.54       108 / 154          112 / 159          112 / 163               1.02
 sg13g2_nand2_1  2.56 / 2.61       2.71 / 2.63       106 / 152          110 / 156          109 / 158               1.00
 ==============  ================  ================  =================  =================  ======================  ===================
 
@@ -602,12 +669,12 @@ embias_nand2_1  2.88 × 5.04   14.52       sg13g2_nand2_1  1.92 × 3.78   7.26
 ==============  ============  ==========  ==============  ============  ==========
 
 - The devices are the kit's, so the gates are level with the kit cells in
-  delay and transition: within 1 ps at tt and 3 ps (2 percent) at ss.
-- The NAND2's inputs load their drivers 5 percent less than the kit cell's
-  (2.50 against 2.65 fF on A rising at tt), and the inverter's input is the
-  same as the kit's. The kit's own typ Liberty gives 2.92 / 2.82 fF for
-  sg13g2_inv_1's A, 5 and 9 percent under our figure for the extracted cell,
-  and 2.93 / 2.84 fF for sg13g2_nand2_1's A, 11 and 5 percent over ours.
+  delay and transition: within 2 ps at tt and 5 ps (3 percent) at ss.
+- The NAND2's inputs load their drivers 3 to 6 percent less than the kit
+  cell's (2.50 against 2.65 fF on A rising at tt), and the inverter's input is
+  1 to 2 percent over the kit's. The kit's own typ Liberty gives 2.92 / 2.82
+  fF for sg13g2_inv_1's A, 5 and 9 percent under our figure for the extracted
+  cell, and 2.93 / 2.84 fF for sg13g2_nand2_1's A, 11 and 5 percent over ours.
 - The cost is area. The isolated PWell and its ring strip, the taller row
   and the tap column take each gate to about twice the kit cell's area.
 

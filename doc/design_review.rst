@@ -274,7 +274,8 @@ and raised three cases.
        orientation at a pitch of two rows, under Metal4 straps on Metal4
        tracks that end in block pins.
      - Runs now. The routed block's LVS in signoff's routed check matches
-       all 368 devices with VBN and VBP each one net on its block pins. The
+       all 334 devices (the transistors of the 40 slices) with VBN and VBP
+       each one net on its block pins. The
        fault ``block_body_stripes_unflipped`` (the N-row offsets used for FS
        rows) routes cleanly and fails that LVS.
    * - 21
@@ -289,3 +290,54 @@ and raised three cases.
        the 256 start states (both uniform and both alternating), not the 9
        that the review reports (see the routed block note, section Ring).
 
+
+Faults found in the landed library
+----------------------------------
+
+A trial of the landed flow at higher utilisation, a read of the resettable
+C2's tables and a random fault draw on our measurement code found three
+faults that no check of ours caught. The first is finding 26 of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failing case
+     - Fix in the design
+     - Test or run
+   * - The routed block passed by placement luck. At 0.65 and 0.75
+       utilisation pins A and B of the van Berkel slice had their only via
+       column under the Metal2 of a strap's via stack on the rails, which
+       gave M2.b in the kit's DRC and, at 0.75, a tree net merged with VDD.
+       At 0.85 four fixed rows left no gap wide enough for the last slices.
+     - Every signal pin offers via points on two tracks, each at least
+       0.715 um from both row edges. The block's rows follow from the cell
+       area for a near-square core at 0.70 utilisation, and a second
+       placement puts a slice of every row cell under a VDD and a VSS strap
+       (the routed block note, sections Floorplan and Strap run).
+     - ``make pins`` models the via stack on every track and fails on the
+       van Berkel pins as they were drawn (tests/test_pincheck.py). The
+       block at 0.70 in signoff's routed check, and ``make strap-check``
+       with the kit's DRC in ``make test``.
+   * - The resettable C2's table for RN falling held the transition of the
+       slowest side state, 20 percent under that of a faster side state at
+       0.64 ns and 1 fF.
+     - A pin with several side states gets a ``when`` arc per level of the
+       other inputs with its own tables, and a default arc with the greatest
+       delay and the greatest transition over them (the row slices note,
+       section Characterisation).
+     - signoff's liberty and arcs checks at every corner, and the tests of
+       ``worst_over_sides`` and of the written groups with the faster side
+       state holding the slower edge in both orders.
+   * - Three single changes to our measurement code survived a random fault
+       draw: the settle limit of the logic evaluation doubled, ``>`` made
+       ``>=`` on the simulated edges of the kit-reference order test, and
+       the tolerance on the kit's nominal voltage doubled. A doubled last
+       kit slew point was caught only by signoff's rebuilt check.
+     - Equal simulated edges now count as out of order, since they show
+       neither order. That makes the second change equivalent.
+     - Tests with a netlist of exactly 1,000 and 1,001 events, with equal
+       simulated edges in both hand orders, with a corner 0.9 and 1.1
+       millionths off the kit's voltage and temperature either way, and of
+       the characteriser's grids against the kit's index grids typed in the
+       test. Each fails with its change applied to a copy.
