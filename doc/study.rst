@@ -459,9 +459,9 @@ percent.
 =====================  ==========  ===========
 cell                   area (um²)  wiring (fF)
 =====================  ==========  ===========
-embias_c2sutherland_1  24.19       5.45
-embias_c2vanberkel_1   26.61       6.67
-embias_c2keeper_1      21.77       4.00
+embias_c2sutherland_1  24.19       5.53
+embias_c2vanberkel_1   26.61       6.87
+embias_c2keeper_1      21.77       4.08
 kit reference          27.22       6.26
 paper, Sutherland      6.24        6.066
 paper, van Berkel      7.28        9.383
@@ -480,9 +480,9 @@ the rails.
 =====================  ======  ======  ==================  ==================  ============
 cell                   A (fF)  B (fF)  energy Q rise (fJ)  energy Q fall (fJ)  leakage (pW)
 =====================  ======  ======  ==================  ==================  ============
-embias_c2sutherland_1  3.96    3.56    5.58                12.49               121.5
-embias_c2vanberkel_1   2.70    2.93    5.37                10.28               108.6
-embias_c2keeper_1      2.73    2.75    7.77                14.90               181.7
+embias_c2sutherland_1  4.02    3.57    5.63                12.61               121.5
+embias_c2vanberkel_1   2.83    3.03    5.34                10.46               108.6
+embias_c2keeper_1      2.74    2.80    7.81                14.96               181.7
 kit reference          5.12    5.22    14.10               23.06               267.4
 =====================  ======  ======  ==================  ==================  ============
 
@@ -511,12 +511,12 @@ Figure 4(a), average delay (ps) against load at 18.6 ps:
 =========  ==========  ==========  ======  =============
 load (fF)  Sutherland  van Berkel  keeper  kit reference
 =========  ==========  ==========  ======  =============
-1          84          72          82      132
-23.4       146         134         146     193
-39         185         173         186     233
-64.8       249         237         253     297
-108        356         344         363     405
-150        460         448         470     509
+1          84          73          82      132
+23.4       146         135         146     193
+39         185         174         187     233
+64.8       250         238         253     297
+108        357         345         363     405
+150        461         448         471     509
 =========  ==========  ==========  ======  =============
 
 Figure 4(b), average delay (ps) against input transition at 1 fF:
@@ -524,10 +524,10 @@ Figure 4(b), average delay (ps) against input transition at 1 fF:
 =====================  ==========  ==========  ======  =============
 input transition (ps)  Sutherland  van Berkel  keeper  kit reference
 =====================  ==========  ==========  ======  =============
-18.6                   84          72          82      132
-96.6                   111         102         111     160
-174                    135         124         138     186
-180                    136         125         140     188
+18.6                   84          73          82      132
+96.6                   112         102         112     160
+174                    135         125         138     186
+180                    136         126         140     188
 =====================  ==========  ==========  ======  =============
 
 The sensitivities are chords over the whole table, from 1 fF to 300 fF at
@@ -536,8 +536,8 @@ The sensitivities are chords over the whole table, from 1 fF to 300 fF at
 =====================  ===================  ========================  =========================
 cell                   delay at 15 fF (ps)  load sensitivity (ps/fF)  slope sensitivity (ps/ps)
 =====================  ===================  ========================  =========================
-embias_c2sutherland_1  122                  2.50                      0.080
-embias_c2vanberkel_1   111                  2.50                      0.053
+embias_c2sutherland_1  123                  2.50                      0.080
+embias_c2vanberkel_1   111                  2.50                      0.054
 embias_c2keeper_1      122                  2.58                      0.142
 kit reference          170                  2.50                      0.141
 =====================  ===================  ========================  =========================
@@ -570,10 +570,10 @@ slope sensitivity         van Berkel < Sutherland < keeper  van Berkel < Sutherl
   V). Our keeper is 0.15 um wide and 0.6 um long, so each input drives
   one NMOS of 0.58 um and one PMOS of 1.60 um, and the keeper slice and the
   van Berkel slice (two 0.30 um NMOS and two 0.56 um PMOS per input) are
-  within 3 percent of each other. The Sutherland slice carries a stack
+  within 6 percent of each other. The Sutherland slice carries a stack
   device and a hold device on each input and has the most.
 - **Internal energy on a rising Q** puts Sutherland and van Berkel the other
-  way round. They are within 4 percent of each other, and the paper's within
+  way round. They are within 6 percent of each other, and the paper's within
   about 3 percent, so the two are close to level in both studies.
 - **Delay at 15 fF** is level in the paper and not in ours, where the van
   Berkel slice is 9 percent faster than the other two. At equal effective
@@ -601,12 +601,12 @@ transition. The check fails past 5 percent in delay and 10 percent in energy.
 =======================================  ======  =================  ==========  =====
 figure at 15 fF                          tables  second simulation  difference  limit
 =======================================  ======  =================  ==========  =====
-average delay, 50 ps (ps)                133.42  135.28             +1.40%      5%
-delay Q rise, 50 ps (ps)                 134.69  136.22             +1.13%      5%
-delay Q fall, 50 ps (ps)                 132.15  134.35             +1.67%      5%
-internal energy Q rise, 50 ps (fJ)       5.46    5.54               +1.53%      10%
-internal energy Q fall, 50 ps (fJ)       12.36   12.44              +0.65%      10%
-average delay on the plot, 18.6 ps (ps)  122.41  124.24             +1.50%      5%
+average delay, 50 ps (ps)                133.98  135.83             +1.38%      5%
+delay Q rise, 50 ps (ps)                 135.24  136.75             +1.12%      5%
+delay Q fall, 50 ps (ps)                 132.72  134.90             +1.64%      5%
+internal energy Q rise, 50 ps (fJ)       5.50    5.59               +1.52%      10%
+internal energy Q fall, 50 ps (fJ)       12.48   12.55              +0.57%      10%
+average delay on the plot, 18.6 ps (ps)  122.98  124.79             +1.48%      5%
 =======================================  ======  =================  ==========  =====
 
 The energies of a rising and a falling Q differ by a factor of 2.3, so an
