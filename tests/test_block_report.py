@@ -5,20 +5,14 @@ import pytest
 from embias.block import report
 from embias.block.report import ReportError
 
+from copies import changed
+
 CASES = Path(__file__).parent / "cases"
 DEF = CASES / "route_block.def"
 LEF = CASES / "route_cells.lef"
 LOG = CASES / "route_openroad.log"
 CLEAN = CASES / "route_drt_clean.rpt"
 STEPS = CASES / "route_steps.txt"
-
-
-def changed(tmp_path, source, old, new, name=None):
-    text = source.read_text()
-    assert old in text
-    path = tmp_path / (name or source.name)
-    path.write_text(text.replace(old, new))
-    return path
 
 
 def judged(def_path=DEF, log=LOG, drc=CLEAN, steps=STEPS):

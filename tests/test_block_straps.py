@@ -7,20 +7,14 @@ from embias.block.straps import StrapError
 from embias.layout import arraycheck
 from embias.layout.arraycheck import CheckError
 
+from copies import changed
+
 CASES = Path(__file__).parent / "cases"
 FLOORPLAN = CASES / "block_straps_floorplan.def"
 ROUTED = CASES / "block_straps_routed.def"
 LEF = CASES / "block_straps_cells.lef"
 VDD_STRAP = (7340, 7540)
 VSS_STRAP = (8300, 8500)
-
-
-def changed(tmp_path, source, old, new, name=None):
-    text = source.read_text()
-    assert old in text
-    path = tmp_path / (name or source.name)
-    path.write_text(text.replace(old, new))
-    return path
 
 
 def picked(def_path=FLOORPLAN, lef=LEF):

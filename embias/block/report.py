@@ -102,20 +102,33 @@ def read_net(entry):
     return name, connections, length, vias, routed is not None
 
 
-def read_def(path):
+def def_text(path):
+    """The text of a whole DEF file and its distance units per micron."""
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"no DEF file {path}")
     text = path.read_text()
     units = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
-    die = re.search(r"^DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;", text, re.M)
-    if not units or not die or not re.search(r"^END DESIGN", text, re.M):
+    if not units or not re.search(r"^END DESIGN", text, re.M):
         raise ReportError(f"{path} is cut off or is not DEF")
-    block = Block(int(units[1]), tuple(int(value) for value in die.groups()))
-    for row in re.findall(r"^ROW (\S+) \S+ (\d+) (\d+) (\S+) DO (\d+) BY 1 STEP (\d+) 0 ;", text, re.M):
-        block.rows.append((row[0], int(row[1]), int(row[2]), row[3], int(row[4]), int(row[5])))
-    if not block.rows:
+    return text, int(units[1])
+
+
+def def_rows(text, path):
+    """(name, x, y, orientation, sites, step) of every row."""
+    rows = [(row[0], int(row[1]), int(row[2]), row[3], int(row[4]), int(row[5])) for row
+            in re.findall(r"^ROW (\S+) \S+ (\d+) (\d+) (\S+) DO (\d+) BY 1 STEP (\d+) 0 ;", text, re.M)]
+    if not rows:
         raise ReportError(f"{path} has no rows")
+    return rows
+
+
+def read_def(path):
+    text, units = def_text(path)
+    die = re.search(r"^DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;", text, re.M)
+    if not die:
+        raise ReportError(f"{path} is cut off or is not DEF")
+    block = Block(units, tuple(int(value) for value in die.groups()), def_rows(text, path))
     for entry in section(text, "COMPONENTS"):
         found = re.match(r"- (\S+) (\S+) .*\+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) (\S+)", entry, re.S)
         if not found:

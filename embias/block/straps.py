@@ -117,20 +117,14 @@ def read_straps(entries):
 
 
 def read_floorplan(path):
-    path = Path(path)
-    if not path.is_file():
-        raise StrapError(f"no DEF file {path}")
-    text = path.read_text()
-    units = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
-    if not units or not re.search(r"^END DESIGN", text, re.M):
-        raise StrapError(f"{path} is cut off or is not DEF")
+    try:
+        text, units = report.def_text(path)
+        rows = [Row(*row) for row in report.def_rows(text, path)]
+    except ReportError as error:
+        raise StrapError(str(error)) from None
     # The LEF geometry is read in nm.
-    if int(units[1]) != 1000:
-        raise StrapError(f"{path} counts {units[1]} units to the micron, not 1000")
-    rows = [Row(name, int(x), int(y), orientation, int(sites), int(step)) for name, x, y, orientation, sites, step
-            in re.findall(r"^ROW (\S+) \S+ (\d+) (\d+) (\S+) DO (\d+) BY 1 STEP (\d+) 0 ;", text, re.M)]
-    if not rows:
-        raise StrapError(f"{path} has no rows")
+    if units != 1000:
+        raise StrapError(f"{path} counts {units} units to the micron, not 1000")
     if odd := sorted({row.orientation for row in rows} - set(ROW_ORIENTATIONS)):
         raise StrapError(f"{path} has rows in {', '.join(odd)}")
     try:
@@ -160,7 +154,7 @@ def read_floorplan(path):
     for bottom, top in stacks:
         edge = min(edges, key=lambda edge: abs(bottom + top - 2 * edge))
         reach = max(reach, top - edge, edge - bottom)
-    return Floorplan(int(units[1]), rows, components, straps, reach)
+    return Floorplan(units, rows, components, straps, reach)
 
 
 # LEF
@@ -395,13 +389,7 @@ def main(argv=None):
         except CheckError as error:
             print(f"STRAPS DRC ERROR {error}")
             return 2
-        for rule, count in sorted(counts.items()):
-            print(f"  {rule}: {count}")
-        if counts or code != 0:
-            print(f"STRAPS DRC FAIL {sum(counts.values())} markers in {args.gds} (deck exit {code})")
-            return 1
-        print(f"STRAPS DRC PASS {args.gds}")
-        return 0
+        return arraycheck.verdict("STRAPS DRC", counts, code, args.gds, args.gds)
 
     try:
         if args.command == "pick":

@@ -54,6 +54,17 @@ def run_deck(gds, run_dir, cores=2, top=TOP):
     return reports[0], result.returncode
 
 
+def verdict(name, counts, code, subject, passed):
+    """Prints the markers per rule and the verdict line; 1 on any marker or a failed deck, else 0."""
+    for rule, count in sorted(counts.items()):
+        print(f"  {rule}: {count}")
+    if counts or code != 0:
+        print(f"{name} FAIL {sum(counts.values())} markers in {subject} (deck exit {code})")
+        return 1
+    print(f"{name} PASS {passed}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description="Kit DRC of the two-row arrays of every leaf.")
     parser.add_argument("--out", default="build/arrays")
@@ -69,13 +80,8 @@ def main():
     except CheckError as error:
         print(f"ARRAYS DRC ERROR {error}")
         return 2
-    for rule, count in sorted(counts.items()):
-        print(f"  {rule}: {count}")
-    if counts or code != 0:
-        print(f"ARRAYS DRC FAIL {sum(counts.values())} markers in the arrays of {', '.join(names)} (deck exit {code})")
-        return 1
-    print(f"ARRAYS DRC PASS two-row arrays of {', '.join(names)}, each also with fill beside the ring-ends and between slices")
-    return 0
+    return verdict("ARRAYS DRC", counts, code, f"the arrays of {', '.join(names)}",
+                   f"two-row arrays of {', '.join(names)}, each also with fill beside the ring-ends and between slices")
 
 
 if __name__ == "__main__":
