@@ -322,7 +322,8 @@ def c2vanberkel(layout, slice_=None):
     reach = b.nm("via1_size") // 2 + b.nm("metal1_endcap_via1")
     via_height = b.nm("via1_size") + 2 * b.nm("metal1_enclose_via1")
     b.poly_contact(xa, low)
-    b.pin("A", b.rect("Metal1", xa - reach, low - lv.reach - 30, xa + reach, n[1][2].bottom - lv.spacing))
+    foot = low - 160    # the foot of the former landing, grown to the Metal1 area
+    b.pin("A", b.rect("Metal1", xa - reach, foot, xa + reach, n[1][2].bottom - lv.spacing))
     b.pad(1, high)
     b.pin("B", b.metal1(b.gate_x(1) - 300, high, b.gate_x(1) + 300, high))
     b.pin("B", b.rect("Metal1", xa - reach, s.height - s.via_floor - via_height, xa + reach, high + w))
