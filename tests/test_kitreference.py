@@ -166,6 +166,8 @@ def test_swapped_rise_and_fall_fail(capsys):
     ("kitref_garbled.json", "is not valid JSON"),
     ("kitref_tt_no_b_fall.json", "has no B fall arc"),
     ("kitref_tt_at_ss_supply.json", "corner tt is at nom_voltage 1.08, the kit's Liberty at 1.2"),
+    ("kitref_nand2_tt_no_b_rise.json", "has no B rise arc"),
+    ("kitref_inv_tt_b_rise.json", "has B rise arcs, which embias_kitref_inv has no path for"),
 ])
 def test_unusable_figures_fail(capsys, case, message):
     status, out = run(capsys, case)
@@ -274,12 +276,19 @@ def test_equal_simulated_edges_are_out_of_order(rise_first):
     assert kitreference.out_of_order(hand, {("A", "rise"): 0.25, ("A", "fall"): 0.25}) == {"A"}
 
 
-def test_reset_and_plus_figures_pass(capsys):
-    status, out = run(capsys, "kitref_c2reset_tt.json", "kitref_c2plus_tt.json")
+@pytest.mark.parametrize("cases, rows", [
+    (("kitref_c2reset_tt.json", "kitref_c2plus_tt.json"),
+     (["embias_kitref_c2reset", "tt", "RN", "rise", "136.7", "136.7", "1.000"],
+      ["embias_kitref_c2plus", "tt", "B", "rise", "146.4", "146.4", "1.000"])),
+    (("kitref_inv_tt.json", "kitref_nand2_tt.json"),
+     (["embias_kitref_inv", "tt", "A", "rise", "74.4", "74.4", "1.000"],
+      ["embias_kitref_nand2", "tt", "B", "fall", "106.3", "106.3", "1.000"])),
+])
+def test_reset_plus_and_gate_figures_pass(capsys, cases, rows):
+    status, out = run(capsys, *cases)
     assert status == 0, out
     lines = [line.split() for line in out.splitlines()]
-    assert ["embias_kitref_c2reset", "tt", "RN", "rise", "136.7", "136.7", "1.000"] in lines
-    assert ["embias_kitref_c2plus", "tt", "B", "rise", "146.4", "146.4", "1.000"] in lines
+    assert all(row in lines for row in rows)
 
 
 @pytest.mark.parametrize("case, failed", [
@@ -337,30 +346,12 @@ def test_gate_paths_at_tt(libraries):
     assert [round(nand[arc].delay * 1000, 1) for arc in NAND2.arcs] == [76.7, 102.8, 81.1, 106.3]
 
 
-def test_gate_figures_pass(capsys):
-    status, out = run(capsys, "kitref_inv_tt.json", "kitref_nand2_tt.json")
-    assert status == 0, out
-    lines = [line.split() for line in out.splitlines()]
-    assert ["embias_kitref_inv", "tt", "A", "rise", "74.4", "74.4", "1.000"] in lines
-    assert ["embias_kitref_nand2", "tt", "B", "fall", "106.3", "106.3", "1.000"] in lines
-
-
 def test_nand_arc_just_past_the_limit_fails(capsys):
     status, out = run(capsys, "kitref_nand2_tt_past.json")
     assert status == 1
     assert ["embias_kitref_nand2", "tt", "B", "fall", "106.3", "133.9", "1.260", "FAIL"] in [
         line.split() for line in out.splitlines()]
     assert out.splitlines()[-1].endswith("out of order: embias_kitref_nand2 tt B fall")
-
-
-@pytest.mark.parametrize("case, message", [
-    ("kitref_nand2_tt_no_b_rise.json", "has no B rise arc"),
-    ("kitref_inv_tt_b_rise.json", "has B rise arcs, which embias_kitref_inv has no path for"),
-])
-def test_unusable_gate_figures_fail(capsys, case, message):
-    status, out = run(capsys, case)
-    assert status == 2
-    assert out.startswith("KITREF ERROR") and message in out
 
 
 def inverter_with_exchanged_edges(libraries, corner):

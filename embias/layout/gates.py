@@ -28,13 +28,16 @@ def input_pin(b, lv, name, column, level, track):
     b.column(column)
 
 
-def inv(layout, slice_=None):
+def gate(layout, name, slice_, nodes_n, nodes_p):
+    """A gate slice whose strips start with Y, as wide as they need, and its wiring levels."""
     s = slice_ or template.build()
     lv = levels(s, NMOS)
     end = ("Y", lv.end_extra(lv.reach))
-    nodes_n = [end, ("A", NMOS), "VSS"]
-    nodes_p = [end, ("A", PMOS), "VDD"]
-    b = drawn(layout, "embias_inv_1", s, lambda b: b.row_pair(nodes_n, nodes_p))
+    return drawn(layout, name, s, lambda b: b.row_pair([end, *nodes_n], [end, *nodes_p])), lv
+
+
+def inv(layout, slice_=None):
+    b, lv = gate(layout, "embias_inv_1", slice_, [("A", NMOS), "VSS"], [("A", PMOS), "VDD"])
     n, p = b.n_nodes, b.p_nodes
     t0, t1, _ = lv.middle
     w = lv.wire
@@ -48,14 +51,11 @@ def inv(layout, slice_=None):
 
 def nand2(layout, slice_=None):
     s = slice_ or template.build()
-    lv = levels(s, NMOS)
-    end = ("Y", lv.end_extra(lv.reach))
-    nodes_n = [end, ("A", NMOS), bare_node(s, lv), ("B", NMOS), "VSS"]
-    nodes_p = [end, ("A", PMOS), "VDD", ("B", PMOS), "Y"]
-    b = drawn(layout, "embias_nand2_1", s, lambda b: b.row_pair(nodes_n, nodes_p))
+    bare = bare_node(s, levels(s, NMOS))
+    b, lv = gate(layout, "embias_nand2_1", s, [("A", NMOS), bare, ("B", NMOS), "VSS"],
+                 [("A", PMOS), "VDD", ("B", PMOS), "Y"])
     n, p = b.n_nodes, b.p_nodes
-    t0, t1, _ = lv.middle
-    w = lv.wire
+    t1, w = lv.middle[1], lv.wire
     b.down_to_rail(n[2][1], n[2][2])
     b.up_to_rail(p[1][1], p[1][2])
     # The Y landing sits over the A pad by one Metal1 space.

@@ -362,7 +362,7 @@ def logic_cell(cell, area, figures, where):
     for pin in cell.inputs:
         edges = [edge for edge in ("rise", "fall") if (pin, edge) in expected]
         column = cell.inputs.index(pin)
-        others = cell.inputs[:column] + cell.inputs[column + 1:]
+        others = side_inputs(cell.inputs, column)
         sides, defaults = {}, {}
         for edge in edges:
             sides[edge], defaults[edge] = side_tables(cell, figures, where, pin, edge, grid)

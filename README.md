@@ -50,7 +50,7 @@ Two commands do the whole set-up on a fresh machine of the project's kind:
     make         # installs the Python dependencies, draws the leaves, writes GDS and LEF, extracts and characterises the cells, writes Liberty and routes the block under build/
     make test    # routes the block again and in the strap run, runs the tests, the kit's DRC of the two-row arrays, the kit reference, drive, ring, leakage and study checks, and signoff run signoff/embias.toml
 
-`make block` places and routes the test block of doc/block.rst and writes its report to build/block/report.txt (about 20 s on 2 cores). `make strap-check` routes the same block with a slice of every row cell fixed under a VDD and a VSS strap, and runs the kit's DRC on it under build/straps/ (about 2 minutes on 2 cores when the route is clean). `make ring-check` searches every order of gate delays in the block's self-timed ring from all 256 start states. `make update-views` copies the built LEF, Liberty, leakage bench, block netlist and block report into lef/, lib/, benches/ and blocks/, rewrites the specify blocks of cells/CELL.v from lib/embias_tt.lib and rewrites doc/slice.rst. These are generated files and are committed with their generators. `make step-check` compares the characteriser's step settings with a 1 ps step ceiling (about 4 minutes). `make leakage-sweep` runs the bias sweep of doc/study.rst (about 5 minutes with two workers). `make study` prints the comparison with the reference paper in doc/study.rst and draws its Figure 4 under build/study/, from the characterised tables and the report of the last `signoff run`.
+`make block` places and routes the test block of doc/block.rst and writes its report to build/block/report.txt (about 12 s on 2 cores). `make strap-check` routes the same block with a slice of every row cell fixed under a VDD and a VSS strap, and runs the kit's DRC on it under build/straps/ (about 2 minutes on 2 cores when the route is clean). `make ring-check` searches every order of gate delays in the block's self-timed ring from all 256 start states. `make update-views` copies the built LEF, Liberty, leakage bench, block netlist and block report into lef/, lib/, benches/ and blocks/, rewrites the specify blocks of cells/CELL.v from lib/embias_tt.lib and rewrites doc/slice.rst. These are generated files and are committed with their generators. `make step-check` compares the characteriser's step settings with a 1 ps step ceiling (about 4 minutes). `make leakage-sweep` runs the bias sweep of doc/study.rst (about 5 minutes with two workers). `make study` prints the comparison with the reference paper in doc/study.rst and draws its Figure 4 under build/study/, from the characterised tables and the report of the last `signoff run`.
 
 ## Tools
 
