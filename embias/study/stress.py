@@ -11,7 +11,8 @@ import numpy as np
 from embias.models import spiceraw
 from embias.models.spiceraw import RawError
 
-MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+# Thick-oxide devices are held to the same limits, because the specification's rows name every device.
+MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 ISOLATION_PORTS = {                                     # the kit's subcircuits, ports in order
     "dpwdnw": ("isosub", "nwell"),
     "ddnwpsub": ("nwell", "substrate"),
