@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from embias.layout import arrays, leaves, lef, slicedoc, template
-from embias.study import leakage
+from embias.study import leakage, switchbench
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -24,6 +24,7 @@ def build(out):
     (lefs / "embias_site.lef").write_text(lef.site(slice_))
     arrays.write(gds / "embias_arrays.gds")
     leakage.write_bench(out / "benches" / "leakage.sp", gds)
+    switchbench.write_bench(out / "benches" / "switch.sp", gds)
     return sorted(p.name for p in lefs.iterdir())
 
 
@@ -39,7 +40,8 @@ def main():
         (ROOT / "lef").mkdir(exist_ok=True)
         for name in names:
             shutil.copy(out / "lef" / name, ROOT / "lef" / name)
-        shutil.copy(out / "benches" / "leakage.sp", ROOT / "benches" / "leakage.sp")
+        for deck in ("leakage.sp", "switch.sp"):
+            shutil.copy(out / "benches" / deck, ROOT / "benches" / deck)
         slicedoc.write(ROOT / "doc" / "slice.rst")
     print(f"built {len(names)} LEF views and GDS under {out}")
 

@@ -57,18 +57,73 @@ def test_values_in_nanometres_and_layers(real_rules):
     assert real_rules.layer("Metal1.pin") == (8, 2)
 
 
+# THICK OXIDE
+
+THICK_OXIDE_ROWS = {                # name: (kit rule, um)
+    "gate_length_hv_nmos": ("Gat.a3", 0.45),
+    "gate_length_hv_pmos": ("Gat.a4", 0.40),
+    "tgo_enclose_activ": ("TGO.a", 0.27),
+    "tgo_space_activ": ("TGO.b", 0.27),
+    "tgo_enclose_gate": ("TGO.c", 0.34),
+    "tgo_space_gate": ("TGO.d", 0.34),
+    "tgo_space": ("TGO.e", 0.86),
+    "tgo_width": ("TGO.f", 0.86),
+    "nwell_enclose_pactiv_hv": ("NW.c1", 0.62),
+    "nwell_space_nactiv_hv": ("NW.d1", 0.62),
+    "nwell_enclose_ntap_hv": ("NW.e1", 0.62),
+    "nwell_space_ptap_hv": ("NW.f1", 0.62),
+    "nwell_space_nactiv": ("NW.d", 0.31),
+    "nwell_space_ptap": ("NW.f", 0.24),
+}
+
+
+@pytest.mark.parametrize("name", THICK_OXIDE_ROWS)
+def test_thick_oxide_row_loads_at_the_kit_value(name, real_rules, kit_values):
+    kit_rule, value = THICK_OXIDE_ROWS[name]
+    assert real_rules.rows[name].kit_rule == kit_rule
+    assert real_rules[name] == value == kit_values[kit_rule.replace(".", "_")]
+
+
+def test_thick_gate_oxide_layer(real_rules):
+    assert real_rules.layer("ThickGateOx") == (44, 0)
+    assert "ThickGateOx" in real_rules.rows["tgo_width"].layers
+
+
+@pytest.mark.parametrize("name", THICK_OXIDE_ROWS)
+def test_thick_oxide_rows_are_not_required(tmp_path, name):
+    assert name not in rules.REQUIRED
+    assert name not in load(real_table_with(tmp_path, name, drop=True)).rows
+
+
+def test_thick_oxide_rows_need_their_layer(tmp_path):
+    data = yaml.safe_load(RULES_PATH.read_text())
+    del data["layers"]["ThickGateOx"]
+    path = tmp_path / "sg13g2.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    with pytest.raises(RuleError, match=r"unknown layers \['ThickGateOx'\]"):
+        load(path)
+
+
 # KIT MINIMUM
 
 @pytest.mark.parametrize("name, value, kit_rule", [
     ("activ_space", 0.205, "Act.b"),
     ("ring_width", 0.615, "nmosi.d"),
+    ("gate_length_hv_nmos", 0.445, "Gat.a3"),
+    ("gate_length_hv_pmos", 0.395, "Gat.a4"),
+    ("tgo_enclose_gate", 0.335, "TGO.c"),
+    ("tgo_width", 0.855, "TGO.f"),
+    ("nwell_space_nactiv_hv", 0.615, "NW.d1"),
 ])
 def test_value_just_below_kit_minimum(tmp_path, name, value, kit_rule):
     with pytest.raises(RuleError, match=f"below the kit's {kit_rule}"):
         load(real_table_with(tmp_path, name, value))
 
 
-@pytest.mark.parametrize("name, value", [("activ_space", 0.21), ("ring_width", 0.62)])
+@pytest.mark.parametrize("name, value", [
+    ("activ_space", 0.21), ("ring_width", 0.62), ("gate_length_hv_nmos", 0.45), ("gate_length_hv_pmos", 0.40),
+    ("tgo_enclose_gate", 0.34), ("tgo_width", 0.86), ("nwell_space_nactiv_hv", 0.62),
+])
 def test_value_at_kit_minimum_loads(tmp_path, name, value):
     assert load(real_table_with(tmp_path, name, value))[name] == value
 

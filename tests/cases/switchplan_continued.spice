@@ -1,0 +1,5 @@
+* a device line continued on the next line
+.subckt continued A B VSS
+XN1 A B VSS VSS sg13_hv_nmos w=1u
++ l=0.45u ng=1 m=3
+.ends

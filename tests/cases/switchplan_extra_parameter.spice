@@ -1,0 +1,4 @@
+* a parameter that the reader does not take
+.subckt broken A B VSS
+XN1 A B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 ad=0.5p
+.ends

@@ -1,0 +1,3 @@
+* a subcircuit with no device
+.subckt empty A B
+.ends
