@@ -3,7 +3,7 @@ CONFIG := signoff/embias.toml
 
 KIT_REFERENCE_CELLS := sg13g2_o21ai_1 sg13g2_inv_1 sg13g2_a21o_1 sg13g2_and2_1 sg13g2_nand2_1
 
-.PHONY: all deps views extract lib block strap-check update-views test pytest pins arrays-drc kit-reference specify-check drive-check ring-check leakage-check signoff step-check leakage-sweep sizing study study-check clean
+.PHONY: all deps views extract lib block strap-check update-views test pytest pins arrays-drc kit-reference specify-check drive-check ring-check leakage-check body-check switch-check switch-leakage signoff step-check leakage-sweep sizing study study-check clean
 
 all: deps views lib block
 
@@ -55,7 +55,7 @@ update-views:
 	cp build/block/embias_block.v blocks/
 	cp build/block/report.txt blocks/embias_block_report.txt
 
-test: views block strap-check pytest pins arrays-drc kit-reference specify-check drive-check ring-check leakage-check study-check signoff
+test: views block strap-check pytest pins arrays-drc kit-reference specify-check drive-check ring-check leakage-check body-check switch-check switch-leakage study-check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -89,6 +89,19 @@ ring-check:
 leakage-check:
 	$(PYTHON) -m embias.study.leakagestudy run
 	$(PYTHON) -m embias.study.leakagestudy compare
+
+# Every device of the bias switch on a VBN or VBP body keeps its terminals within VSS to VDD in both modes.
+body-check:
+	$(PYTHON) -m embias.study.bodies
+
+# The switch bench's wake time against a 10 ps run, and its level error against a hand figure, at ss.
+switch-check:
+	$(PYTHON) -m embias.study.switchcheck --corner ss
+
+# The switch's standby over active power on the schematic for every design tried, beside the FIFO leaves'.
+# It reads the leakage study's runs, so it follows leakage-check.
+switch-leakage:
+	$(PYTHON) -m embias.study.switchleakage --designs
 
 signoff:
 	signoff run $(CONFIG)

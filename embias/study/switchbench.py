@@ -160,7 +160,9 @@ def crossing(time, signal, level, falling, after=0.0):
             continue
         if (above[k - 1] and not above[k]) if falling else (not above[k - 1] and above[k]):
             share = (level - signal[k - 1]) / (signal[k] - signal[k - 1])
-            return float(time[k - 1] + share * (time[k] - time[k - 1]))
+            found = float(time[k - 1] + share * (time[k] - time[k - 1]))
+            if found > after:
+                return found
     raise SwitchBenchError(f"SLEEP never {'falls' if falling else 'rises'} through {level:.3g} V after {after:.3g} s")
 
 
