@@ -45,9 +45,11 @@ Findings
        standby-off paths, small bias-side switches and driver devices on VBN
        or VBP bodies where they may sit. Its ratio is a spec row at tt and ss
        like each leaf's, and a miss stays pending with its figure.
-     - Leakage-ratio bench of the switch at tt and ss, with VRBN and VRBP at
-       their real values in both modes. Not built yet. Open row
-       ``project:cell:embias_biasswitch``.
+     - ``make switch-leakage`` runs the switch's schematic in both modes at tt
+       and ss with VRBN and VRBP at their real values: 0.527 and 0.874 (the
+       bias switch note, section Static power). The leakage bench counts it
+       once the layout's wells exist. Open row
+       ``embias:spec:leak_ratio_biasswitch``.
    * - 3
      - A driver NMOS with its body on VRBN and its drain at VRBP sees VDD plus
        twice the bias, 2.0 V at tt, which is the BVDSS minimum. The first
@@ -60,8 +62,11 @@ Findings
        1.80 V.
      - Our own stress check over every transient bench at every corner,
        reporting the worst device and instant, with cases just past each
-       limit. Not built yet. Open rows ``project:check:stress`` and
-       ``project:cell:embias_biasswitch``.
+       limit, thick-oxide devices included (tests/test_stress.py). The switch
+       bench runs it on its transient at tt and ss with the FIFO leaves as
+       load, and every switch stress row is met on the schematic (the bias
+       switch note, section Results). The rows stay open until the switch's
+       layout exists (``embias:spec:switch_stress_*``).
    * - 4
      - VDD ramps to 1.2 V while VRBP is still at 0 V, so the p+ at VDD of the
        VBP-to-VDD switch is forward-biased into its NWell. With the drivers
@@ -341,3 +346,52 @@ faults that no check of ours caught. The first is finding 26 of the review.
        millionths off the kit's voltage and temperature either way, and of
        the characteriser's grids against the kit's index grids typed in the
        test. Each fails with its change applied to a copy.
+
+
+Review of the bias switch
+-------------------------
+
+A fourth review read the plan for the bias switch and the ring macros and
+tried switch schematics on the kit's models. Findings 22 and 23 concern the
+switch and are answered here. Finding 26 is answered above, and findings 24
+and 25 belong to the ring macros.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+   * - 22
+     - With legal bodies, a switch whose shifters keep their off devices on
+       fixed bodies measured 1.08 at ss, because those devices hold VDD plus
+       the bias in both modes and leak alike.
+     - High
+     - Only the two rail switches take VBN and VBP bodies. Every device that
+       holds more than VDD in standby is thick oxide, and the two shifter
+       inputs that are off only while active stay thin. The SLEEP logic sits
+       in the shifters' wells rather than the leaves', because its gate
+       nodes there held 1.6 V and a SLEEP edge kicked them past the limit
+       (the bias switch note, sections Circuit and Designs tried).
+     - ``make body-check`` on the schematic at tt and ss, with two cases that
+       must fail (a shifter input on VBN and one on VBP,
+       tests/test_bodies.py). ``make switch-leakage`` for the ratio of each
+       design tried: 0.527 at tt and 0.874 at ss as built. The switch bench's
+       stress rows in ``signoff run``.
+   * - 23
+     - A bench with the isolation junctions alone leaves out the leaves' own
+       charge on VBN and VBP.
+     - Medium
+     - The bench instances each extracted leaf with ``m`` equal to its count
+       in the 4 by 8 FIFO and adds the isolation diodes once per contiguous
+       well (the bias switch note, section Body load).
+     - tests/test_bodyload.py works the wells out by hand from the leaf
+       widths. ``python3 -m embias.study.bodycharge`` and
+       tests/test_bodycharge.py set one leaf's charge against a hand
+       calculation from the kit's diode models. The kit's models give 3.11 fC
+       of isolation charge on the resettable C2 at tt where the review had
+       6.04 fC, so the leaf's own share is 42 percent, not 22.
+

@@ -457,3 +457,24 @@ def test_deck_command_writes_the_deck(tmp_path, deck, capsys):
     assert switchbench.main(["deck", "--out", str(out)]) == 0
     assert capsys.readouterr().out.strip() == f"wrote {out}"
     assert out.read_text().splitlines() == deck
+
+
+# DEVICE CLASSES
+
+@pytest.mark.parametrize("path, label", [
+    ("xswitch.xrail_n", "rail switches"),
+    ("xswitch.xrail_nand_na", "SLEEP logic"),
+    ("xswitch.xbias_p", "bias switches"),
+    ("xswitch.xbias_off_p", "SLEEP logic"),
+    ("xswitch.xlow_latch_rail", "low-side shifter"),
+    ("xswitch.xhigh_pulldown_bias", "high-side shifter"),
+    ("xload_c2reset_1.x3", "FIFO leaves"),
+    ("xwell_0", "isolation junctions"),
+])
+def test_device_class(path, label):
+    assert switchbench.device_class(path) == label
+
+
+def test_device_of_no_class_fails():
+    with pytest.raises(SwitchBenchError, match="belongs to no class"):
+        switchbench.device_class("xswitch.xextra")

@@ -229,16 +229,63 @@ def post(folder):
     return lines, report
 
 
+# DEVICE CLASSES
+
+CLASSES = {
+    "SLEEP logic": ("xsleep_", "xrail_nand_", "xbias_nand_", "xrail_off_", "xbias_off_", "xrail_late_", "xbias_late_"),
+    "low-side shifter": ("xlow_",),
+    "high-side shifter": ("xhigh_",),
+    "rail switches": ("xrail_n", "xrail_p"),
+    "bias switches": ("xbias_n", "xbias_p"),
+    "FIFO leaves": ("xload_",),
+}
+ISOLATION_PREFIXES = ("xwell_", "xtub_")
+
+
+def device_class(path):
+    """The class of a flattened device path such as xswitch.xrail_p or xload_inv_1.xmn."""
+    parts = path.split(".")
+    name = parts[1] if parts[0] == "xswitch" and len(parts) > 1 else parts[0]
+    if name.startswith(ISOLATION_PREFIXES):
+        return "isolation junctions"
+    for label, prefixes in CLASSES.items():
+        exact = label in ("rail switches", "bias switches")
+        if any(name == prefix if exact else name.startswith(prefix) for prefix in prefixes):
+            return label
+    raise SwitchBenchError(f"device {path} belongs to no class")
+
+
+def class_stress(netlists, raw):
+    """Worst stress figures of each device class over the bench's transient."""
+    try:
+        devices, _ = stress.devices(netlists)
+        for device in devices:
+            device_class(device.path)
+        return {label: stress.check(netlists, raw, select=lambda path, label=label: device_class(path) == label)
+                for label in CLASSES}
+    except stress.StressError as error:
+        raise SwitchBenchError(f"stress check: {error}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The bias switch's bench: both modes in DC, then SLEEP up and down.")
     commands = parser.add_subparsers(dest="command", required=True)
     deck = commands.add_parser("deck", help="write the bench deck from the leaf GDS")
     deck.add_argument("--out", default=str(BUILT_BENCH))
     commands.add_parser("post", help="print the figures of a signoff run (in $SIGNOFF_DIR)")
+    classes = commands.add_parser("classes", help="worst stress of each device class over a finished run")
+    classes.add_argument("raw", help="the run's transient raw file")
+    classes.add_argument("netlists", nargs="+", help="the run's deck and the netlists it includes")
     args = parser.parse_args(argv)
     try:
         if args.command == "deck":
             print(f"wrote {write_bench(args.out)}")
+            return 0
+        if args.command == "classes":
+            for label, report in class_stress(args.netlists, args.raw).items():
+                worst = ", ".join(f"{figure} {report.worst[figure].value:.3f}" for figure in stress.FIGURES
+                                  if report.worst[figure] is not None)
+                print(f"{label}: {worst}")
             return 0
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
