@@ -56,9 +56,9 @@ the bias while active and leak then, which is most of what the switch saves
 in standby (see Designs tried).
 
 Wake is timed so that VBN rises while VBP falls. VBN and VBP are joined by the
-isolation junction of every leaf (about 1.1 pF over the 4 by 8 FIFO, from the
-charge table below scaled by area), so a body net that moves first drags the
-other one past its level. In trial sizings where VBP fell first, VBN dipped to
+isolation junction of every leaf (the 0.49 pC of the VBN move in the table of
+section Body load), so a body net that moves first drags the other one past
+its level. In trial sizings where VBP fell first, VBN dipped to
 -0.55 V at tt and the leaves' gates saw 1.75 V, and where VBN rose first, VBP
 rose to 1.76 V. The low-side pull-up of the NMOS rail switch (1 um) and the
 high-side pull-down of the PMOS rail switch (1 um) set the balance.
@@ -166,6 +166,19 @@ embias_c2reset_1   tt      VBP 1.6 to 1.2 V     -6.273     -6.273          -8.05
 embias_c2reset_1   ss      VBN -0.4 to 0 V      3.264      3.264           4.680      1.416     43.4 %
 embias_c2reset_1   ss      VBP 1.28 to 1.08 V   -3.223     -3.224          -4.232     -1.009    31.3 %
 =================  ======  ===================  =========  ==============  =========  ========  =========
+
+Over the whole FIFO, ``python3 -m embias.study.bodycharge --fifo`` adds the
+isolation charge of the nine wells by hand and each leaf's own charge times
+its count. This is the load that the bench puts on each body net.
+
+======  ===================  ================  ================  ==========  ===========
+corner  move                 isolation (pC)    leaves' own (pC)  total (pC)  as a C (pF)
+======  ===================  ================  ================  ==========  ===========
+tt      VBN -0.4 to 0 V      0.490             0.160             0.650       1.62
+tt      VBP 1.6 to 1.2 V     -0.590            -0.225            -0.816      2.04
+ss      VBN -0.4 to 0 V      0.514             0.172             0.686       1.72
+ss      VBP 1.28 to 1.08 V   -0.302            -0.127            -0.429      2.15
+======  ===================  ================  ================  ==========  ===========
 
 The design review's figure for the same move was 6.04 fC of isolation charge
 and 1.36 fC of the leaf's own, a 22 percent share. The kit's models give half
@@ -321,5 +334,5 @@ Runs
 - ``make body-check``, ``make switch-check`` and ``make switch-leakage``, all
   three in ``make test``.
 - ``python3 -m embias.study.bodycharge`` at tt and ``--corner ss`` for the
-  charge table, and ``python3 -m embias.layout.switchplan`` for the sizes and
-  the estimate.
+  charge of one leaf, with ``--fifo`` for the FIFO's load, and ``python3 -m
+  embias.layout.switchplan`` for the sizes and the estimate.

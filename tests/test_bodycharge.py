@@ -248,3 +248,23 @@ def test_wrong_hand_figures_are_caught_on_each_move(typical, wrong):
     for row in typical.values():
         hand = bodycharge.hand_charge(placed, row.move, 25) * (2 if wrong == "doubled" else 1)
         assert not bodycharge.agrees(Charges(row.move, hand, row.isolation, row.whole))
+
+
+# THE FIFO'S LOAD
+
+def test_fifo_load_is_the_wells_by_hand_and_the_counted_leaves(tmp_path):
+    corner, rows = bodycharge.fifo_load("tt", tmp_path)
+    library = bodycharge.read_library(bodycharge.library_path())
+    row_well = Junctions("row", 151.2192, 172.54, 0.0, 0.0)
+    stack = Junctions("stack", 0.0, 0.0, 3522.3552, 255.36)
+    own = {"VBN": 0.0, "VBP": 0.0}
+    for cell, count in (("embias_c2reset_1", 64), ("embias_inv_1", 72), ("embias_nand2_1", 32),
+                        ("embias_c2keeper_1", 24)):
+        for charges in bodycharge.run(cell, "tt", tmp_path)[2]:
+            own[charges.move.net] += count * charges.own
+    for move, isolation, leaves in rows:
+        by_hand = 8 * bodycharge.hand_charge(bodycharge.leaf_diodes(library, row_well), move, corner.temp)
+        by_hand += bodycharge.hand_charge(bodycharge.leaf_diodes(library, stack), move, corner.temp)
+        assert isolation == pytest.approx(by_hand, rel=1e-6)
+        assert leaves == pytest.approx(own[move.net], rel=1e-9)
+    assert [move.net for move, _, _ in rows] == ["VBN", "VBP"]

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from embias.models import characterise, spiceraw, waveform
-from embias.study import junctions, leakage
+from embias.study import bodyload, junctions, leakage
 
 ROOT = Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -613,6 +613,32 @@ def run(cell, corner_name, folder=OUT, extracted=EXTRACTED, gds=GDS, library=Non
     return corner, state_text(leaf, *held_state(leaf)), rows
 
 
+# THE FIFO'S LOAD
+
+def fifo_load(corner_name, folder=OUT, extracted=EXTRACTED, gds=GDS, library=None):
+    """Charge of each move on the 4 by 8 FIFO: the isolation junctions by hand, once per contiguous well, and
+    each leaf's own charge, simulated, times its count. Returns the corner and rows of (move, isolation, own)
+    in C."""
+    parsed = read_library(library or library_path())
+    try:
+        wells = bodyload.wells(gds_folder=gds)
+    except bodyload.BodyLoadError as error:
+        raise ChargeError(str(error)) from None
+    placed = []
+    for index, well in enumerate(wells):
+        # A PWell well gives the dpwdnw its area and edge, the one substrate well the ddnwpsub.
+        pwell = well.kind == "pwell"
+        figures = junctions.Junctions(f"well {index}", *((well.area_um2, well.perimeter_um) if pwell else (0.0, 0.0)),
+                                      *((0.0, 0.0) if pwell else (well.area_um2, well.perimeter_um)))
+        placed += leaf_diodes(parsed, figures)
+    corner, own = None, {}
+    for cell, count in bodyload.fifo_counts().items():
+        corner, _, rows = run(cell, corner_name, folder, extracted, gds, library)
+        for row in rows:
+            own[row.move.net] = own.get(row.move.net, 0.0) + count * row.own
+    return corner, [(move, hand_charge(placed, move, corner.temp), own[move.net]) for move in moves(corner)]
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -623,7 +649,21 @@ def main(argv=None):
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--extracted", default=str(EXTRACTED), help="folder holding CELL.spice")
     parser.add_argument("--gds", default=str(GDS), help="folder holding CELL.gds")
+    parser.add_argument("--fifo", action="store_true", help="the load of the 4 by 8 FIFO's leaves on each net")
     args = parser.parse_args(argv)
+    if args.fifo:
+        try:
+            corner, rows = fifo_load(args.corner, args.out, args.extracted, args.gds)
+        except (ChargeError, characterise.CharacteriseError, junctions.JunctionError, OSError) as error:
+            print(f"CHARGE ERROR {error}", file=sys.stderr)
+            return 2
+        print(f"4 by 8 FIFO at {corner.name}: charge into the net from its source")
+        for move, isolation, own in rows:
+            swing = move.after - move.before
+            total = isolation + own
+            print(f"{str(move):<18} isolation {isolation * 1e12:8.4f} pC by hand, leaves' own {own * 1e12:8.4f} pC, "
+                  f"total {total * 1e12:8.4f} pC, {total / swing * 1e12:.3f} pF over {swing:+.2f} V")
+        return 0
     try:
         corner, state, rows = run(args.cell, args.corner, args.out, args.extracted, args.gds)
         holds, lines = report(args.cell, corner, state, rows)
