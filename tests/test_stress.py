@@ -57,6 +57,13 @@ def test_limits_are_those_of_thin_oxide_devices():
     (PMOS, terminals(1.51, 1.2, 1.2, 1.2), "forward_max_v", "drain to body", 0.31, True),
     (PMOS, terminals(1.49, 1.2, 1.2, 1.2), "forward_max_v", "drain to body", 0.29, False),
     (PMOS, terminals(1.2, 1.2, 1.51, 1.2), "forward_max_v", "source to body", 0.31, True),
+    # thick-oxide devices are held to the same limits
+    (HV_NMOS, terminals(0.5, 1.66, 0.0, 0.0), "vgs_max_v", "VGS", 1.66, True),
+    (HV_NMOS, terminals(0.5, 1.64, 0.0, 0.0), "vgs_max_v", "VGS", 1.64, False),
+    (HV_NMOS, terminals(1.81, 1.2, 0.0, 0.0), "vdb_nmos_max_v", "VDB", 1.81, True),
+    (HV_PMOS, terminals(0.0, 0.5, 2.01, 2.01), "vdb_pmos_max_v", "VDB", 2.01, True),
+    (HV_PMOS, terminals(0.0, 0.5, 1.99, 1.99), "vdb_pmos_max_v", "VDB", 1.99, False),
+    (HV_PMOS, terminals(1.51, 1.2, 1.2, 1.2), "forward_max_v", "drain to body", 0.31, True),
 ])
 def test_one_device_just_past_and_just_inside(tmp_path, netlist, voltages, figure, quantity, value, past):
     report = stress.check([netlist], write_raw(tmp_path / "op.raw", voltages))
@@ -65,22 +72,6 @@ def test_one_device_just_past_and_just_inside(tmp_path, netlist, voltages, figur
     assert worst.quantity == quantity
     assert report.holds is not past
     assert {v.figure for v in report.violations} == ({figure} if past else set())
-
-
-@pytest.mark.parametrize("netlist, voltages, figure, quantity, value, past", [
-    (HV_NMOS, terminals(0.5, 1.66, 0.0, 0.0), "vgs_max_v", "VGS", 1.66, True),
-    (HV_NMOS, terminals(0.5, 1.64, 0.0, 0.0), "vgs_max_v", "VGS", 1.64, False),
-    (HV_NMOS, terminals(1.81, 1.2, 0.0, 0.0), "vdb_nmos_max_v", "VDB", 1.81, True),
-    (HV_PMOS, terminals(0.0, 0.5, 2.01, 2.01), "vdb_pmos_max_v", "VDB", 2.01, True),
-    (HV_PMOS, terminals(0.0, 0.5, 1.99, 1.99), "vdb_pmos_max_v", "VDB", 1.99, False),
-    (HV_PMOS, terminals(1.51, 1.2, 1.2, 1.2), "forward_max_v", "drain to body", 0.31, True),
-])
-def test_thick_oxide_devices_are_held_to_the_same_limits(tmp_path, netlist, voltages, figure, quantity, value, past):
-    report = stress.check([netlist], write_raw(tmp_path / "op.raw", voltages))
-    worst = report.worst[figure]
-    assert worst.value == pytest.approx(value, abs=1e-9)
-    assert worst.quantity == quantity
-    assert report.holds is not past
 
 
 @pytest.mark.parametrize("voltages, figure, device, quantity, value, past", [

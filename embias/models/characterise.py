@@ -526,15 +526,26 @@ def run_task(task):
     return task, measure_transient(cell, corner, slew_ns, loads, steps, vectors)
 
 
+def run_folder(folder):
+    """A folder for ngspice runs, with the kit's .spiceinit beside the decks."""
+    folder = Path(folder)
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharacteriseError("PDK_ROOT is not set")
+    spiceinit = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise CharacteriseError(f"no {spiceinit}")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit, folder)
+    return folder
+
+
 def run_all(tasks, workers, folder, function=run_task):
     folder = Path(folder)
     manager = multiprocessing.Manager()
     folders = manager.Queue()
     for index in range(workers):
-        worker = folder / f"worker{index}"
-        worker.mkdir(parents=True, exist_ok=True)
-        shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", worker)
-        folders.put(str(worker))
+        folders.put(str(run_folder(folder / f"worker{index}")))
     with multiprocessing.Pool(workers, initializer=_start_worker, initargs=(folders,)) as pool:
         return list(pool.imap_unordered(function, tasks))
 

@@ -1,7 +1,6 @@
 import argparse
 import math
 import os
-import shutil
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -189,13 +188,11 @@ def read_levels(folder, vdd):
 
 def simulate(netlist, corner, folder):
     """Levels of every node of the switch in both modes at one corner, from one ngspice run."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     text = deck(netlist, corner)
-    spiceinit = ngspice_folder() / ".spiceinit"
-    if not spiceinit.is_file():
-        raise BodiesError(f"no {spiceinit}")
-    shutil.copy(spiceinit, folder)
+    try:
+        folder = characterise.run_folder(folder)
+    except CharacteriseError as error:
+        raise BodiesError(str(error)) from None
 
     # characterise.simulate removes only the raw file that it reads.
     for mode in MODES:

@@ -4,7 +4,6 @@ import math
 import os
 import re
 import shlex
-import shutil
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -523,14 +522,10 @@ def simulate(leaf, corner, figures, folder, extracted=EXTRACTED):
     move_list = moves(corner)
     windows, _, _ = schedule(move_list)
     vector, state = held_state(leaf)
-    folder.mkdir(parents=True, exist_ok=True)
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ChargeError("PDK_ROOT is not set")
-    spiceinit = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise ChargeError(f"no {spiceinit}")
-    shutil.copy(spiceinit, folder)
+    try:
+        characterise.run_folder(folder)
+    except characterise.CharacteriseError as error:
+        raise ChargeError(str(error)) from None
     text = deck(leaf, corner, figures, move_list, netlist.resolve())
     try:
         vectors = characterise.simulate(folder, text, RAW, saved_vectors(leaf, state))

@@ -55,17 +55,10 @@ class Well:
 
 
 def _leaf(layout, gds_folder, name):
-    path = Path(gds_folder) / f"{name}.gds"
-    if not path.is_file():
-        raise BodyLoadError(f"no GDS file {path}")
-    source = db.Layout()
     try:
-        source.read(str(path))
-    except RuntimeError as error:
-        raise BodyLoadError(f"cannot read {path}: {error}") from None
-    cell = source.cell(name)
-    if cell is None:
-        raise BodyLoadError(f"{path} holds no cell {name}")
+        _, cell = junctions.read_cell(Path(gds_folder) / f"{name}.gds", name)
+    except JunctionError as error:
+        raise BodyLoadError(str(error)) from None
     copy = layout.create_cell(name)
     copy.copy_tree(cell)
     return copy

@@ -1,7 +1,5 @@
 import argparse
 import json
-import os
-import shutil
 import sys
 from pathlib import Path
 
@@ -196,9 +194,10 @@ def compare(bench, libraries, leaf=COMPARISON_LEAF, state=COMPARISON_STATE, shar
 
 def isolbox_power(corner, figures, folder):
     """Static power of the kit's whole isolbox model given one leaf's junctions, at the corner's standby bias."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    try:
+        folder = characterise.run_folder(folder)
+    except characterise.CharacteriseError as error:
+        raise LeakageError(str(error)) from None
     lines = header(corner, dict(corner.params), [])
     lines += ["Vpwell pwell 0 {vrbn}", "Vnwell nwell 0 {vrbp}",
               f"Xbox pwell nwell 0 isolbox aw={figures['aw']:.6g} pw={figures['pw']:.6g} "

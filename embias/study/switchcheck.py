@@ -1,7 +1,5 @@
 import argparse
-import os
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -72,14 +70,8 @@ def resistance_deck(corner, switch=SWITCH):
 # RUNS
 
 def simulate(folder, deck, raw):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     try:
-        shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    except (KeyError, OSError) as error:
-        raise SwitchBenchError(f"cannot copy the kit's .spiceinit: {error}") from None
-    try:
-        return characterise.simulate(folder, deck, raw, (), least_points=1)
+        return characterise.simulate(characterise.run_folder(folder), deck, raw, (), least_points=1)
     except (characterise.CharacteriseError, spiceraw.RawError) as error:
         raise SwitchBenchError(str(error)) from None
 

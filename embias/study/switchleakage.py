@@ -1,7 +1,5 @@
 import argparse
 import json
-import os
-import shutil
 import sys
 from pathlib import Path
 
@@ -95,15 +93,10 @@ def run(corner, netlist, folder):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise LeakageError(f"no netlist {netlist}")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     try:
-        shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    except (KeyError, OSError) as error:
-        raise LeakageError(f"cannot copy the kit's .spiceinit: {error}") from None
-    for raw in ("active.raw", "standby.raw"):
-        (folder / raw).unlink(missing_ok=True)
-    try:
+        folder = characterise.run_folder(folder)
+        for raw in ("active.raw", "standby.raw"):
+            (folder / raw).unlink(missing_ok=True)
         characterise.simulate(folder, deck(corner, netlist.resolve()), "active.raw", (), least_points=1)
         power = {mode: mode_power(spiceraw.read(folder / f"{mode}.raw", least_points=1), f"{netlist.name} {mode}")
                  for mode in MODES}
