@@ -290,8 +290,9 @@ bench can count the switch's own wells, which only the layout has.
 Designs tried
 -------------
 
-Each design meets the wake time at both corners. The ratios are from ``make
-switch-leakage``, which runs the earlier designs from benches/biasswitch/.
+In trial runs of the bench (not kept), each design met the wake time at both
+corners. The ratios are from ``make switch-leakage``, which runs the earlier
+designs from benches/biasswitch/.
 
 =========================  ============  ==============  =====  ============  ==============  =====
 design                     tt active     tt standby      tt     ss active     ss standby      ss
@@ -315,12 +316,12 @@ design                     tt active     tt standby      tt     ss active     ss
   nothing that leaks only while active is as large as the rail switches'
   standby leakage, which the wake time sets.
 - **Design 3.** Design 2 with the two shifter inputs that are off only while
-  active thin-oxide at 0.15 um. It met the ratio as first sized, but the
-  bench failed the gate limit at tt: 1.73 V where a floating shifter output
-  was kicked below VSS, and 1.74 to 1.76 V on the leaves where one body net
-  moved before the other. The non-overlapping SLEEP logic, its move into the
-  shifters' wells and the balanced rail drives fixed both (see Circuit), and
-  raised the standby power at both corners.
+  active thin-oxide at 0.15 um. It met the ratio as first sized, but a trial
+  run of the bench failed the gate limit at tt: 1.73 V where a floating
+  shifter output was kicked below VSS, and 1.74 to 1.76 V on the leaves where
+  one body net moved before the other. The non-overlapping SLEEP logic, its
+  move into the shifters' wells and the balanced rail drives fixed both (see
+  Circuit), and raised the standby power at both corners.
 
 Design 3 meets the ratio because its two thin inputs leak while active
 (58 and 32 pW at ss in a trial run that took each device's power apart). Its standby power at ss is about twice that of design
