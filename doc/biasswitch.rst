@@ -234,7 +234,9 @@ FIFO leaves          ss      1.480  1.480   1.284   0.009
 ===================  ======  =====  ======  ======  =======
 
 At tt the shifters and the bias switches come within 15 mV of the gate limit
-during a SLEEP edge. The layout will add capacitance to these nodes, which
+during a SLEEP edge. In trial runs at tt (not kept) with SLEEP edges of
+18.6 ps, the kit's fastest input transition, and of 1 ns, every limit held,
+the forward junction rising to 0.247 V at 18.6 ps. The layout will add capacitance to these nodes, which
 damps such kicks, and the bench on the extracted switch will show it.
 
 The bench's ngspice run takes 7.7 to 10.7 s on one core at ss (three runs of
