@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -40,14 +41,30 @@ def read_report(path, top=TOP):
     return counts
 
 
+# The deck runner logs a table whose KLayout run died and then reports the others as a pass.
+CRASHED_TABLE = re.compile(r"^.*\| ERROR +\| (\S+) generated an exception: .*?(returned non-zero exit status -?\d+)?\.?$",
+                           re.MULTILINE)
+
+
+def crashed_tables(log):
+    """Tables of the deck that did not finish, by the runner's log, with the exit status where it says one."""
+    return [f"{match.group(1)} ({match.group(2) or 'no exit status'})" for match in CRASHED_TABLE.finditer(log)]
+
+
 def run_deck(gds, run_dir, cores=2, top=TOP):
     root = os.environ.get("PDK_ROOT")
     if not root or not (Path(root) / DECK).is_file():
         raise CheckError(f"the kit's DRC deck is not under PDK_ROOT ({root!r})")
+    # The runner gives every table as many threads as the machine has cores (its density_thr), and with
+    # eight the extra-rule table crashed or ran for over 20 minutes here, so each table gets one thread.
     command = [sys.executable, str(Path(root) / DECK), f"--path={gds}", f"--topcell={top}",
-               f"--run_dir={run_dir}", "--no_density", f"--mp={cores}"]
+               f"--run_dir={run_dir}", "--no_density", f"--mp={cores}", "--density_thr=1"]
     result = subprocess.run(command, capture_output=True, text=True)
-    (Path(run_dir).parent / f"{top.removeprefix('embias_')}_drc.log").write_text(result.stdout + result.stderr)
+    log = result.stdout + result.stderr
+    (Path(run_dir).parent / f"{top.removeprefix('embias_')}_drc.log").write_text(log)
+    crashed = crashed_tables(log)
+    if crashed:
+        raise CheckError(f"tables of the kit's deck did not finish: {', '.join(crashed)}")
     reports = sorted(Path(run_dir).glob("*_full.lyrdb"))
     if len(reports) != 1:
         raise CheckError(f"the deck left {len(reports)} full reports in {run_dir} (exit {result.returncode})")
