@@ -300,8 +300,9 @@ Faults found in the landed library
 ----------------------------------
 
 A trial of the landed flow at higher utilisation, a read of the resettable
-C2's tables and a random fault draw on our measurement code found three
-faults that no check of ours caught. The first is finding 26 of the review.
+C2's tables, a random fault draw on our measurement code and the logs of a CI
+run found four faults that no check of ours caught. The first is finding 26
+of the review.
 
 .. list-table::
    :header-rows: 1
@@ -347,6 +348,17 @@ faults that no check of ours caught. The first is finding 26 of the review.
        the characteriser's grids against the kit's index grids typed in the
        test. Each fails with its change applied to a copy.
 
+   * - The kit's DRC runner logs a table whose KLayout run died and reports
+       the other tables as a pass. Its extra-rule table (sg13g2_maximal, which
+       holds the thick-oxide and several gate rules) died with exit status 11
+       at eight threads in the strap run of one CI run and in one arrays run,
+       and ran for over 20 minutes in another, while ``make arrays-drc`` and
+       ``make strap-check`` passed on the rest.
+     - A table that did not finish fails the check, and each table runs on
+       one thread, with which the extra-rule table takes about 26 s on the
+       arrays.
+     - tests/test_arraycheck.py, with the runner's own log line of the crash,
+       which must fail the run.
 
 Review of the bias switch
 -------------------------
