@@ -8,6 +8,7 @@ from pathlib import Path
 from embias.layout import template
 from embias.layout.rules import RuleError, load
 from embias.layout.slicedoc import um
+from embias.study import stress
 
 SCHEMATIC = Path(__file__).resolve().parents[2] / "cells" / "embias_biasswitch.spice"
 GRID = 5
@@ -91,26 +92,12 @@ MICRONS = re.compile(r"(\d+(?:\.\d+)?|\.\d+)u", re.IGNORECASE)
 
 
 def _lines(path):
-    path = Path(path)
-    if not path.is_file():
+    if not Path(path).is_file():
         raise PlanError(f"no schematic {path}")
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise PlanError(f"{path} can't be read ({error})") from None
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise PlanError(f"{path}:{number}: a continuation line with no line before it")
-            where, before = lines[-1]
-            lines[-1] = (where, f"{before} {line[1:]}")
-            continue
-        lines.append((f"{path}:{number}", line))
-    return lines
+        return stress.cards(path)
+    except stress.StressError as error:
+        raise PlanError(str(error)) from None
 
 
 def _nm(where, text):

@@ -108,7 +108,7 @@ def _strip_comment(line):
     return re.split(r"(?:^|\s)(?:\$|//)", line, maxsplit=1)[0]
 
 
-def _cards(path):
+def cards(path):
     """Logical lines of one netlist as (where, text), with continuations joined and comments dropped."""
     path = Path(path)
     if not path.is_file():
@@ -144,7 +144,7 @@ def _parse(paths):
     top, subcircuits, global_nodes = [], {}, set()
     for path in paths:
         current, control = None, None
-        for where, text in _cards(path):
+        for where, text in cards(path):
             tokens = _tokens(text)
             card = tokens[0]
 
