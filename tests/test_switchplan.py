@@ -127,31 +127,18 @@ def test_least_rules_are_named(real_rules):
         ["w 0.295 um is under the thick-oxide PCell minimum 0.3 um"]
 
 
-@pytest.mark.parametrize("width, length, fault", [
-    ("1002.5", "450", "w 1.0025 um is off the 0.005 um grid"),
-    ("1002", "450", "w 1.002 um is off the 0.005 um grid"),
-    ("1000", "452", "l 0.452 um is off the 0.005 um grid"),
+@pytest.mark.parametrize("model, width, length, fingers, body, fault", [
+    ("sg13_hv_nmos", "1002.5", "450", 1, None, "w 1.0025 um is off the 0.005 um grid"),
+    ("sg13_hv_nmos", "1002", "450", 1, None, "w 1.002 um is off the 0.005 um grid"),
+    ("sg13_hv_nmos", "1000", "452", 1, None, "l 0.452 um is off the 0.005 um grid"),
+    ("nokit_nmos", 1000, 450, 1, "VBN", "unknown model nokit_nmos"),
+    ("sg13_hv_nmos", 1000, 450, 2, None, "ng=2, where every copy is one finger (use m)"),
+    ("sg13_hv_nmos", 1000, 450, 1, "VBP", "an NMOS cannot sit in the NWell on VBP"),
+    ("sg13_hv_pmos", 1000, 450, 1, "VRBN", "a PMOS cannot sit in the isolated PWell on VRBN"),
+    ("sg13_hv_nmos", 1000, 450, 1, "wake", "body wake is on none of the block's wells"),
 ])
-def test_off_grid_fails(real_rules, width, length, fault):
-    assert faults(device("sg13_hv_nmos", width, length), real_rules) == [fault]
-
-
-def test_unknown_model_fails(real_rules):
-    assert faults(device("nokit_nmos", 1000, 450, body="VBN"), real_rules) == ["unknown model nokit_nmos"]
-
-
-def test_more_than_one_finger_fails(real_rules):
-    assert faults(device("sg13_hv_nmos", 1000, 450, fingers=2), real_rules) == \
-        ["ng=2, where every copy is one finger (use m)"]
-
-
-@pytest.mark.parametrize("model, body, fault", [
-    ("sg13_hv_nmos", "VBP", "an NMOS cannot sit in the NWell on VBP"),
-    ("sg13_hv_pmos", "VRBN", "a PMOS cannot sit in the isolated PWell on VRBN"),
-    ("sg13_hv_nmos", "wake", "body wake is on none of the block's wells"),
-])
-def test_body_off_its_well_fails(real_rules, model, body, fault):
-    assert faults(device(model, 1000, 450, body=body), real_rules) == [fault]
+def test_one_fault_is_named(real_rules, model, width, length, fingers, body, fault):
+    assert faults(device(model, width, length, fingers=fingers, body=body), real_rules) == [fault]
 
 
 # ESTIMATE
