@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from embias.models import characterise, spiceraw, waveform
-from embias.study import bodyload, junctions, leakage
+from embias.study import bodyload, junctions, leakage, stress
 
 ROOT = Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -123,18 +123,12 @@ def library_path():
     return Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "diodes.lib"
 
 
-def statements(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ChargeError(f"continuation line {line!r} before any statement")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+def statements(path):
+    """Words of each logical line of a SPICE file, lower case, with settings written name=value."""
+    try:
+        lines = [text for _, text in stress.cards(path)]
+    except stress.StressError as error:
+        raise ChargeError(str(error)) from None
     words = []
     for line in lines:
         try:
@@ -159,12 +153,8 @@ def read_library(path):
     path = Path(path)
     if not path.is_file():
         raise ChargeError(f"no diode library {path}")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ChargeError(f"cannot read {path}: {error}") from None
     found, current = {}, None
-    for words in statements(text):
+    for words in statements(path):
         keyword = words[0]
         if keyword == ".subckt":
             if current is not None:
