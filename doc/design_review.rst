@@ -74,12 +74,16 @@ Findings
        forward-biases into its NWell, the latch-up case that the layout
        rules warn of.
      - High
-     - A sequencing rule in the design and the datasheet. VRBP stays at or
-       above VDD less 0.3 V and VRBN at or below VSS plus 0.3 V at all times,
-       so the bias supplies come up first and go down last.
+     - A sequencing rule in the design and the datasheet. While VDD ramps up
+       or down, VRBP stays at or above VDD less 0.1 V and VRBN at or below
+       VSS plus 0.1 V, with SLEEP at either level. The bias supplies move to
+       their standby levels only while VDD is at its working level. This rule
+       alone does not meet the limit. The schematic switch still
+       forward-biases a junction past 0.30 V while VDD ramps.
      - Power-up bench at tt and ss for the stated sequence and for VDD first,
        printing the worst forward junction voltage and the peak supply
-       currents. Not built yet. Open row ``project:bench:powerup``.
+       currents. Not built yet. Open rows ``project:bench:powerup`` and
+       ``embias:spec:powerup_forward_junction``.
    * - 5
      - With a 2.2 um margin, sg13g2_inv_1 against the outline sits 1.96 um
        from the macro's nBuLay where NBL.d needs 2.2 um, and the kit DRC deck
