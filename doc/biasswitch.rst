@@ -7,6 +7,8 @@ cell, because its wells on VRBN and VRBP need spacings that no slice height
 holds (the EMBIAS architecture, section Leaves). This note covers its circuit,
 settled on the schematic (cells/embias_biasswitch.spice). The layout and its
 views are the next step, and signoff/pending lists what they leave open.
+The library is specified from 25 °C to 125 °C. Below that range, at the slow
+corner, the bias switch fails to return VBN to VSS after SLEEP falls.
 
 ======  =========  =====================================================
 port    direction  function
@@ -28,7 +30,10 @@ leaves' own wells and connect VBN to VSS and VBP to VDD while SLEEP is low.
 The two bias switches sit in wells on VRBN and VRBP and connect the body nets
 to those supplies while SLEEP is high. Every main switch is a thick-oxide
 sg13_hv device, because its off state holds the bias across it and the thick
-oxide leaks far less for the same on-resistance.
+oxide leaks far less for the same on-resistance. SLEEP must be glitch-free,
+and each level must be held for at least the wake time of the table in
+section Results before SLEEP changes again. A shorter runt pulse
+forward-biases an inner node of the SLEEP logic past the 0.30 V limit.
 
 Two level shifters drive the gates:
 

@@ -31,6 +31,8 @@ Ports are ordered inputs, outputs, VDD, VSS, VBN, VBP. The areas are those that 
 | switch bench | benches/switch.sp, the bias switch with the 4 by 8 FIFO's leaves and isolation junctions on VBN and VBP, both modes in DC, then SLEEP up and down | tt, ss |
 | routed block | blocks/embias_block.v (netlist); build/block/routed.odb, routed.def and routed.gds (built, not committed) | tt Liberty |
 
+The library is specified from 25 °C to 125 °C. Below that range, at the slow corner, the bias switch fails to return VBN to VSS after SLEEP falls.
+
 ## Source
 
 The package embias has one subpackage per stage of the data.
