@@ -137,8 +137,8 @@ Findings
      - Bench run times, recorded in each run's log and in the CI summary. Not
        built yet. Open row ``project:bench:standby-fifo``.
 
-Findings 1 to 4 concern the bias switch and power-up. All three open rows for
-them stay open until the switch block and its benches exist. The points that
+Findings 1 to 4 concern the bias switch and power-up. Their open rows stay
+open until the switch block and its benches exist. The points that
 the review checked and found to hold are listed in its section "Checked and
 held" and are not repeated here.
 
